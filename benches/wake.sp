@@ -1,0 +1,47 @@
+shoal-sense wake: wake-up from a supply ramp, whole top with the sequencer's cells
+.include $ROOT/cells/shoal_sense.spice
+.include $ROOT/cells/shoal_core.spice
+.include $ROOT/benches/parts.inc
+
+* VDD ramps up with EN low; EN rises at 200 us
+VDD    vdd 0 pwl(0 0 50u {vdd})
+VIO    vio 0 pwl(0 0 50u {vdd})
+IIREF  0 iref 50n
+VREFS  vrefs 0 0.9
+RREF   vrefs vref 10k
+
+* CLK 32.768 kHz and EN through kit buffers, 5 ns edges
+VCLKS  clks 0 pulse(0 {vdd} 0 5n 5n 15.254u 30.518u)
+XDCLK  clks clk vio 0 logic_driver
+VENS   ens 0 pwl(0 0 200u 0 200.005u {vdd})
+XDEN   ens en vio 0 logic_driver
+
+* macro, microphone, load
+XDUT   mic out vref iref clk en ready vdd 0 shoal_sense
+VIM    mic micd 0
+XMIC   micd gate src 0 jfet_mic
+* 1 kHz tone of 1 mV rms at the source (gate 1.52 mV peak through the follower's 0.93)
+VGATE  gate 0 sin(0.058 1.52m 1k 0 0 {tone_phase})
+CL     out 0 2p
+
+* Rf replica for the expected gain: the same res_xhigh_po geometry as sense_amp's Rf
+XRFR   rfr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=10.88
+IRFR   0 rfr 1u
+
+.param tone_phase=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5u 3.2m 0 1u uic
+let en = v(en)
+let ready = v(ready)
+let out = v(out)
+let src = v(src)
+let vddv = v(vdd)
+let i_vdd = -i(VDD)
+let i_mic = i(VIM)
+let vrefq = v(xdut.vrefq)
+wrdata wake_out.txt en ready out src vddv i_vdd i_mic vrefq
+.endc
+.end

@@ -1,0 +1,48 @@
+* ---- servo_ota.spice : subthreshold bias-subtraction servo OTA ----------------------------------
+.subckt servo_ota OUT VREFQ VG IBS IBB PD VDD VSS
+
+* power-down inverter
+XIP   PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN   PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* normal tail
+* 3 nA pulled out of IBS, 45:1 of one unit device: about 70 pA sets f_c near 15 Hz
+XMSD  IBS  IBS  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 m=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSO  NS   IBS  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN  NS   NS   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST  TL   NS   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gates coupled to their sources
+XCSD  IBS  VDD  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSN  NS   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XPSD  IBS  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPSN  NS   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* boost tail, same pair
+* 1:1:1 of IBB (100 nA while boosted, soft-released by bias_gen)
+XMBD  IBB  IBB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBO  NB   IBB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN  NB   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBT  TL   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gates coupled to their sources, small so the boost current follows its soft release
+XCBD  IBB  VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCBN  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XPBD  IBB  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPBN  NB   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* input pair
+* NMOS with a PMOS load, so VG can rise close to VDD when OUT sits low after the preset;
+* small W/L for a large Vgs, so the tail sits low and VG can still fall to about 0.5 V
+XMNA  DA   VREFQ TL VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB  VG   OUT   TL VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mirror load
+* long, subthreshold at 35 pA per side
+XMPA  DA   DA   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB  VG   DA   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load gate coupled to its source
+XCPA  DA   VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* wire loads (estimated)
+CWTL  TL   VSS  2f
+CWDA  DA   VSS  2f
+.ends servo_ota

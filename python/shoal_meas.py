@@ -1,0 +1,585 @@
+# ---- shoal_meas.py: bench measurements on ngspice wrdata files ----------------------------------
+
+import re
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+POINTS_PER_PERIOD = 128
+HALF_POWER_DB = 10.0 * np.log10(2.0)
+
+Wrdata = namedtuple("Wrdata", "scale vectors names")
+
+
+# ---- Reading wrdata files -----------------------------------------------------------------------
+
+def read_wrdata(path, n_vectors=None, complex_=False):
+    """Read an ngspice wrdata file into Wrdata(scale, vectors, names).
+
+    Both of ngspice's layouts are read: one scale column (set wr_singlescale) or a scale column
+    before every vector. A complex vector takes two columns, real then imaginary. An optional first
+    line of names (set wr_vecnames) gives names, or None where a name holds a space, because
+    ngspice writes an expression such as "v(a) -v(b)" as one vector under a name with a space.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such wrdata file")
+
+    header = None
+    rows = []
+    blank_after_data = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        tokens = line.split()
+        if not tokens:
+            if rows:
+                blank_after_data = number
+            continue
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            if not rows and header is None and not any(_is_number(token) for token in tokens):
+                header = tokens
+                continue
+            raise ValueError(f"{path}:{number}: non-numeric line {line.strip()[:60]!r}") from None
+        if blank_after_data is not None:
+            raise ValueError(f"{path}:{blank_after_data}: blank line inside the data "
+                             "(a sweep of several blocks is not read)")
+        if rows and len(values) != len(rows[0]):
+            raise ValueError(f"{path}:{number}: {len(values)} columns where the first row "
+                             f"has {len(rows[0])}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{path}:{number}: non-finite value in {line.strip()[:60]!r}")
+        rows.append(values)
+
+    if header is None and not rows:
+        raise ValueError(f"{path}: empty file")
+    if not rows:
+        raise ValueError(f"{path}: names but no data rows")
+
+    data = np.array(rows)
+    columns = data.shape[1]
+    width = 2 if complex_ else 1
+    kind = "complex" if complex_ else "real"
+
+    # layout from the column count
+    single = (columns - 1) // width if columns > 1 and (columns - 1) % width == 0 else None
+    paired = columns // (width + 1) if columns % (width + 1) == 0 else None
+    repeated_scale = paired is not None and all(
+        np.array_equal(data[:, k * (width + 1)], data[:, 0]) for k in range(paired))
+    if n_vectors is None:
+        if paired is not None and paired > 1 and repeated_scale:
+            layout, count = "paired", paired
+        elif single:
+            layout, count = "single", single
+        else:
+            raise ValueError(f"{path}: {columns} columns hold no scale and {kind} vectors")
+    elif single == n_vectors:
+        layout, count = "single", n_vectors
+    elif paired == n_vectors:
+        if not repeated_scale:
+            raise ValueError(f"{path}: the scale columns of the {n_vectors} vector pairs differ")
+        layout, count = "paired", n_vectors
+    else:
+        raise ValueError(f"{path}: {columns} columns do not hold {n_vectors} {kind} vector(s) "
+                         f"(expected {1 + n_vectors * width} with one scale column or "
+                         f"{n_vectors * (width + 1)} in pairs)")
+
+    # vectors
+    step = width if layout == "single" else width + 1
+    vectors = []
+    for k in range(count):
+        first = 1 + k * step
+        if complex_:
+            vectors.append(data[:, first] + 1j * data[:, first + 1])
+        else:
+            vectors.append(data[:, first].copy())
+
+    # names, checked against the layout
+    names = None
+    if header is not None and len(header) == columns:
+        value_names = [header[1 + k * step:1 + k * step + width] for k in range(count)]
+        if complex_ and any(pair[0] != pair[1] for pair in value_names):
+            raise ValueError(f"{path}: names {header} do not repeat in pairs: real vectors "
+                             "read as complex")
+        if not complex_ and count > 1 and layout == "single" and count % 2 == 0 and all(
+                header[1 + 2 * k] == header[2 + 2 * k] for k in range(count // 2)):
+            raise ValueError(f"{path}: names {header} repeat in pairs: complex vectors read "
+                             "as real")
+        names = [pair[0] for pair in value_names]
+
+    return Wrdata(data[:, 0].copy(), vectors, names)
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+# ---- Records and grids --------------------------------------------------------------------------
+
+def _check_record(x, y, what="record"):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y)
+    if x.ndim != 1 or y.shape != x.shape:
+        raise ValueError(f"{what}: scale and values differ in shape ({x.shape}, {y.shape})")
+    if x.size < 2:
+        raise ValueError(f"{what}: fewer than two points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{what}: non-finite values")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError(f"{what}: scale not strictly increasing")
+    return x, y
+
+
+def resample_uniform(t, y, fs, t_start=None, n_samples=None, kind="linear"):
+    """Samples of y at t_start + k/fs, k = 0 .. n_samples-1 (linear or cubic interpolation)."""
+    t, y = _check_record(t, y, "transient")
+    if t_start is None:
+        t_start = t[0]
+    if n_samples is None:
+        n_samples = int(np.floor((t[-1] - t_start) * fs * (1 + 1e-12))) + 1
+    grid = t_start + np.arange(n_samples) / fs
+
+    # rounding at the ends is clipped, anything more is an error
+    slack = 1e-6 / fs
+    if n_samples < 2 or grid[0] < t[0] - slack or grid[-1] > t[-1] + slack:
+        raise ValueError(f"uniform grid {grid[0]:.6g} s to {grid[-1]:.6g} s lies outside the "
+                         f"record {t[0]:.6g} s to {t[-1]:.6g} s")
+    grid = np.clip(grid, t[0], t[-1])
+
+    if kind == "linear":
+        return grid, np.interp(grid, t, y)
+    if kind == "cubic":
+        first = max(np.searchsorted(t, grid[0], side="right") - 3, 0)
+        last = min(np.searchsorted(t, grid[-1], side="left") + 3, t.size)
+        return grid, CubicSpline(t[first:last], y[first:last])(grid)
+    raise ValueError(f"unknown interpolation {kind!r}")
+
+
+def _whole_periods(t, y, f0, t_start, n_periods, points=POINTS_PER_PERIOD, kind="cubic"):
+    if n_periods < 1 or int(n_periods) != n_periods:
+        raise ValueError(f"n_periods must be a whole number of at least 1, not {n_periods}")
+    return resample_uniform(t, y, f0 * points, t_start, int(n_periods) * points, kind)
+
+
+def _integrate_band(x, y, lo, hi, what):
+    x, y = _check_record(x, y, what)
+    if not lo < hi:
+        raise ValueError(f"{what}: band {lo:.6g} to {hi:.6g} is empty")
+    if lo < x[0] or hi > x[-1]:
+        raise ValueError(f"{what}: band {lo:.6g} to {hi:.6g} exceeds the data "
+                         f"{x[0]:.6g} to {x[-1]:.6g}")
+    inner = (x > lo) & (x < hi)
+    xs = np.concatenate(([lo], x[inner], [hi]))
+    ys = np.concatenate(([np.interp(lo, x, y)], y[inner], [np.interp(hi, x, y)]))
+    return float(np.sum(0.5 * (ys[1:] + ys[:-1]) * np.diff(xs)))
+
+
+# ---- Tones in a transient -----------------------------------------------------------------------
+
+def tone_amplitude_phase(t, y, f0, t_start, n_periods):
+    """Peak amplitude, phase (rad) and mean of y = mean + A*sin(2*pi*f0*t + phase), t absolute.
+
+    Single-bin DFT of a uniform cubic resampling over exactly n_periods whole periods from t_start.
+    """
+    grid, samples = _whole_periods(t, y, f0, t_start, n_periods)
+    bin_ = 2.0 * np.mean(samples * np.exp(-2j * np.pi * f0 * grid))
+    phase = np.angle(bin_ * 1j)
+    return float(np.abs(bin_)), float(phase), float(np.mean(samples))
+
+
+def thd_db(t, y, f0, n_periods, n_harmonics=9):
+    """THD in dB from harmonics 2..n_harmonics, FFT over the last n_periods whole periods."""
+    t, y = _check_record(t, y, "transient")
+    points = max(POINTS_PER_PERIOD, 4 * n_harmonics)
+    _, samples = _whole_periods(t, y, f0, t[-1] - n_periods / f0, n_periods, points)
+    spectrum = np.abs(np.fft.rfft(samples))
+    n = int(n_periods)
+    fundamental = spectrum[n]
+    if fundamental <= 1e-9 * samples.size * np.max(np.abs(samples)):
+        raise ValueError(f"no tone at {f0:.6g} Hz in the record")
+    harmonics = spectrum[n * np.arange(2, n_harmonics + 1)]
+    return float(10.0 * np.log10(np.sum(harmonics ** 2) / fundamental ** 2))
+
+
+# ---- Frequency responses ------------------------------------------------------------------------
+
+def _response_db(freq, h):
+    freq, h = _check_record(freq, h, "response")
+    if freq[0] <= 0:
+        raise ValueError("response: frequencies must be positive")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise ValueError("response: zero magnitude has no dB value")
+    return np.log10(freq), 20.0 * np.log10(magnitude)
+
+
+def gain_db_at(freq, h, f0):
+    """|H| in dB at f0, linear in dB against log frequency."""
+    freq = np.asarray(freq, dtype=float)
+    log_f, gain = _response_db(freq, h)
+    if not freq[0] <= f0 <= freq[-1]:
+        raise ValueError(f"{f0:.6g} Hz lies outside the sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    return float(np.interp(np.log10(f0), log_f, gain))
+
+
+def f_minus3db(freq, h, f_ref, side):
+    """Lower ("low") or upper ("high") half-power point relative to |H(f_ref)|, in Hz."""
+    if side not in ("low", "high"):
+        raise ValueError(f"side must be 'low' or 'high', not {side!r}")
+    freq = np.asarray(freq, dtype=float)
+    log_f, gain = _response_db(freq, h)
+    level = gain_db_at(freq, h, f_ref) - HALF_POWER_DB
+    log_ref = np.log10(f_ref)
+
+    # walk away from f_ref
+    if side == "high":
+        beyond = log_f > log_ref
+        xs = np.concatenate(([log_ref], log_f[beyond]))
+        gs = np.concatenate(([level + HALF_POWER_DB], gain[beyond]))
+    else:
+        beyond = log_f < log_ref
+        xs = np.concatenate(([log_ref], log_f[beyond][::-1]))
+        gs = np.concatenate(([level + HALF_POWER_DB], gain[beyond][::-1]))
+    below = np.nonzero(gs < level)[0]
+    if below.size == 0:
+        edge = freq[-1] if side == "high" else freq[0]
+        raise ValueError(f"response never falls 3 dB below its level at {f_ref:.6g} Hz "
+                         f"on the {side} side (sweep ends at {edge:.6g} Hz)")
+    k = below[0]
+    fraction = (gs[k - 1] - level) / (gs[k - 1] - gs[k])
+    return float(10.0 ** (xs[k - 1] + fraction * (xs[k] - xs[k - 1])))
+
+
+def worst_in_band(freq, h, f_lo, f_hi):
+    """Largest |H| in dB within f_lo..f_hi (band edges interpolated) and its frequency."""
+    freq = np.asarray(freq, dtype=float)
+    log_f, gain = _response_db(freq, h)
+    if not (freq[0] <= f_lo < f_hi <= freq[-1]):
+        raise ValueError(f"band {f_lo:.6g} to {f_hi:.6g} Hz is empty or exceeds the sweep "
+                         f"{freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    inner = (freq > f_lo) & (freq < f_hi)
+    fs = np.concatenate(([f_lo], freq[inner], [f_hi]))
+    gs = np.concatenate(([gain_db_at(freq, h, f_lo)], gain[inner], [gain_db_at(freq, h, f_hi)]))
+    k = int(np.argmax(gs))
+    return float(gs[k]), float(fs[k])
+
+
+def phase_margin(freq, loop_gain):
+    """Unity-gain frequency (Hz), phase margin (deg) and number of unity crossings of T(f).
+
+    T is the return ratio, positive at low frequency for negative feedback. The margin is
+    180 + angle(T) at the first downward unity crossing, phase unwrapped from the lowest frequency.
+    """
+    freq = np.asarray(freq, dtype=float)
+    log_f, gain = _response_db(freq, loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 135.0:
+        raise ValueError(f"loop gain starts at {phase[0]:.1f} deg at {freq[0]:.6g} Hz: "
+                         "expected the return ratio, near 0 deg at low frequency")
+
+    above = gain >= 0.0
+    crossings = int(np.count_nonzero(above[1:] != above[:-1]))
+    down = np.nonzero(above[:-1] & ~above[1:])[0]
+    if down.size == 0:
+        raise ValueError(f"|T| never falls through 1 between {freq[0]:.6g} and "
+                         f"{freq[-1]:.6g} Hz")
+    k = down[0]
+    fraction = gain[k] / (gain[k] - gain[k + 1])
+    log_unity = log_f[k] + fraction * (log_f[k + 1] - log_f[k])
+    phase_unity = phase[k] + fraction * (phase[k + 1] - phase[k])
+    return float(10.0 ** log_unity), float(180.0 + phase_unity), crossings
+
+
+# ---- Noise --------------------------------------------------------------------------------------
+
+def integrate_noise(freq, psd, f_lo, f_hi):
+    """rms from a PSD in V^2/Hz over f_lo..f_hi (trapezoid, band edges interpolated)."""
+    power = _integrate_band(freq, psd, f_lo, f_hi, "noise")
+    if power < 0:
+        raise ValueError(f"noise power over {f_lo:.6g} to {f_hi:.6g} Hz is negative ({power:.3g})")
+    return float(np.sqrt(power))
+
+
+def input_referred_rms(freq, out_psd, gain, f_lo, f_hi):
+    """Output PSD divided by |gain|^2 point by point, integrated to rms over f_lo..f_hi."""
+    gain = np.abs(np.broadcast_to(np.asarray(gain), np.shape(out_psd)))
+    if np.any(gain == 0):
+        raise ValueError("noise: zero gain cannot refer noise to the input")
+    return integrate_noise(freq, np.asarray(out_psd) / gain ** 2, f_lo, f_hi)
+
+
+# ---- Settling and currents ----------------------------------------------------------------------
+
+def settle_time(t, y, final, tol_abs, t0):
+    """Time after t0 from which y stays within final +- tol_abs to the end (last exit)."""
+    t, y = _check_record(t, y, "settling record")
+    after = t >= t0
+    t, y = t[after], y[after]
+    if t.size == 0:
+        raise ValueError(f"settling record ends before t0 = {t0:.6g} s")
+
+    outside = np.abs(y - final) > tol_abs
+    if outside[-1]:
+        raise ValueError(f"never settles within {tol_abs:.3g} of {final:.6g} by the end of the "
+                         f"record at {t[-1]:.6g} s (last value {y[-1]:.6g})")
+    if not outside.any():
+        return float(t[0] - t0)
+
+    # interpolated crossing of the band edge after the last exit
+    k = np.nonzero(outside)[0][-1]
+    edge = final + tol_abs if y[k] > final else final - tol_abs
+    crossing = t[k] + (t[k + 1] - t[k]) * (y[k] - edge) / (y[k] - y[k + 1])
+    return float(crossing - t0)
+
+
+def moving_mean_over_period(t, y, f_tone, t0, points=POINTS_PER_PERIOD):
+    """Window centres and means of y over one tone period, windows starting at or after t0."""
+    grid, samples = _period_grid(t, y, f_tone, t0, points)
+    means = np.convolve(samples, np.ones(points) / points, mode="valid")
+    return grid[:means.size] + 0.5 / f_tone - 0.5 / (f_tone * points), means
+
+
+def amplitude_per_period(t, y, f_tone, t0, points=POINTS_PER_PERIOD):
+    """Window centres and tone amplitudes, fitted over one period beside a cubic bias drift.
+
+    A bias that moves fast within one period still leaks into the amplitude. Where it does, y
+    can be half the difference of two runs with opposite tone phases, which holds no bias.
+    """
+    grid, samples = _period_grid(t, y, f_tone, t0, points)
+
+    # one design matrix serves every window, in the window's own time
+    offset = (np.arange(points) - 0.5 * (points - 1)) / points
+    angle = 2.0 * np.pi * offset
+    drift = [offset ** power for power in range(4)]
+    design = np.column_stack(drift + [np.cos(angle), np.sin(angle)])
+    windows = np.lib.stride_tricks.sliding_window_view(samples, points)
+    fit = windows @ np.linalg.pinv(design).T
+    centres = grid[:fit.shape[0]] + 0.5 / f_tone - 0.5 / (f_tone * points)
+    return centres, np.hypot(fit[:, -2], fit[:, -1])
+
+
+def _period_grid(t, y, f_tone, t0, points):
+    # samples at the middles of points equal steps, so the first window spans t0 .. t0 + 1/f_tone
+    t, y = _check_record(t, y, "settling record")
+    step = 1.0 / (f_tone * points)
+    count = int(np.floor((t[-1] - t0) / step * (1 + 1e-12)))
+    if count < points:
+        raise ValueError(f"record after t0 is shorter than one period at {f_tone:.6g} Hz")
+    return resample_uniform(t, y, f_tone * points, t0 + 0.5 * step, count)
+
+
+def bias_settle_time(t, y, f_tone, t0, tol_rel, final_periods=3):
+    """Settling time after t0 of the mean over one tone period, within tol_rel of the final mean.
+
+    The final mean is over the last final_periods whole periods. Each mean is timed at its
+    window's centre, so the earliest answer is half a period.
+    """
+    t, y = _check_record(t, y, "settling record")
+    _, _, final = tone_amplitude_phase(t, y, f_tone, t[-1] - final_periods / f_tone,
+                                       final_periods)
+    centres, means = moving_mean_over_period(t, y, f_tone, t0)
+    return settle_time(centres, means, final, tol_rel * abs(final), t0)
+
+
+def gain_settle_time(t, y, f_tone, t0, tol_db, final_periods=3):
+    """Settling time after t0 of the tone amplitude per period, within tol_db of the final one."""
+    t, y = _check_record(t, y, "settling record")
+    final, _, _ = tone_amplitude_phase(t, y, f_tone, t[-1] - final_periods / f_tone,
+                                       final_periods)
+    if final <= 1e-9 * np.max(np.abs(y)):
+        raise ValueError(f"no tone at {f_tone:.6g} Hz at the end of the record")
+    centres, amplitudes = amplitude_per_period(t, y, f_tone, t0)
+    with np.errstate(divide="ignore"):
+        error_db = 20.0 * np.log10(amplitudes / final)
+    error_db = np.where(np.isfinite(error_db), error_db, -1e3)
+    return settle_time(centres, error_db, 0.0, tol_db, t0)
+
+
+def mean_current(t, i, t_from, t_to):
+    """Time-weighted (trapezoid) mean of i over t_from..t_to."""
+    return _integrate_band(t, i, t_from, t_to, "current") / (t_to - t_from)
+
+
+def first_rise(t, v, level):
+    """Time at which v first rises through level, interpolated."""
+    t, v = _check_record(t, v, "logic record")
+    rising = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    if rising.size == 0:
+        raise ValueError(f"signal never rises through {level:.3g}")
+    k = rising[0]
+    return float(t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k]))
+
+
+# ---- Run-folder files ---------------------------------------------------------------------------
+# Each bench writes its files in its run folder with set wr_singlescale and set wr_vecnames, one
+# scale column first. Currents are written positive into the macro (e.g. let i_vdd = -i(Vvdd)),
+# and vectors are named with let, since wrdata takes "a -b" for one expression.
+#
+# kind   file                  vectors after the scale
+# thd    thd_out.txt           v(out)                                  real, time
+# ac     ac_out.txt            v(out)/v(src)                           complex, frequency
+# noise  noise_out.txt         onoise_spectrum, contributions          V^2/Hz (set sqrnoise)
+#        noise_gain.txt        v(out)/v(src)                           complex, frequency
+# psrr   psrr_out.txt          v(out)/v(vdd)                           complex, frequency
+# loop   loop_NAME.txt         T, the return ratio of loop NAME        complex, frequency
+# wake   wake_out.txt          en ready out src vdd i_vdd i_mic        real, time
+# pd     pd_out.txt            i_vdd                                   real, time
+#
+# In noise_out.txt every column whose name holds "mic" is the microphone model's and is removed;
+# every other column after onoise_spectrum is printed as its input-referred share.
+
+F_TONE = 1e3
+THD_PERIODS = 5
+FINAL_PERIODS = 3
+NOISE_BAND = (100.0, 10e3)
+PSRR_BAND = (100.0, 1e6)
+LOOPS = ("sense", "servo", "servo_boost", "buffer")
+PD_WINDOW = 100e-6
+
+
+def _figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def _measure_thd(run):
+    data = read_wrdata(run / "thd_out.txt", 1)
+    time, out = data.scale, data.vectors[0]
+    amplitude, _, _ = tone_amplitude_phase(time, out, F_TONE, time[-1] - THD_PERIODS / F_TONE,
+                                           THD_PERIODS)
+    _figure("thd_db", thd_db(time, out, F_TONE, THD_PERIODS))
+    _figure("out_rms_mv", amplitude / np.sqrt(2.0) * 1e3)
+
+
+def _measure_ac(run):
+    data = read_wrdata(run / "ac_out.txt", 1, complex_=True)
+    freq, gain = data.scale, data.vectors[0]
+    _figure("gain_db", gain_db_at(freq, gain, F_TONE))
+    _figure("f_low_hz", f_minus3db(freq, gain, F_TONE, "low"))
+    _figure("f_high_hz", f_minus3db(freq, gain, F_TONE, "high"))
+
+
+def _measure_noise(run):
+    spectra = read_wrdata(run / "noise_out.txt")
+    path = run / "noise_out.txt"
+    if spectra.names is None or "onoise_spectrum" not in spectra.names:
+        raise ValueError(f"{path}: needs wr_vecnames names without spaces, onoise_spectrum "
+                         "among them")
+    columns = dict(zip(spectra.names, spectra.vectors))
+    microphone = [name for name in spectra.names if "mic" in name]
+    if not microphone:
+        raise ValueError(f"{path}: no microphone contribution (a name holding 'mic') to remove")
+
+    freq = spectra.scale
+    gain_data = read_wrdata(run / "noise_gain.txt", 1, complex_=True)
+    gain_db = np.array([gain_db_at(gain_data.scale, gain_data.vectors[0], f) for f in freq])
+    gain = 10.0 ** (gain_db / 20.0)
+
+    mic_psd = sum(columns[name] for name in microphone)
+    band = NOISE_BAND
+    _figure("vn_in_uv", 1e6 * input_referred_rms(freq, columns["onoise_spectrum"] - mic_psd,
+                                                 gain, *band))
+    _figure("vn_mic_uv", 1e6 * input_referred_rms(freq, mic_psd, gain, *band))
+    for name in spectra.names:
+        if name != "onoise_spectrum" and name not in microphone:
+            label = re.sub(r"[^a-z0-9]+", "_", name.lower().removeprefix("onoise_")).strip("_")
+            _figure(f"vn_{label}_uv", 1e6 * input_referred_rms(freq, columns[name], gain, *band))
+
+
+def _measure_psrr(run):
+    data = read_wrdata(run / "psrr_out.txt", 1, complex_=True)
+    freq, supply_gain = data.scale, data.vectors[0]
+    worst, f_worst = worst_in_band(freq, supply_gain, *PSRR_BAND)
+    _figure("supply_gain_db", worst)
+    _figure("supply_gain_f_hz", f_worst)
+    _figure("supply_gain_1k_db", gain_db_at(freq, supply_gain, 1e3))
+    _figure("supply_gain_26m_db", gain_db_at(freq, supply_gain, 26e6))
+
+
+def _measure_loop(run):
+    for loop in LOOPS:
+        path = run / f"loop_{loop}.txt"
+        data = read_wrdata(path, 1, complex_=True)
+        f_unity, margin, crossings = phase_margin(data.scale, data.vectors[0])
+        if crossings > 1:
+            print(f"shoal_meas: note: {path}: |T| crosses 1 {crossings} times, the first "
+                  "downward crossing is reported", file=sys.stderr)
+        _figure(f"{loop}_pm_deg", margin)
+        _figure(f"{loop}_fu_hz", f_unity)
+
+
+def _measure_wake(run):
+    data = read_wrdata(run / "wake_out.txt", 7)
+    time = data.scale
+    enable, ready, out, source, vdd, i_vdd, i_mic = data.vectors
+    half = 0.5 * float(np.mean(vdd))
+    t_enable = first_rise(time, enable, half)
+    t_ready = first_rise(time, ready, half)
+    t_final = time[-1] - FINAL_PERIODS / F_TONE
+    if t_final < t_ready:
+        raise ValueError(f"{run / 'wake_out.txt'}: fewer than {FINAL_PERIODS} tone periods "
+                         "after READY")
+
+    # bias and gain after EN rises
+    centres, means = moving_mean_over_period(time, out, F_TONE, t_enable)
+    _, _, final_bias = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
+    if not centres[0] <= t_ready <= centres[-1]:
+        raise ValueError(f"READY at {t_ready:.6g} s lies outside the bias track")
+    release_error = np.interp(t_ready, centres, means) - final_bias
+    out_amplitude, _, _ = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
+    source_amplitude, _, _ = tone_amplitude_phase(time, source, F_TONE, t_final, FINAL_PERIODS)
+
+    _figure("t_bias_ms", 1e3 * bias_settle_time(time, out, F_TONE, t_enable, 0.01,
+                                                FINAL_PERIODS))
+    _figure("t_gain_ms", 1e3 * gain_settle_time(time, out, F_TONE, t_enable, 0.5,
+                                                FINAL_PERIODS))
+    _figure("t_ready_ms", 1e3 * (t_ready - t_enable))
+    _figure("release_error_pct", 100.0 * release_error / abs(final_bias))
+    _figure("gain_db", 20.0 * np.log10(out_amplitude / source_amplitude))
+    power = mean_current(time, vdd * (i_vdd - i_mic), t_final, time[-1])
+    _figure("p_active_uw", 1e6 * power)
+
+
+def _measure_pd(run):
+    data = read_wrdata(run / "pd_out.txt", 1)
+    time, i_vdd = data.scale, data.vectors[0]
+    _figure("i_pd_na", 1e9 * mean_current(time, i_vdd, time[-1] - PD_WINDOW, time[-1]))
+
+
+MEASUREMENTS = {
+    "thd": _measure_thd,
+    "ac": _measure_ac,
+    "noise": _measure_noise,
+    "psrr": _measure_psrr,
+    "loop": _measure_loop,
+    "wake": _measure_wake,
+    "pd": _measure_pd,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] not in MEASUREMENTS:
+        print(f"usage: python3 python/shoal_meas.py {{{','.join(MEASUREMENTS)}}} RUN_DIR",
+              file=sys.stderr)
+        return 2
+    run = Path(argv[1])
+    if not run.is_dir():
+        print(f"shoal_meas: error: {run}: no such run folder", file=sys.stderr)
+        return 1
+    try:
+        MEASUREMENTS[argv[0]](run)
+    except (OSError, ValueError) as error:
+        print(f"shoal_meas: error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,659 @@
+# ---- test_shoal_meas.py: known-answer tests of the bench measurements ---------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "python"))
+
+import shoal_meas as sm  # noqa: E402
+
+F_TONE = 1e3
+PERIOD = 1.0 / F_TONE
+
+
+# ---- Synthetic records --------------------------------------------------------------------------
+
+def jittered_time(t_stop, points_per_period, seed=1):
+    """Non-uniform transient time points, as a simulator's variable step gives."""
+    rng = np.random.default_rng(seed)
+    step = PERIOD / points_per_period
+    steps = step * rng.uniform(0.5, 1.5, int(1.2 * t_stop / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t_stop], t_stop)
+
+
+def log_grid(f_start, f_stop, per_decade):
+    decades = np.log10(f_stop / f_start)
+    return f_start * 10.0 ** (np.arange(int(round(decades * per_decade)) + 1) / per_decade)
+
+
+def band_pass(freq, f_low, f_high, gain=1.0):
+    s = 1j * freq
+    return gain * (s / f_low) / (1 + s / f_low) / (1 + s / f_high)
+
+
+def write_wrdata(path, scale, vectors, names, scale_name="time"):
+    """A wrdata file as ngspice writes it with wr_singlescale and wr_vecnames."""
+    header = [scale_name]
+    columns = [np.asarray(scale, dtype=float)]
+    for name, vector in zip(names, vectors):
+        vector = np.asarray(vector)
+        if np.iscomplexobj(vector):
+            header += [name, name]
+            columns += [vector.real, vector.imag]
+        else:
+            header += [name]
+            columns += [vector.astype(float)]
+    lines = [" " + " ".join(f"{name:<15s}" for name in header)]
+    lines += [" " + " ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_main(kind, run, capsys):
+    code = sm.main([kind, str(run)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+# ---- read_wrdata --------------------------------------------------------------------------------
+
+def test_read_transient_single_scale():
+    data = sm.read_wrdata(CASES / "tran_single.txt")
+    assert data.names == ["v(in)", "v(out)"]
+    assert data.scale[1] == pytest.approx(1e-7)
+    assert data.vectors[0][1] == pytest.approx(6.28318489e-04)
+    assert data.vectors[1][3] == pytest.approx(8.08754250e-08)
+
+
+def test_read_transient_pairs_matches_single_scale():
+    single = sm.read_wrdata(CASES / "tran_single.txt")
+    paired = sm.read_wrdata(CASES / "tran_paired.txt")
+    assert paired.names is None
+    assert len(paired.vectors) == 2
+    np.testing.assert_array_equal(paired.scale, single.scale)
+    np.testing.assert_array_equal(paired.vectors[1], single.vectors[1])
+
+
+def test_read_ac_complex_single_scale():
+    data = sm.read_wrdata(CASES / "ac_single.txt", complex_=True)
+    assert data.names == ["v(out)", "v(in)"]
+    assert data.vectors[0][0] == pytest.approx(9.06134483e-01 - 5.17582806e-02j)
+    np.testing.assert_array_equal(data.vectors[1], np.ones(3))
+
+
+def test_read_ac_complex_pairs():
+    data = sm.read_wrdata(CASES / "ac_paired.txt", 2, complex_=True)
+    np.testing.assert_array_equal(data.vectors[0], np.ones(4))
+    assert data.vectors[1][3] == pytest.approx(2.13267497e-01 - 3.85222685e-01j)
+
+
+def test_read_noise_contributions_add_to_total():
+    data = sm.read_wrdata(CASES / "noise_named.txt")
+    assert data.names[0] == "onoise_spectrum"
+    assert data.names[1] == "onoise_j.xmic.j1"
+    assert sum(data.vectors[1:]) == pytest.approx(data.vectors[0], rel=1e-6)
+
+
+def test_read_name_with_space_gives_no_names():
+    data = sm.read_wrdata(CASES / "ac_named_with_space.txt", 1, complex_=True)
+    assert data.names is None
+    assert data.vectors[0][2] == pytest.approx(6.85764977e-01 - 3.91136840e-01j)
+
+
+def test_read_complex_file_as_real_fails():
+    with pytest.raises(ValueError, match="complex vectors read as real"):
+        sm.read_wrdata(CASES / "ac_single.txt")
+
+
+def test_read_real_file_as_complex_fails():
+    with pytest.raises(ValueError, match="real vectors read as complex"):
+        sm.read_wrdata(CASES / "tran_single.txt", complex_=True)
+
+
+def test_read_wrong_vector_count_fails():
+    with pytest.raises(ValueError, match="tran_single.txt: 3 columns do not hold 3 real"):
+        sm.read_wrdata(CASES / "tran_single.txt", 3)
+
+
+def test_read_pairs_with_differing_scales_fail():
+    with pytest.raises(ValueError, match="paired_scale_mismatch.txt: the scale columns"):
+        sm.read_wrdata(CASES / "paired_scale_mismatch.txt", 2)
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="absent.txt"):
+        sm.read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "empty.txt: empty file"),
+    ("header_only.txt", "header_only.txt: names but no data rows"),
+    ("non_numeric.txt", "non_numeric.txt:4: non-numeric line"),
+    ("ragged.txt", "ragged.txt:3: 1 columns where the first row has 2"),
+    ("not_finite.txt", "not_finite.txt:2: non-finite value"),
+    ("blank_inside.txt", "blank_inside.txt:2: blank line inside the data"),
+])
+def test_read_garbled_file_fails(name, message):
+    with pytest.raises(ValueError, match=message):
+        sm.read_wrdata(CASES / name)
+
+
+# ---- resample_uniform ---------------------------------------------------------------------------
+
+def test_resample_ramp_linear_is_exact():
+    t = np.array([0.0, 0.3e-3, 1.0e-3, 2.0e-3])
+    grid, y = sm.resample_uniform(t, 5.0 * t + 1.0, 1e4)
+    assert grid.size == 21
+    assert grid[-1] == pytest.approx(2e-3)
+    np.testing.assert_allclose(y, 5.0 * grid + 1.0, rtol=1e-12)
+
+
+def test_resample_sine_cubic():
+    t = jittered_time(3e-3, 60)
+    grid, y = sm.resample_uniform(t, np.sin(2 * np.pi * F_TONE * t), 50e3, 1e-3, 50, "cubic")
+    assert grid[0] == 1e-3
+    np.testing.assert_allclose(y, np.sin(2 * np.pi * F_TONE * grid), atol=1e-5)
+
+
+def test_resample_outside_record_fails():
+    t = np.linspace(0, 1e-3, 11)
+    with pytest.raises(ValueError, match="outside the record"):
+        sm.resample_uniform(t, t, 1e4, 0.5e-3, 10)
+
+
+def test_resample_time_not_increasing_fails():
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        sm.resample_uniform([0.0, 1e-3, 1e-3, 2e-3], [0, 1, 2, 3], 1e4)
+
+
+# ---- tone_amplitude_phase and thd_db ------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0.7, -2.0])
+def test_tone_amplitude_phase_mean(phase):
+    t = jittered_time(6e-3, 100)
+    y = 0.9 + 0.05 * np.sin(2 * np.pi * F_TONE * t + phase) + 0.01 * np.sin(4 * np.pi * F_TONE * t)
+    amplitude, measured_phase, mean = sm.tone_amplitude_phase(t, y, F_TONE, 1.3e-3, 4)
+    assert amplitude == pytest.approx(0.05, rel=1e-5)
+    assert measured_phase == pytest.approx(phase, abs=1e-4)
+    assert mean == pytest.approx(0.9, abs=1e-7)
+
+
+def test_tone_beyond_record_fails():
+    t = jittered_time(3e-3, 100)
+    with pytest.raises(ValueError, match="outside the record"):
+        sm.tone_amplitude_phase(t, np.sin(2 * np.pi * F_TONE * t), F_TONE, 0.5e-3, 3)
+
+
+def distorted(t, harmonics):
+    y = 0.9 + 0.1 * np.sin(2 * np.pi * F_TONE * t)
+    for order, fraction in harmonics.items():
+        y = y + 0.1 * fraction * np.sin(2 * np.pi * order * F_TONE * t + 0.3 * order)
+    return y
+
+
+@pytest.mark.parametrize("harmonics, expected", [
+    ({2: 0.01}, -40.0),
+    ({2: 0.02}, -33.979),
+    ({2: 0.01, 3: 0.01}, -36.990),
+    ({2: 0.01, 10: 0.1}, -40.0),
+])
+def test_thd(harmonics, expected):
+    t = jittered_time(8e-3, 150)
+    assert sm.thd_db(t, distorted(t, harmonics), F_TONE, 5) == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_uses_last_periods_only():
+    t = jittered_time(10e-3, 150)
+    y = distorted(t, {2: 0.01})
+    early = t < 4.5e-3
+    y[early] = np.clip(y[early], 0.85, 0.95)
+    assert sm.thd_db(t, y, F_TONE, 5) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_without_tone_fails():
+    t = jittered_time(6e-3, 100)
+    with pytest.raises(ValueError, match="no tone"):
+        sm.thd_db(t, np.zeros_like(t), F_TONE, 5)
+
+
+# ---- Frequency responses ------------------------------------------------------------------------
+
+def test_gain_at_one_pole_corner():
+    freq = log_grid(10, 1e6, 20)
+    h = 4.0 / (1 + 1j * freq / 10e3)
+    assert sm.gain_db_at(freq, h, 1e3) == pytest.approx(20 * np.log10(4 / np.sqrt(1.01)), abs=1e-3)
+    assert sm.gain_db_at(freq, np.abs(h), 10e3) == pytest.approx(12.041 - 3.010, abs=0.01)
+
+
+def test_gain_outside_sweep_fails():
+    freq = log_grid(10, 1e4, 10)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        sm.gain_db_at(freq, np.ones_like(freq), 26e6)
+
+
+def exact_edge(h_of_f, f_ref, lo, hi):
+    level = abs(h_of_f(f_ref)) / np.sqrt(2)
+    return brentq(lambda f: abs(h_of_f(f)) - level, lo, hi)
+
+
+def test_minus3db_band_pass_edges():
+    freq = log_grid(1, 1e6, 20)
+    h = band_pass(freq, 100.0, 20e3, 4.0)
+    exact_low = exact_edge(lambda f: band_pass(f, 100.0, 20e3), 1e3, 10, 1e3)
+    exact_high = exact_edge(lambda f: band_pass(f, 100.0, 20e3), 1e3, 1e3, 1e6)
+    assert sm.f_minus3db(freq, h, 1e3, "low") == pytest.approx(exact_low, rel=0.01)
+    assert sm.f_minus3db(freq, h, 1e3, "high") == pytest.approx(exact_high, rel=0.01)
+    assert exact_low == pytest.approx(100.0, rel=0.02)
+    assert exact_high == pytest.approx(20e3, rel=0.02)
+
+
+def test_minus3db_one_pole():
+    freq = log_grid(10, 1e6, 10)
+    h = 1 / (1 + 1j * freq / 10e3)
+    assert sm.f_minus3db(freq, h, 100.0, "high") == pytest.approx(10e3, rel=0.01)
+    with pytest.raises(ValueError, match="never falls 3 dB .* low side"):
+        sm.f_minus3db(freq, h, 100.0, "low")
+
+
+def test_minus3db_bad_side_fails():
+    freq = log_grid(10, 1e6, 10)
+    with pytest.raises(ValueError, match="side must be"):
+        sm.f_minus3db(freq, np.ones_like(freq), 100.0, "upper")
+
+
+def two_peaks(freq, first, second):
+    peak = lambda f0, height: height / (1 + ((freq - f0) / (0.05 * f0)) ** 2)
+    return 0.01 * (1 + peak(1e3, first) + peak(100e3, second))
+
+
+@pytest.mark.parametrize("first, second, f_worst", [(9.0, 4.0, 1e3), (4.0, 9.0, 100e3)])
+def test_worst_in_band_picks_larger_peak(first, second, f_worst):
+    freq = log_grid(10, 1e8, 100)
+    worst, frequency = sm.worst_in_band(freq, two_peaks(freq, first, second), 100, 1e6)
+    assert frequency == pytest.approx(f_worst, rel=0.03)
+    assert worst == pytest.approx(20 * np.log10(0.1), abs=0.05)
+
+
+def test_worst_in_band_ignores_outside_and_takes_edge():
+    freq = log_grid(10, 1e8, 10)
+    response = 1e-3 * freq / 100.0
+    response[freq > 2e6] = 1.0
+    worst, frequency = sm.worst_in_band(freq, response, 100, 1.5e6)
+    assert frequency == 1.5e6
+    assert worst == pytest.approx(20 * np.log10(15.0), abs=0.01)
+
+
+def test_worst_band_outside_sweep_fails():
+    freq = log_grid(10, 1e5, 10)
+    with pytest.raises(ValueError, match="exceeds the sweep"):
+        sm.worst_in_band(freq, np.ones_like(freq), 100, 1e6)
+
+
+# ---- phase_margin -------------------------------------------------------------------------------
+
+def poles(freq, dc_gain, *corners):
+    loop = dc_gain * np.ones_like(freq, dtype=complex)
+    for corner in corners:
+        loop = loop / (1 + 1j * freq / corner)
+    return loop
+
+
+def exact_margin(dc_gain, *corners):
+    magnitude = lambda f: abs(poles(np.array([f]), dc_gain, *corners)[0])
+    unity = brentq(lambda f: magnitude(f) - 1, 1.0, 1e12)
+    return unity, 180.0 - sum(np.degrees(np.arctan(unity / c)) for c in corners)
+
+
+@pytest.mark.parametrize("corners", [(100.0, 150e3), (100.0, 40e3), (10.0, 10e3, 20e3)])
+def test_phase_margin_known_loops(corners):
+    freq = log_grid(0.1, 1e9, 10)
+    unity, margin, crossings = sm.phase_margin(freq, poles(freq, 1e3, *corners))
+    exact_unity, exact = exact_margin(1e3, *corners)
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert unity == pytest.approx(exact_unity, rel=0.01)
+    assert crossings == 1
+
+
+def test_phase_margin_of_unstable_loop_is_negative():
+    freq = log_grid(0.1, 1e9, 10)
+    unity, margin, _ = sm.phase_margin(freq, poles(freq, 1e4, 100.0, 2e3, 5e3))
+    assert margin == pytest.approx(exact_margin(1e4, 100.0, 2e3, 5e3)[1], abs=0.5)
+    assert margin < -20.0
+
+
+def test_phase_margin_reports_first_of_several_crossings():
+    freq = log_grid(0.1, 1e9, 40)
+    loop = poles(freq, 1e3, 100.0, 1e6)
+    resonance = 1 / (1 - (freq / 2e6) ** 2 + 1j * freq / 2e6 / 100)
+    unity, margin, crossings = sm.phase_margin(freq, loop * resonance)
+    assert crossings == 3
+    assert unity == pytest.approx(exact_margin(1e3, 100.0, 1e6)[0], rel=0.02)
+
+
+def test_phase_margin_without_crossing_fails():
+    freq = log_grid(0.1, 1e6, 10)
+    with pytest.raises(ValueError, match="never falls through 1"):
+        sm.phase_margin(freq, poles(freq, 1e6, 100.0, 1e9))
+
+
+def test_phase_margin_inverted_loop_fails():
+    freq = log_grid(0.1, 1e9, 10)
+    with pytest.raises(ValueError, match="return ratio"):
+        sm.phase_margin(freq, -poles(freq, 1e3, 100.0, 150e3))
+
+
+# ---- Noise --------------------------------------------------------------------------------------
+
+def test_white_noise_integrates_to_sqrt_s_b():
+    freq = log_grid(1, 1e6, 7)
+    psd = np.full_like(freq, 4e-16)
+    assert sm.integrate_noise(freq, psd, 100.0, 10e3) == pytest.approx(np.sqrt(4e-16 * 9900),
+                                                                         rel=1e-9)
+
+
+def test_flicker_noise_integrates_to_log_ratio():
+    freq = log_grid(1, 1e6, 200)
+    rms = sm.integrate_noise(freq, 1e-12 / freq, 100.0, 10e3)
+    assert rms == pytest.approx(np.sqrt(1e-12 * np.log(100)), rel=0.005)
+
+
+def test_noise_bands_add_in_power():
+    freq = log_grid(1, 1e6, 3)
+    psd = 1e-15 * (1 + 300 / freq)
+    low = sm.integrate_noise(freq, psd, 100.0, 777.0)
+    high = sm.integrate_noise(freq, psd, 777.0, 10e3)
+    assert low ** 2 + high ** 2 == pytest.approx(sm.integrate_noise(freq, psd, 100, 10e3) ** 2)
+
+
+@pytest.mark.parametrize("band", [(100.0, 2e6), (10e3, 100.0)])
+def test_noise_bad_band_fails(band):
+    freq = log_grid(1, 1e6, 3)
+    with pytest.raises(ValueError, match="band"):
+        sm.integrate_noise(freq, np.ones_like(freq), *band)
+
+
+def test_input_referred_divides_by_gain_squared():
+    freq = log_grid(1, 1e6, 5)
+    gain = band_pass(freq, 1e-3, 1e12, 4.0)
+    rms = sm.input_referred_rms(freq, np.full_like(freq, 16 * 1e-16), gain, 100, 10e3)
+    assert rms == pytest.approx(np.sqrt(1e-16 * 9900), rel=1e-6)
+    assert sm.input_referred_rms(freq, np.full_like(freq, 1e-16), 0.5, 100, 10e3) == \
+        pytest.approx(2 * np.sqrt(1e-16 * 9900), rel=1e-9)
+
+
+# ---- Settling -----------------------------------------------------------------------------------
+
+TAU = 100e-6
+T0 = 1e-3
+
+
+def test_settle_exponential_from_below_and_above():
+    t = np.linspace(0, 3e-3, 30001)
+    decay = np.exp(-np.clip(t - T0, 0, None) / TAU)
+    for y in (1 - decay, 1 + 0.5 * decay):
+        scale = 1.0 if y[0] < 1 else 0.5
+        expected = TAU * np.log(100 * scale)
+        assert sm.settle_time(t, y, 1.0, 0.01, T0) == pytest.approx(expected, rel=0.005)
+
+
+def test_settle_is_timed_by_last_exit():
+    t = np.linspace(0, 3e-3, 30001)
+    y = 1 - np.exp(-np.clip(t - T0, 0, None) / TAU)
+    glitch = (t > 2.0e-3) & (t < 2.05e-3)
+    y[glitch] += 0.05
+    assert sm.settle_time(t, y, 1.0, 0.01, T0) == pytest.approx(1.05e-3, abs=1e-6)
+
+
+def test_settle_ringing_is_not_first_entry():
+    t = np.linspace(0, 4e-3, 40001)
+    x = np.clip(t - T0, 0, None)
+    y = 1 - np.exp(-x / (3 * TAU)) * np.cos(2 * np.pi * 20e3 * x)
+    first_entry = t[np.argmax(np.abs(y - 1) <= 0.01)] - T0
+    settled = sm.settle_time(t, y, 1.0, 0.01, T0)
+    assert settled > first_entry + 5 * TAU
+    assert np.all(np.abs(y[t >= T0 + settled + 1e-7] - 1) <= 0.01)
+    assert np.abs(y[np.searchsorted(t, T0 + settled) - 2] - 1) > 0.01
+
+
+def test_settle_ignores_record_before_t0():
+    t = np.linspace(0, 2e-3, 2001)
+    y = np.where(t < T0, 0.0, 1.0)
+    assert sm.settle_time(t, y, 1.0, 0.01, T0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settle_never_fails():
+    t = np.linspace(0, 2e-3, 2001)
+    with pytest.raises(ValueError, match="never settles"):
+        sm.settle_time(t, 1 - np.exp(-t / 1e-3), 1.0, 0.01, 0.0)
+
+
+def window_factor(tau):
+    half = PERIOD / 2 / tau
+    return np.sinh(half) / half
+
+
+def test_bias_settle_through_tone():
+    tau = 0.5e-3
+    t = jittered_time(16e-3, 100)
+    x = np.clip(t - T0, 0, None)
+    y = 0.9 - 0.2 * np.exp(-x / tau) + 0.02 * np.sin(2 * np.pi * F_TONE * t)
+    expected = tau * np.log(0.2 * window_factor(tau) / (0.01 * 0.9))
+    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.01) == pytest.approx(expected, rel=0.01)
+    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.02) == \
+        pytest.approx(expected - tau * np.log(2), rel=0.01)
+
+
+def test_bias_settle_of_settled_record_is_half_period():
+    t = jittered_time(8e-3, 100)
+    y = 0.9 + 0.05 * np.sin(2 * np.pi * F_TONE * t)
+    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.01) == pytest.approx(PERIOD / 2, rel=1e-6)
+
+
+def test_gain_settle_of_growing_tone():
+    tau = 3e-3
+    t = jittered_time(40e-3, 100)
+    x = np.clip(t - T0, 0, None)
+    y = 0.9 + 0.01 * (1 - 0.5 * np.exp(-x / tau)) * np.sin(2 * np.pi * F_TONE * t)
+    expected = tau * np.log(0.5 / (1 - 10 ** (-0.5 / 20)))
+    assert sm.gain_settle_time(t, y, F_TONE, T0, 0.5) == pytest.approx(expected, rel=0.02)
+    assert sm.gain_settle_time(t, 2 * y, F_TONE, T0, 0.5) == pytest.approx(expected, rel=0.02)
+
+
+def test_gain_settle_ignores_bias_drift():
+    t = jittered_time(20e-3, 100)
+    x = np.clip(t - T0, 0, None)
+    y = 0.9 - 0.1 * np.exp(-x / 3e-3) + 0.01 * np.sin(2 * np.pi * F_TONE * t)
+    assert sm.gain_settle_time(t, y, F_TONE, T0, 0.5) == pytest.approx(PERIOD / 2, rel=1e-6)
+
+
+def test_gain_settle_without_tone_fails():
+    t = jittered_time(8e-3, 100)
+    with pytest.raises(ValueError, match="no tone"):
+        sm.gain_settle_time(t, np.full_like(t, 0.9), F_TONE, T0, 0.5)
+
+
+# ---- Currents and edges -------------------------------------------------------------------------
+
+def test_mean_current_is_time_weighted():
+    t = np.concatenate((np.linspace(0, 1e-3, 1001), np.linspace(1.001e-3, 2e-3, 10)))
+    i = np.where(t <= 1e-3, 1e-6, 0.0)
+    assert mean_exact(t, i) == pytest.approx(sm.mean_current(t, i, 0.0, 2e-3), rel=1e-12)
+    assert sm.mean_current(t, i, 0.0, 2e-3) == pytest.approx(0.5e-6, rel=0.001)
+
+
+def mean_exact(t, i):
+    return np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
+
+
+def test_mean_current_window_edges():
+    t = np.linspace(0, 1e-3, 11)
+    i = 10e-9 + 20e-6 * t
+    assert sm.mean_current(t, i, 0.25e-3, 0.87e-3) == pytest.approx(10e-9 + 20e-6 * 0.56e-3)
+    with pytest.raises(ValueError, match="exceeds the data"):
+        sm.mean_current(t, i, 0.5e-3, 2e-3)
+
+
+def test_first_rise():
+    t = np.linspace(0, 1e-3, 101)
+    v = np.where(t < 0.3e-3, 0.0, 1.8)
+    assert sm.first_rise(t, v, 0.9) == pytest.approx(0.295e-3)
+    with pytest.raises(ValueError, match="never rises"):
+        sm.first_rise(t, 1.8 - v, 2.0)
+
+
+# ---- Post-script --------------------------------------------------------------------------------
+
+def write_ac_run(run):
+    freq = log_grid(0.1, 1e9, 20)
+    write_wrdata(run / "ac_out.txt", freq, [band_pass(freq, 100.0, 20e3, 4.0)], ["gain"],
+                 "frequency")
+
+
+def test_main_ac(tmp_path, capsys):
+    write_ac_run(tmp_path)
+    code, figures, _ = run_main("ac", tmp_path, capsys)
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(abs(band_pass(1e3, 100.0, 20e3, 4.0))),
+                                               abs=0.01)
+    assert figures["f_low_hz"] == pytest.approx(100.0, rel=0.02)
+    assert figures["f_high_hz"] == pytest.approx(20e3, rel=0.02)
+
+
+def test_main_psrr(tmp_path, capsys):
+    freq = log_grid(1, 1e9, 20)
+    supply_gain = two_peaks(freq, 4.0, 9.0)
+    write_wrdata(tmp_path / "psrr_out.txt", freq, [supply_gain + 0j], ["psrr"], "frequency")
+    code, figures, _ = run_main("psrr", tmp_path, capsys)
+    assert code == 0
+    assert figures["supply_gain_db"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["supply_gain_f_hz"] == pytest.approx(100e3, rel=0.02)
+    assert figures["supply_gain_1k_db"] == pytest.approx(20 * np.log10(0.05), abs=0.05)
+    assert figures["supply_gain_26m_db"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_main_noise_removes_microphone(tmp_path, capsys):
+    freq = log_grid(1, 1e6, 10)
+    circuit, servo, microphone = 4e-16, 1e-16, 9e-16
+    gain = band_pass(freq, 1e-3, 1e12, 4.0)
+    spectra = [16 * (circuit + microphone) * np.ones_like(freq), 16 * servo * np.ones_like(freq),
+               16 * microphone * np.ones_like(freq)]
+    write_wrdata(tmp_path / "noise_out.txt", freq, spectra,
+                 ["onoise_spectrum", "servo", "onoise_j.xmic.j1"], "frequency")
+    write_wrdata(tmp_path / "noise_gain.txt", freq, [gain], ["gain"], "frequency")
+    code, figures, _ = run_main("noise", tmp_path, capsys)
+    assert code == 0
+    assert figures["vn_in_uv"] == pytest.approx(1e6 * np.sqrt(circuit * 9900), rel=1e-4)
+    assert figures["vn_mic_uv"] == pytest.approx(1e6 * np.sqrt(microphone * 9900), rel=1e-4)
+    assert figures["vn_servo_uv"] == pytest.approx(1e6 * np.sqrt(servo * 9900), rel=1e-4)
+
+
+def test_main_noise_without_microphone_fails(tmp_path, capsys):
+    freq = log_grid(1, 1e6, 10)
+    write_wrdata(tmp_path / "noise_out.txt", freq, [np.ones_like(freq)], ["onoise_spectrum"],
+                 "frequency")
+    write_wrdata(tmp_path / "noise_gain.txt", freq, [freq + 0j], ["gain"], "frequency")
+    code, _, error = run_main("noise", tmp_path, capsys)
+    assert code == 1
+    assert "no microphone contribution" in error
+
+
+def test_main_loop(tmp_path, capsys):
+    freq = log_grid(0.1, 1e9, 10)
+    corners = {"sense": 150e3, "servo": 40e3, "servo_boost": 80e3, "buffer": 1e6}
+    for loop, corner in corners.items():
+        write_wrdata(tmp_path / f"loop_{loop}.txt", freq, [poles(freq, 1e3, 100.0, corner)],
+                     ["t"], "frequency")
+    code, figures, _ = run_main("loop", tmp_path, capsys)
+    assert code == 0
+    for loop, corner in corners.items():
+        assert figures[f"{loop}_pm_deg"] == pytest.approx(exact_margin(1e3, 100.0, corner)[1],
+                                                          abs=0.5)
+
+
+def test_main_thd(tmp_path, capsys):
+    t = jittered_time(8e-3, 150)
+    write_wrdata(tmp_path / "thd_out.txt", t, [distorted(t, {2: 0.01})], ["out"])
+    code, figures, _ = run_main("thd", tmp_path, capsys)
+    assert code == 0
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["out_rms_mv"] == pytest.approx(100 / np.sqrt(2), rel=1e-4)
+
+
+def test_main_wake(tmp_path, capsys):
+    t = jittered_time(8e-3, 100)
+    t_enable, t_ready, tau = 0.2e-3, 1.3e-3, 0.5e-3
+    x = np.clip(t - t_enable, 0, None)
+    source = 10e-3 * np.sqrt(2) * np.sin(2 * np.pi * F_TONE * t)
+    out = 0.9 - 0.05 * np.exp(-x / tau) + 4 * source
+    vdd = np.full_like(t, 1.8)
+    i_mic = np.where(t < t_enable, 0.0, 20e-6)
+    i_vdd = i_mic + np.where(t < t_enable, 50e-9, 10e-6)
+    vectors = [np.where(t < t_enable, 0.0, 1.8), np.where(t < t_ready, 0.0, 1.8), out, source,
+               vdd, i_vdd, i_mic]
+    write_wrdata(tmp_path / "wake_out.txt", t, vectors,
+                 ["en", "ready", "out", "src", "vdd", "i_vdd", "i_mic"])
+    code, figures, _ = run_main("wake", tmp_path, capsys)
+    assert code == 0
+    expected_bias = tau * np.log(0.05 * window_factor(tau) / 0.009)
+    assert figures["t_bias_ms"] == pytest.approx(1e3 * expected_bias, rel=0.01)
+    assert figures["t_gain_ms"] == pytest.approx(0.5, rel=0.01)
+    assert figures["t_ready_ms"] == pytest.approx(1.1, rel=0.01)
+    release = -0.05 * np.exp(-(t_ready - t_enable) / tau) * window_factor(tau) / 0.9
+    assert figures["release_error_pct"] == pytest.approx(100 * release, rel=0.02)
+    assert figures["gain_db"] == pytest.approx(12.041, abs=0.01)
+    assert figures["p_active_uw"] == pytest.approx(18.0, rel=1e-6)
+
+
+def test_main_pd(tmp_path, capsys):
+    t = np.linspace(0, 1e-3, 1001)
+    i_vdd = np.where(t < 0.8e-3, 1e-6, 50e-9)
+    write_wrdata(tmp_path / "pd_out.txt", t, [i_vdd], ["i_vdd"])
+    code, figures, _ = run_main("pd", tmp_path, capsys)
+    assert code == 0
+    assert figures["i_pd_na"] == pytest.approx(50.0, rel=0.01)
+
+
+def test_main_missing_file_fails(tmp_path, capsys):
+    code, figures, error = run_main("loop", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "loop_sense.txt" in error
+
+
+def test_main_garbled_file_fails(tmp_path, capsys):
+    write_ac_run(tmp_path)
+    path = tmp_path / "ac_out.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5][:20]
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_main("ac", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "ac_out.txt:6:" in error
+
+
+def test_main_usage(tmp_path, capsys):
+    assert sm.main(["fft", str(tmp_path)]) == 2
+    assert sm.main(["ac", str(tmp_path / "absent")]) == 1
+    assert "usage" in capsys.readouterr().err
+
+
+def test_post_script_command_line(tmp_path):
+    write_ac_run(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "python" / "shoal_meas.py"), "ac",
+                             str(tmp_path)], capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["gain_db", "f_low_hz", "f_high_hz"]
+    assert all(np.isfinite(float(line.split(" = ")[1])) for line in lines)
