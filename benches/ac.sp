@@ -38,6 +38,8 @@ let gain_rf_db = 20*log10(v(rfr)/1u/20k)
 echo "op_out_err_mv = $&out_err_mv"
 echo "op_i_m1_ua = $&i_m1_ua"
 echo "gain_rf_db = $&gain_rf_db"
+echo "gain_rf_db = $&gain_rf_db" > ac_ref.txt
+echo "op_out_err_mv = $&out_err_mv" >> ac_ref.txt
 if abs(out_err_mv) < 50 & i_m1_ua > 10 & i_m1_ua < 40
   ac dec 40 1 100meg
   let h = v(out)/v(src)

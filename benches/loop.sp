@@ -85,6 +85,14 @@ if abs(out_err_mv) < 50 & i_m1_ua > 10 & i_m1_ua < 40
   * servo loop, boosted
   alter VBO dc = $vdd_dc
   op
+  let boost_out_err_mv = 1e3*(v(out) - v(vrefq))
+  let boost_i_m1_ua = 1e6*(i(VIM) + (v(out) - v(mic))/80k)
+  echo "op_boost_out_err_mv = $&boost_out_err_mv"
+  echo "op_boost_i_m1_ua = $&boost_i_m1_ua"
+  if abs(boost_out_err_mv) > 50 | boost_i_m1_ua < 10 | boost_i_m1_ua > 40
+    echo "op assertion failed with BOOST high: OUT - VREFQ or I(M1) out of range"
+    quit 1
+  end
   alter VXV acmag=1
   ac dec 20 0.01 10meg
   let v1 = v(vg)

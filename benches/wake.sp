@@ -38,10 +38,12 @@ let en = v(en)
 let ready = v(ready)
 let out = v(out)
 let src = v(src)
-let vddv = v(vdd)
 let i_vdd = -i(VDD)
 let i_mic = i(VIM)
 let vrefq = v(xdut.vrefq)
-wrdata wake_out.txt en ready out src vddv i_vdd i_mic vrefq
+wrdata wake_out.txt en ready out src vdd i_vdd i_mic vrefq
+let rf_end = v(rfr)[length(v(rfr))-1]
+let gain_rf_db = 20*log10(rf_end/1u/20k)
+echo "gain_rf_db = $&gain_rf_db" > wake_ref.txt
 .endc
 .end

@@ -41,16 +41,10 @@ XOSA  SS   IREF SSM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd
 XOSB  SSM  IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XOSC  IBS  VNC  SS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* cascode bias of M1, 250 nA
-* low-voltage cascode bias: an M1 replica in triode (gate on VPC, three 7 um devices in series)
-* under a diode-connected cascode replica at the cascode's current density; M1 keeps 55 to
-* 145 mV above its saturation voltage and the cascode 70 to 380 mV over the three corners
+* cascode bias sink, 250 nA
+* pulled out of the VPC follower in mic_source, which sets VPC one NMOS Vgs below VG
 XOP   SP   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XOPC  VPC  VNC  SP  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XPC1A PCA  VPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPC1B PCB  VPC  PCA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPC1C PC1  VPC  PCB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPC2  VPC  VPC  PC1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * gate coupled to VDD, with M1's cascode
 XCPC  VPC  VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * power-down: cascode of M1 off

@@ -2,10 +2,15 @@
 .subckt mic_source MIC VG VPC PRESET PRESET_B IPR VDD VSS
 
 * main source
-* lvt for VG headroom at ss 1.62 V; W/L 4 keeps gm1 near 95 uS at 20 uA (noise)
-XM1   NC  VG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=4.64 pd=17.2 ps=17.2
+* lvt for VG headroom at ss 1.62 V; W/L 4 keeps gm1 near 95 uS at 20 uA (noise); 8 um long for
+* flicker noise and output resistance
+XM1   NC  VG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=8 ad=13.9 as=13.9 pd=50.3 ps=50.3
 * cascode, long for output resistance (supply rejection), low Vdsat for headroom
 XMC   MIC VPC NC  VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=41.2 ps=41.2
+* cascode gate follows VG one NMOS Vgs down (250 nA pulled out of VPC by bias_gen): M1's drain
+* voltage then tracks its own Vsg, and VPC is as quiet as VG; body tied to source in its own
+* p-well over deep n-well, so VPC follows VDD with VG (no body effect)
+XMF   VDD VG  VPC VPC sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * integrating capacitor, VG on the middle plates
 * 2 x 40 pF: f_c near 15 Hz with the servo's 70 pA tail, kT/C noise within budget

@@ -420,20 +420,21 @@ def first_rise(t, v, level):
 # ---- Run-folder files ---------------------------------------------------------------------------
 # Each bench writes its files in its run folder with set wr_singlescale and set wr_vecnames, one
 # scale column first. Currents are written positive into the macro (e.g. let i_vdd = -i(Vvdd)),
-# and vectors are named with let, since wrdata takes "a -b" for one expression.
+# and vectors are named with let, since wrdata takes "a -b" for one expression. Single values
+# from an operating point go in NAME_ref.txt as "name = number" lines (ngspice echo).
 #
-# kind   file                  vectors after the scale
+# kind   file                  contents
 # thd    thd_out.txt           v(out)                                  real, time
 # ac     ac_out.txt            v(out)/v(src)                           complex, frequency
-# noise  noise_out.txt         onoise_spectrum, contributions          V^2/Hz (set sqrnoise)
+#        ac_ref.txt            gain_rf_db, op_out_err_mv
+# noise  noise_out.txt         the noise1 plot: onoise_spectrum and every contribution, V^2/Hz
 #        noise_gain.txt        v(out)/v(src)                           complex, frequency
 # psrr   psrr_out.txt          v(out)/v(vdd)                           complex, frequency
 # loop   loop_NAME.txt         T, the return ratio of loop NAME        complex, frequency
-# wake   wake_out.txt          en ready out src vdd i_vdd i_mic        real, time
+# wake   wake_out.txt          en ready out src vdd i_vdd i_mic vrefq  real, time
+#        wake_ref.txt          gain_rf_db
+# range  range_lo.txt, range_hi.txt, as wake_out.txt, and range_ref.txt (gain_rf_db)
 # pd     pd_out.txt            i_vdd                                   real, time
-#
-# In noise_out.txt every column whose name holds "mic" is the microphone model's and is removed;
-# every other column after onoise_spectrum is printed as its input-referred share.
 
 F_TONE = 1e3
 THD_PERIODS = 5
@@ -442,10 +443,40 @@ NOISE_BAND = (100.0, 10e3)
 PSRR_BAND = (100.0, 1e6)
 LOOPS = ("sense", "servo", "servo_boost", "buffer")
 PD_WINDOW = 100e-6
+WAKE_VECTORS = ("en", "ready", "out", "src", "vdd", "i_vdd", "i_mic", "vrefq")
+
+# noise contributions by owner: the core's instances, then the bench's own elements
+NOISE_OWNERS = {
+    "xdut.xsense.": "sense_amp", "xdut.xservo.": "servo_ota", "xdut.xsrc.": "mic_source",
+    "xdut.xref.": "ref_buf", "xdut.xbias.": "bias_gen",
+    "xmic.": "microphone", "rrfn": "sense_amp", "rref": "vref_source", "xrfr.": "rf_replica",
+}
+NOISE_SUM_TOLERANCE = 1e-3
 
 
 def _figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def read_figures(path, names):
+    """Values of "name = number" lines in path; every name asked for must be there, once."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not match or not _is_number(match[2]):
+            raise ValueError(f"{path}:{number}: not a 'name = number' line: {line!r}")
+        if match[1] in values:
+            raise ValueError(f"{path}:{number}: {match[1]} given twice")
+        values[match[1]] = float(match[2])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return values
 
 
 def _measure_thd(run):
@@ -459,37 +490,62 @@ def _measure_thd(run):
 
 def _measure_ac(run):
     data = read_wrdata(run / "ac_out.txt", 1, complex_=True)
+    ref = read_figures(run / "ac_ref.txt", ("gain_rf_db", "op_out_err_mv"))
     freq, gain = data.scale, data.vectors[0]
-    _figure("gain_db", gain_db_at(freq, gain, F_TONE))
+    gain_db = gain_db_at(freq, gain, F_TONE)
+    _figure("gain_db", gain_db)
     _figure("f_low_hz", f_minus3db(freq, gain, F_TONE, "low"))
     _figure("f_high_hz", f_minus3db(freq, gain, F_TONE, "high"))
+    _figure("gain_track_db", abs(gain_db - ref["gain_rf_db"]))
+    _figure("bias_offset_mv", abs(ref["op_out_err_mv"]))
+
+
+def noise_device_totals(names):
+    """The contributions that are a device's total, not one of its parts (name.id, name_thermal)."""
+    contributions = [name for name in names
+                     if name.startswith("onoise") and name != "onoise_spectrum"]
+    present = set(contributions)
+    return [name for name in contributions
+            if not any(name != other and name.startswith(other) and name[len(other)] in "._"
+                       for other in present)]
+
+
+def noise_owner(name):
+    body = re.sub(r"^onoise[._](?:[a-z]\.)?", "", name)
+    for prefix, owner in NOISE_OWNERS.items():
+        if body.startswith(prefix) or body == prefix:
+            return owner
+    raise ValueError(f"noise contribution {name!r} belongs to no known block or bench part")
 
 
 def _measure_noise(run):
-    spectra = read_wrdata(run / "noise_out.txt")
     path = run / "noise_out.txt"
+    spectra = read_wrdata(path)
     if spectra.names is None or "onoise_spectrum" not in spectra.names:
         raise ValueError(f"{path}: needs wr_vecnames names without spaces, onoise_spectrum "
                          "among them")
     columns = dict(zip(spectra.names, spectra.vectors))
-    microphone = [name for name in spectra.names if "mic" in name]
-    if not microphone:
-        raise ValueError(f"{path}: no microphone contribution (a name holding 'mic') to remove")
+    devices = noise_device_totals(spectra.names)
+    total = columns["onoise_spectrum"]
+    summed = sum(columns[name] for name in devices) if devices else np.zeros_like(total)
+    if np.max(np.abs(summed - total) / total) > NOISE_SUM_TOLERANCE:
+        raise ValueError(f"{path}: the device contributions do not add up to onoise_spectrum")
+
+    shares = {}
+    for name in devices:
+        owner = noise_owner(name)
+        shares[owner] = shares.get(owner, 0.0) + columns[name]
+    if "microphone" not in shares:
+        raise ValueError(f"{path}: no microphone contribution (xmic) to remove")
 
     freq = spectra.scale
     gain_data = read_wrdata(run / "noise_gain.txt", 1, complex_=True)
     gain_db = np.array([gain_db_at(gain_data.scale, gain_data.vectors[0], f) for f in freq])
     gain = 10.0 ** (gain_db / 20.0)
-
-    mic_psd = sum(columns[name] for name in microphone)
     band = NOISE_BAND
-    _figure("vn_in_uv", 1e6 * input_referred_rms(freq, columns["onoise_spectrum"] - mic_psd,
-                                                 gain, *band))
-    _figure("vn_mic_uv", 1e6 * input_referred_rms(freq, mic_psd, gain, *band))
-    for name in spectra.names:
-        if name != "onoise_spectrum" and name not in microphone:
-            label = re.sub(r"[^a-z0-9]+", "_", name.lower().removeprefix("onoise_")).strip("_")
-            _figure(f"vn_{label}_uv", 1e6 * input_referred_rms(freq, columns[name], gain, *band))
+    _figure("vn_in_uv", 1e6 * input_referred_rms(freq, total - shares["microphone"], gain, *band))
+    for owner in sorted(shares):
+        _figure(f"vn_{owner}_uv", 1e6 * input_referred_rms(freq, shares[owner], gain, *band))
 
 
 def _measure_psrr(run):
@@ -514,36 +570,54 @@ def _measure_loop(run):
         _figure(f"{loop}_fu_hz", f_unity)
 
 
-def _measure_wake(run):
-    data = read_wrdata(run / "wake_out.txt", 7)
+def wake_figures(path, gain_rf_db):
+    """Figures of one wake-up record (WAKE_VECTORS), as a dict."""
+    data = read_wrdata(path, len(WAKE_VECTORS))
+    if data.names is not None and tuple(data.names) != WAKE_VECTORS:
+        raise ValueError(f"{path}: vectors {data.names}, expected {WAKE_VECTORS}")
     time = data.scale
-    enable, ready, out, source, vdd, i_vdd, i_mic = data.vectors
-    half = 0.5 * float(np.mean(vdd))
+    enable, ready, out, source, vdd, i_vdd, i_mic, vrefq = data.vectors
+    half = 0.5 * float(np.max(vdd))
     t_enable = first_rise(time, enable, half)
     t_ready = first_rise(time, ready, half)
     t_final = time[-1] - FINAL_PERIODS / F_TONE
     if t_final < t_ready:
-        raise ValueError(f"{run / 'wake_out.txt'}: fewer than {FINAL_PERIODS} tone periods "
-                         "after READY")
+        raise ValueError(f"{path}: fewer than {FINAL_PERIODS} tone periods after READY")
 
     # bias and gain after EN rises
     centres, means = moving_mean_over_period(time, out, F_TONE, t_enable)
-    _, _, final_bias = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
-    if not centres[0] <= t_ready <= centres[-1]:
-        raise ValueError(f"READY at {t_ready:.6g} s lies outside the bias track")
-    release_error = np.interp(t_ready, centres, means) - final_bias
-    out_amplitude, _, _ = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
+    out_amplitude, _, final_bias = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
     source_amplitude, _, _ = tone_amplitude_phase(time, source, F_TONE, t_final, FINAL_PERIODS)
+    _, _, final_vrefq = tone_amplitude_phase(time, vrefq, F_TONE, t_final, FINAL_PERIODS)
+    release_error = np.interp(t_ready, centres, means) - final_bias
+    gain_db = 20.0 * np.log10(out_amplitude / source_amplitude)
+    return {
+        "t_bias_ms": 1e3 * bias_settle_time(time, out, F_TONE, t_enable, 0.01, FINAL_PERIODS),
+        "t_gain_ms": 1e3 * gain_settle_time(time, out, F_TONE, t_enable, 0.5, FINAL_PERIODS),
+        "t_ready_ms": 1e3 * (t_ready - t_enable),
+        "release_error_pct": 100.0 * release_error / abs(final_bias),
+        "gain_db": gain_db,
+        "gain_track_db": abs(gain_db - gain_rf_db),
+        "bias_offset_mv": 1e3 * abs(final_bias - final_vrefq),
+        "p_active_uw": 1e6 * mean_current(time, vdd * (i_vdd - i_mic), t_final, time[-1]),
+    }
 
-    _figure("t_bias_ms", 1e3 * bias_settle_time(time, out, F_TONE, t_enable, 0.01,
-                                                FINAL_PERIODS))
-    _figure("t_gain_ms", 1e3 * gain_settle_time(time, out, F_TONE, t_enable, 0.5,
-                                                FINAL_PERIODS))
-    _figure("t_ready_ms", 1e3 * (t_ready - t_enable))
-    _figure("release_error_pct", 100.0 * release_error / abs(final_bias))
-    _figure("gain_db", 20.0 * np.log10(out_amplitude / source_amplitude))
-    power = mean_current(time, vdd * (i_vdd - i_mic), t_final, time[-1])
-    _figure("p_active_uw", 1e6 * power)
+
+def _measure_wake(run):
+    ref = read_figures(run / "wake_ref.txt", ("gain_rf_db",))
+    for name, value in wake_figures(run / "wake_out.txt", ref["gain_rf_db"]).items():
+        _figure(name, value)
+
+
+def _measure_range(run):
+    ref = read_figures(run / "range_ref.txt", ("gain_rf_db",))
+    runs = {case: wake_figures(run / f"range_{case}.txt", ref["gain_rf_db"])
+            for case in ("lo", "hi")}
+    for case, figures in runs.items():
+        for name in ("bias_offset_mv", "gain_track_db", "t_bias_ms", "t_gain_ms"):
+            _figure(f"{name}_{case}", figures[name])
+    for name in ("bias_offset_mv", "gain_track_db", "t_bias_ms", "t_gain_ms"):
+        _figure(name, max(figures[name] for figures in runs.values()))
 
 
 def _measure_pd(run):
@@ -559,6 +633,7 @@ MEASUREMENTS = {
     "psrr": _measure_psrr,
     "loop": _measure_loop,
     "wake": _measure_wake,
+    "range": _measure_range,
     "pd": _measure_pd,
 }
 

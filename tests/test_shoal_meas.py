@@ -514,10 +514,11 @@ def test_first_rise():
 
 # ---- Post-script --------------------------------------------------------------------------------
 
-def write_ac_run(run):
+def write_ac_run(run, gain_rf_db=12.5, op_out_err_mv=-7.0):
     freq = log_grid(0.1, 1e9, 20)
     write_wrdata(run / "ac_out.txt", freq, [band_pass(freq, 100.0, 20e3, 4.0)], ["gain"],
                  "frequency")
+    (run / "ac_ref.txt").write_text(f"gain_rf_db = {gain_rf_db}\nop_out_err_mv = {op_out_err_mv}\n")
 
 
 def test_main_ac(tmp_path, capsys):
@@ -528,6 +529,44 @@ def test_main_ac(tmp_path, capsys):
                                                abs=0.01)
     assert figures["f_low_hz"] == pytest.approx(100.0, rel=0.02)
     assert figures["f_high_hz"] == pytest.approx(20e3, rel=0.02)
+    assert figures["gain_track_db"] == pytest.approx(12.5 - figures["gain_db"], abs=1e-4)
+    assert figures["bias_offset_mv"] == pytest.approx(7.0)
+
+
+def test_main_ac_tracks_in_both_directions(tmp_path, capsys):
+    write_ac_run(tmp_path, gain_rf_db=11.0, op_out_err_mv=7.0)
+    _, low, _ = run_main("ac", tmp_path, capsys)
+    write_ac_run(tmp_path, gain_rf_db=13.0, op_out_err_mv=-7.0)
+    _, high, _ = run_main("ac", tmp_path, capsys)
+    assert low["gain_track_db"] == pytest.approx(low["gain_db"] - 11.0, abs=1e-4)
+    assert high["gain_track_db"] == pytest.approx(13.0 - high["gain_db"], abs=1e-4)
+    assert low["bias_offset_mv"] == high["bias_offset_mv"] == pytest.approx(7.0)
+
+
+def test_main_ac_without_reference_fails(tmp_path, capsys):
+    write_ac_run(tmp_path)
+    (tmp_path / "ac_ref.txt").write_text("gain_rf_db = 12.0\n")
+    code, figures, error = run_main("ac", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "no value for op_out_err_mv" in error
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gain_rf_db = twelve\n", "not a 'name = number' line"),
+    ("gain_rf_db = 12\ngain_rf_db = 13\n", "given twice"),
+    ("gain_rf_db 12\n", "not a 'name = number' line"),
+])
+def test_read_figures_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "ref.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        sm.read_figures(path, ("gain_rf_db",))
+
+
+def test_read_figures_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="ref.txt"):
+        sm.read_figures(tmp_path / "ref.txt", ("gain_rf_db",))
 
 
 def test_main_psrr(tmp_path, capsys):
@@ -542,30 +581,55 @@ def test_main_psrr(tmp_path, capsys):
     assert figures["supply_gain_26m_db"] == pytest.approx(-40.0, abs=0.05)
 
 
-def test_main_noise_removes_microphone(tmp_path, capsys):
+SERVO_DEVICE = "onoise.m.xdut.xservo.xmna.msky130_fd_pr__nfet_01v8"
+SENSE_DEVICE = "onoise.m.xdut.xsense.xm1.msky130_fd_pr__pfet_01v8_lvt"
+MIC_DEVICE = "onoise_r.xmic.rs"
+
+
+def write_noise_run(run, names, psds, total=None):
     freq = log_grid(1, 1e6, 10)
-    circuit, servo, microphone = 4e-16, 1e-16, 9e-16
     gain = band_pass(freq, 1e-3, 1e12, 4.0)
-    spectra = [16 * (circuit + microphone) * np.ones_like(freq), 16 * servo * np.ones_like(freq),
-               16 * microphone * np.ones_like(freq)]
-    write_wrdata(tmp_path / "noise_out.txt", freq, spectra,
-                 ["onoise_spectrum", "servo", "onoise_j.xmic.j1"], "frequency")
-    write_wrdata(tmp_path / "noise_gain.txt", freq, [gain], ["gain"], "frequency")
+    spectra = [16 * psd * np.ones_like(freq) for psd in psds]
+    total = 16 * (sum(psds) if total is None else total) * np.ones_like(freq)
+    write_wrdata(run / "noise_out.txt", freq, [total] + spectra, ["onoise_spectrum"] + names,
+                 "frequency")
+    write_wrdata(run / "noise_gain.txt", freq, [gain], ["gain"], "frequency")
+
+
+def test_main_noise_groups_blocks_and_removes_microphone(tmp_path, capsys):
+    servo, sense, microphone = 1e-16, 3e-16, 9e-16
+    # a device's parts (.id, _thermal) come beside its total and are not added again
+    write_noise_run(tmp_path, [SERVO_DEVICE, SERVO_DEVICE + ".id", SENSE_DEVICE, "onoise_rrfn",
+                               MIC_DEVICE, MIC_DEVICE + "_thermal"],
+                    [servo, servo, sense / 2, sense / 2, microphone, microphone],
+                    total=servo + sense + microphone)
     code, figures, _ = run_main("noise", tmp_path, capsys)
     assert code == 0
-    assert figures["vn_in_uv"] == pytest.approx(1e6 * np.sqrt(circuit * 9900), rel=1e-4)
-    assert figures["vn_mic_uv"] == pytest.approx(1e6 * np.sqrt(microphone * 9900), rel=1e-4)
-    assert figures["vn_servo_uv"] == pytest.approx(1e6 * np.sqrt(servo * 9900), rel=1e-4)
+    assert figures["vn_in_uv"] == pytest.approx(1e6 * np.sqrt((servo + sense) * 9900), rel=1e-4)
+    assert figures["vn_microphone_uv"] == pytest.approx(1e6 * np.sqrt(microphone * 9900), rel=1e-4)
+    assert figures["vn_servo_ota_uv"] == pytest.approx(1e6 * np.sqrt(servo * 9900), rel=1e-4)
+    assert figures["vn_sense_amp_uv"] == pytest.approx(1e6 * np.sqrt(sense * 9900), rel=1e-4)
 
 
 def test_main_noise_without_microphone_fails(tmp_path, capsys):
-    freq = log_grid(1, 1e6, 10)
-    write_wrdata(tmp_path / "noise_out.txt", freq, [np.ones_like(freq)], ["onoise_spectrum"],
-                 "frequency")
-    write_wrdata(tmp_path / "noise_gain.txt", freq, [freq + 0j], ["gain"], "frequency")
+    write_noise_run(tmp_path, [SERVO_DEVICE], [1e-16])
     code, _, error = run_main("noise", tmp_path, capsys)
     assert code == 1
     assert "no microphone contribution" in error
+
+
+def test_main_noise_unknown_owner_fails(tmp_path, capsys):
+    write_noise_run(tmp_path, [MIC_DEVICE, "onoise.m.xother.xm1.nfet"], [1e-16, 1e-16])
+    code, _, error = run_main("noise", tmp_path, capsys)
+    assert code == 1
+    assert "belongs to no known block" in error
+
+
+def test_main_noise_parts_not_adding_up_fails(tmp_path, capsys):
+    write_noise_run(tmp_path, [MIC_DEVICE, SERVO_DEVICE], [1e-16, 1e-16], total=3e-16)
+    code, _, error = run_main("noise", tmp_path, capsys)
+    assert code == 1
+    assert "do not add up" in error
 
 
 def test_main_loop(tmp_path, capsys):
@@ -599,10 +663,11 @@ def test_main_wake(tmp_path, capsys):
     vdd = np.full_like(t, 1.8)
     i_mic = np.where(t < t_enable, 0.0, 20e-6)
     i_vdd = i_mic + np.where(t < t_enable, 50e-9, 10e-6)
+    vrefq = np.full_like(t, 0.88)
     vectors = [np.where(t < t_enable, 0.0, 1.8), np.where(t < t_ready, 0.0, 1.8), out, source,
-               vdd, i_vdd, i_mic]
-    write_wrdata(tmp_path / "wake_out.txt", t, vectors,
-                 ["en", "ready", "out", "src", "vdd", "i_vdd", "i_mic"])
+               vdd, i_vdd, i_mic, vrefq]
+    write_wrdata(tmp_path / "wake_out.txt", t, vectors, list(sm.WAKE_VECTORS))
+    (tmp_path / "wake_ref.txt").write_text("gain_rf_db = 12.3\n")
     code, figures, _ = run_main("wake", tmp_path, capsys)
     assert code == 0
     expected_bias = tau * np.log(0.05 * window_factor(tau) / 0.009)
@@ -613,6 +678,42 @@ def test_main_wake(tmp_path, capsys):
     assert figures["release_error_pct"] == pytest.approx(100 * release, rel=0.02)
     assert figures["gain_db"] == pytest.approx(12.041, abs=0.01)
     assert figures["p_active_uw"] == pytest.approx(18.0, rel=1e-6)
+    assert figures["gain_track_db"] == pytest.approx(12.3 - 12.041, abs=0.01)
+    assert figures["bias_offset_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def write_wake_record(path, vrefq_level, tone_gain):
+    t = jittered_time(8e-3, 100)
+    t_enable, t_ready = 0.2e-3, 1.3e-3
+    x = np.clip(t - t_enable, 0, None)
+    source = 10e-3 * np.sqrt(2) * np.sin(2 * np.pi * F_TONE * t)
+    out = 0.9 - 0.05 * np.exp(-x / 0.5e-3) + tone_gain * source
+    i_mic = np.where(t < t_enable, 0.0, 20e-6)
+    vectors = [np.where(t < t_enable, 0.0, 1.8), np.where(t < t_ready, 0.0, 1.8), out, source,
+               np.full_like(t, 1.8), i_mic + 10e-6, i_mic, np.full_like(t, vrefq_level)]
+    write_wrdata(path, t, vectors, list(sm.WAKE_VECTORS))
+
+
+@pytest.mark.parametrize("lo, hi", [((0.88, 4.0), (0.865, 3.8)), ((0.865, 3.8), (0.88, 4.0))])
+def test_main_range_takes_worst_of_both(tmp_path, capsys, lo, hi):
+    write_wake_record(tmp_path / "range_lo.txt", *lo)
+    write_wake_record(tmp_path / "range_hi.txt", *hi)
+    (tmp_path / "range_ref.txt").write_text("gain_rf_db = 12.041\n")
+    code, figures, _ = run_main("range", tmp_path, capsys)
+    assert code == 0
+    assert figures["bias_offset_mv"] == pytest.approx(35.0, abs=0.01)
+    assert figures["gain_track_db"] == pytest.approx(20 * np.log10(4.0 / 3.8), abs=0.01)
+    assert figures["bias_offset_mv_lo"] == pytest.approx(1e3 * (0.9 - lo[0]), abs=0.01)
+    assert figures["bias_offset_mv_hi"] == pytest.approx(1e3 * (0.9 - hi[0]), abs=0.01)
+
+
+def test_main_range_missing_record_fails(tmp_path, capsys):
+    write_wake_record(tmp_path / "range_lo.txt", 0.9, 4.0)
+    (tmp_path / "range_ref.txt").write_text("gain_rf_db = 12.041\n")
+    code, figures, error = run_main("range", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "range_hi.txt" in error
 
 
 def test_main_pd(tmp_path, capsys):
@@ -655,5 +756,6 @@ def test_post_script_command_line(tmp_path):
                              str(tmp_path)], capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["gain_db", "f_low_hz", "f_high_hz"]
+    assert [line.split(" = ")[0] for line in lines] == ["gain_db", "f_low_hz", "f_high_hz",
+                                                         "gain_track_db", "bias_offset_mv"]
     assert all(np.isfinite(float(line.split(" = ")[1])) for line in lines)
