@@ -11,8 +11,7 @@ VREFS  vrefs 0 0.9
 RREF   vrefs vref 10k
 
 * EN held low, CLK kept running
-VCLKS  clks 0 pulse(0 {vdd} 0 5n 5n 15.254u 30.518u)
-XDCLK  clks clk vio 0 logic_driver
+XCLK   clk vio vio 0 clock_32k
 VENS   ens 0 0
 XDEN   ens en vio 0 logic_driver
 

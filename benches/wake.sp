@@ -11,8 +11,9 @@ VREFS  vrefs 0 0.9
 RREF   vrefs vref 10k
 
 * CLK 32.768 kHz and EN through kit buffers, 5 ns edges
-VCLKS  clks 0 pulse(0 {vdd} 0 5n 5n 15.254u 30.518u)
-XDCLK  clks clk vio 0 logic_driver
+* the clock stops at 1.2 ms, after READY (edge 29 after EN, 1.083 ms), as the host may
+VRUN   run 0 pwl(0 {vdd} 1.2m {vdd} 1.200005m 0)
+XCLK   clk run vio 0 clock_32k
 VENS   ens 0 pwl(0 0 200u 0 200.005u {vdd})
 XDEN   ens en vio 0 logic_driver
 
@@ -28,12 +29,13 @@ CL     out 0 2p
 XRFR   rfr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=10.88
 IRFR   0 rfr 1u
 
-.param tone_phase=0
+* the tone peaks at OUT when BOOST falls (clock edge 29 after EN, 1.0834 ms)
+.param tone_phase=60
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 3.2m 0 1u uic
+tran 0.5u 3.5m 0 1u uic
 let en = v(en)
 let ready = v(ready)
 let out = v(out)

@@ -1,11 +1,11 @@
 * ---- bias_gen.spice : local bias currents from the 50 nA reference -----------------------------
 .subckt bias_gen IREF EN BOOST PRESET PRESET_B PD IB1 IB2 IBS IBB IBR IPR VPC VDD VSS
 
-* enable buffering
-XI1P  PD   EN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XI1N  PD   EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XI2P  ENI  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XI2N  ENI  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* enable buffering, 0.5 um long for low leakage at ff 70 C
+XI1P  PD   EN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI1N  PD   EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI2P  ENI  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI2N  ENI  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reference diode
 * 50 nA, unit W/L 2/4; stays biased in power-down
@@ -15,7 +15,9 @@ XCD   IREF VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * cascode gate
 * 50 nA copy into a PMOS diode, mirrored back into a weak NMOS diode: VNC = Vgs(weak) about 0.15 V above VN
-XMK1  PK   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK1  PKS  IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-down: the 50 nA copy is cut here, since the reference diode stays biased
+XSK1  PK   ENI  PKS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMK2  PK   PK   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMK3  VNC  PK   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMK4  VNC  VNC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -23,7 +23,7 @@ XM4B  N4    N2    VSS   VSS   sky130_fd_pr__nfet_01v8     w=3   l=20 nf=1  ad=0.
 
 * ---- second stage ----
 XM6   OUT   N1    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=10 nf=1  ad=0.435 as=0.435 pd=3.58   ps=3.58   m=3   $ 6u at mirror Vgs
-XRZ   N1    NZ    VSS         sky130_fd_pr__res_xhigh_po  w=0.35 l=7 m=1                                               $ 51k, zero near f_t
+XRZ   N1    NZ    VSS         sky130_fd_pr__res_high_po   w=0.35 l=50 m=1                                              $ 51k, zero near f_t; linear model: a res_xhigh_po here ran away to kilovolts in a start-up transient
 XCC   NZ    OUT   sky130_fd_pr__cap_mim_m3_1 w=85 l=85 m=1                                                         $ 14.5 pF, f_t 200k
 
 * ---- feedback ----

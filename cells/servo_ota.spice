@@ -1,9 +1,9 @@
 * ---- servo_ota.spice : subthreshold bias-subtraction servo OTA ----------------------------------
 .subckt servo_ota OUT VREFQ VG IBS IBB PD VDD VSS
 
-* power-down inverter
-XIP   PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIN   PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* power-down inverter, 0.5 um long for low leakage at ff 70 C
+XIP   PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN   PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * normal tail
 * 3 nA pulled out of IBS, 45:1 of one unit device: about 70 pA sets f_c near 15 Hz

@@ -438,7 +438,7 @@ def first_rise(t, v, level):
 
 F_TONE = 1e3
 THD_PERIODS = 5
-FINAL_PERIODS = 3
+FINAL_PERIODS = 2
 NOISE_BAND = (100.0, 10e3)
 PSRR_BAND = (100.0, 1e6)
 LOOPS = ("sense", "servo", "servo_boost", "buffer")
@@ -585,11 +585,12 @@ def wake_figures(path, gain_rf_db):
         raise ValueError(f"{path}: fewer than {FINAL_PERIODS} tone periods after READY")
 
     # bias and gain after EN rises
-    centres, means = moving_mean_over_period(time, out, F_TONE, t_enable)
     out_amplitude, _, final_bias = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
     source_amplitude, _, _ = tone_amplitude_phase(time, source, F_TONE, t_final, FINAL_PERIODS)
     _, _, final_vrefq = tone_amplitude_phase(time, vrefq, F_TONE, t_final, FINAL_PERIODS)
-    release_error = np.interp(t_ready, centres, means) - final_bias
+    # the bias over the first tone period after the servo is released, against the final one
+    _, _, release_bias = tone_amplitude_phase(time, out, F_TONE, t_ready, 1)
+    release_error = release_bias - final_bias
     gain_db = 20.0 * np.log10(out_amplitude / source_amplitude)
     return {
         "t_bias_ms": 1e3 * bias_settle_time(time, out, F_TONE, t_enable, 0.01, FINAL_PERIODS),

@@ -14,8 +14,8 @@ module wake_seq #(
 
   localparam int WIDTH = $clog2(N + 1);
 
-  initial begin
-    if (P < 1 || P > N) $error("wake_seq: need 1 <= P <= N");
+  if (P < 1 || P > N) begin : g_bad_parameters
+    $error("wake_seq: P must lie between 1 and N");
   end
 
   // EN synchroniser

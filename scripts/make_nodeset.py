@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # ---- make_nodeset.py : operating-point guesses for the small-signal benches ----
-"""Solve the core's operating point at the typical corner and write benches/nodeset.inc.
-
-The boost path differs between the loop bench's two states and gets no guess.
+"""Solve the core's operating point at the three corners and write benches/nodeset.inc.
 
 The core has a second, locked-up DC solution (M1 off, MIC collapsed), and a guess on a few nodes
-is not enough for every mismatch sample to avoid it. The typical solution is written for every
-node of the core, nodes near VDD as an offset from {vdd}, so that the guess follows the
-supply at the other corners.
+is not enough for every mismatch sample to avoid it. Each node's guess is the quadratic in {vdd}
+through its nominal solutions at the three corners, which have distinct supplies, so a sample
+starts from its own corner's solution. The boost path differs between the loop bench's
+released and boosted points and gets no guess.
 
     python3 scripts/make_nodeset.py [--out benches/nodeset.inc]
 """
@@ -19,40 +18,65 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias_gen", "mic_source", "ref_buf", "sense_amp", "servo_ota", "shoal_core"]
 BENCH = ROOT / "benches" / "ac.sp"
-VDD = 1.8
+
+# name, process, supply, temperature, resistor and capacitor corner (as the locked corners)
+CORNERS = [
+    ("tt_1v80_27c", "tt", 1.80, 27, "typical", "typical", "nom", "nom"),
+    ("ss_1v62_0c", "ss", 1.62, 0, "high", "high", "high", "high"),
+    ("ff_1v98_70c", "ff", 1.98, 70, "low", "low", "low", "low"),
+]
+VDD_TYPICAL = 1.80
+
+# bench sources, the Rf replica, and the boost path are not guessed
 SKIP = {"vdd", "en", "boost", "preset", "preset_b", "gate", "vrefs", "rfr"}
-# the Rf replica and its inner nodes belong to the ac bench alone
 SKIP_PREFIX = ("xrfr.",)
-# the boost path: its state differs between the loop bench's released and boosted points
 BOOST_PATH = {"xdut.ibb", "xdut.xbias.vb", "xdut.xbias.vbm", "xdut.xbias.sb", "xdut.xservo.nb"}
-# M1's gate sits below mid-rail but hangs from VDD through C_int
-SUPPLY_REFERRED = {"vg"}
-ABOVE = 0.95
 
 
-def bench_netlist():
+def kit_header(pdk_root, process, res, cap, res_param, cap_param):
+    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{res_param}.spice",
+             f"continuous/parameters_cap_{cap_param}.spice",
+             "continuous/models_global.spice", "continuous/models_fet.spice",
+             "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in files:
+        path = combined / name
+        if not path.is_file():
+            raise SystemExit(f"make_nodeset: kit file {path} is missing")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def bench_netlist(vdd):
     """The ac bench's circuit, its title, includes and control block left out."""
     text = BENCH.read_text()
     body = text.split("\n", 1)[1].split(".control", 1)[0]
     lines = [line for line in body.splitlines()
              if not line.lower().startswith((".include", ".nodeset"))]
-    netlist = "\n".join(lines).replace("{vdd}", str(VDD)).replace("{vdd-0.9}", str(VDD - 0.9))
-    return netlist
+    return "\n".join(lines).replace("{vdd}", str(vdd)).replace("{vdd-0.9}", str(vdd - 0.9))
 
 
-def deck(pdk_root, dump):
+def deck(header, vdd, temp, dump):
     cells = "\n".join(f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in CELLS)
     return f"""* operating point for nodeset.inc
-.lib "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.temp 27
-.param vdd={VDD}
+{header}
+.temp {temp}
+.param vdd={vdd}
 {cells}
 .include "{ROOT / 'benches' / 'parts.inc'}"
-{bench_netlist()}
-.nodeset v(vg)={VDD - 0.9} v(out)=0.9 v(mic)=0.9 v(vrefq)=0.9 v(src)=0.4
+{bench_netlist(vdd)}
+.nodeset v(vg)={vdd - 0.9} v(out)=0.9 v(mic)=0.9 v(vrefq)=0.9 v(src)=0.4
 .control
 set num_threads=1
 op
@@ -72,6 +96,27 @@ def node_voltages(dump):
     return values
 
 
+def solve(pdk_root, corner):
+    name, process, vdd, temp, res, cap, res_param, cap_param = corner
+    header = kit_header(pdk_root, process, res, cap, res_param, cap_param)
+    with tempfile.TemporaryDirectory() as work:
+        dump = Path(work) / "op.txt"
+        (Path(work) / ".spiceinit").write_text(
+            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        (Path(work) / "op.sp").write_text(deck(header, vdd, temp, dump))
+        run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, capture_output=True,
+                             text=True, env={**os.environ, "SPICE_USERINIT_DIR": work})
+        if run.returncode != 0 or not dump.exists():
+            raise SystemExit(f"make_nodeset: ngspice failed at {name}\n"
+                             f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        values = node_voltages(dump)
+    out_err = values.get("out", 0.0) - values.get("vrefq", 0.0)
+    if abs(out_err) > 0.05:
+        raise SystemExit(f"make_nodeset: the operating point at {name} is locked up "
+                         f"(OUT - VREFQ = {out_err:.3f} V)")
+    return vdd, values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default=str(ROOT / "benches" / "nodeset.inc"))
@@ -80,30 +125,21 @@ def main(argv=None):
     if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
         sys.exit("make_nodeset: PDK_ROOT does not hold sky130A")
 
-    with tempfile.TemporaryDirectory() as work:
-        dump = Path(work) / "op.txt"
-        (Path(work) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-        (Path(work) / "op.sp").write_text(deck(pdk_root, dump))
-        run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, capture_output=True, text=True,
-                             env={**os.environ, "SPICE_USERINIT_DIR": work})
-        if run.returncode != 0 or not dump.exists():
-            sys.exit(f"make_nodeset: ngspice failed\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        values = node_voltages(dump)
-
-    out_err = values.get("out", 0) - values.get("vrefq", 0)
-    if abs(out_err) > 0.05:
-        sys.exit(f"make_nodeset: typical operating point is locked up (OUT - VREFQ = {out_err:.3f} V)")
+    solutions = [solve(pdk_root, corner) for corner in CORNERS]
+    supplies = np.array([vdd for vdd, _ in solutions]) - VDD_TYPICAL
+    names = sorted(set.intersection(*(set(values) for _, values in solutions)))
 
     lines = ["* ---- nodeset.inc : operating-point guesses for the small-signal benches ----",
-             "* Generated by scripts/make_nodeset.py from the typical operating point of the",
-             "* ac bench's circuit; do not edit. Nodes near VDD follow {vdd}; the boost path is left out."]
-    for name in sorted(values):
-        if "#" in name or name in SKIP or name.startswith(SKIP_PREFIX) or name in BOOST_PATH or not re.fullmatch(r"[a-z0-9_.]+", name):
+             "* Generated by scripts/make_nodeset.py from the nominal operating points of the ac",
+             "* bench's circuit at the three corners; do not edit."]
+    for name in names:
+        if ("#" in name or name in SKIP or name.startswith(SKIP_PREFIX) or name in BOOST_PATH
+                or not re.fullmatch(r"[a-z0-9_.]+", name)):
             continue
-        value = values[name]
-        referred = value > ABOVE or name in SUPPLY_REFERRED
-        guess = f"{{vdd-{VDD - value:.4f}}}" if referred else f"{value:.4f}"
-        lines.append(f".nodeset v({name})={guess}")
+        levels = np.array([values[name] for _, values in solutions])
+        c2, c1, c0 = np.polyfit(supplies, levels, 2)
+        x = f"(vdd-{VDD_TYPICAL})"
+        lines.append(f".nodeset v({name})={{{c0:.5f}{c1:+.5f}*{x}{c2:+.5f}*{x}*{x}}}")
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"make_nodeset: {len(lines) - 3} nodes written to {args.out}")
 

@@ -674,7 +674,9 @@ def test_main_wake(tmp_path, capsys):
     assert figures["t_bias_ms"] == pytest.approx(1e3 * expected_bias, rel=0.01)
     assert figures["t_gain_ms"] == pytest.approx(0.5, rel=0.01)
     assert figures["t_ready_ms"] == pytest.approx(1.1, rel=0.01)
-    release = -0.05 * np.exp(-(t_ready - t_enable) / tau) * window_factor(tau) / 0.9
+    # the first whole period after READY, against the final bias
+    release = (-0.05 * np.exp(-(t_ready - t_enable) / tau) * tau / PERIOD
+               * (1 - np.exp(-PERIOD / tau)) / 0.9)
     assert figures["release_error_pct"] == pytest.approx(100 * release, rel=0.02)
     assert figures["gain_db"] == pytest.approx(12.041, abs=0.01)
     assert figures["p_active_uw"] == pytest.approx(18.0, rel=1e-6)
