@@ -22,6 +22,8 @@ XMIC   micd gate src 0 jfet_mic
 VGATE  gate 0 0.058
 CL     out 0 2p
 
+* the vectors that the measurement reads, so the record stays small
+.save i(VDD)
 .control
 set num_threads=1
 set wr_singlescale

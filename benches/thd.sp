@@ -23,6 +23,8 @@ VTGT   tgt 0 sin(0.4 0.0707107 1k)
 BGATE  gate 0 v = v(tgt) - 0.5 + sqrt(max(v(tgt), 0)/20k/(0.8m*(1 + 0.01*(0.9 - v(tgt)))))
 CL     out 0 2p
 
+* the vectors that the measurement reads, so the record stays small
+.save v(out) v(vrefq)
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,6 +31,8 @@ IRFR   0 rfr 1u
 
 * the tone peaks at OUT when BOOST falls (clock edge 29 after EN, 1.0834 ms)
 .param tone_phase=60
+* the vectors that the measurement reads, so the record stays small
+.save v(en) v(ready) v(out) v(src) v(vdd) i(VDD) i(VIM) v(xdut.vrefq) v(rfr)
 .control
 set num_threads=1
 set wr_singlescale

@@ -194,6 +194,22 @@ def tone_amplitude_phase(t, y, f0, t_start, n_periods):
     return float(np.abs(bin_)), float(phase), float(np.mean(samples))
 
 
+def tone_amplitude_drift(t, y, f0, t_start, n_periods, order=2):
+    """Peak amplitude of a tone of known frequency beside a bias drift of the given order.
+
+    Least-squares fit of a sine, a cosine and a polynomial in time over exactly n_periods whole
+    periods from t_start. A single-bin DFT reads a bias that drifts by D over one period as a
+    tone of about D/pi; this fit does not.
+    """
+    grid, samples = _whole_periods(t, y, f0, t_start, n_periods)
+    local = (grid - grid[0]) * f0 / n_periods - 0.5
+    angle = 2.0 * np.pi * f0 * grid
+    design = np.column_stack([local ** power for power in range(order + 1)]
+                             + [np.cos(angle), np.sin(angle)])
+    fit, *_ = np.linalg.lstsq(design, samples, rcond=None)
+    return float(np.hypot(fit[-2], fit[-1]))
+
+
 def thd_db(t, y, f0, n_periods, n_harmonics=9):
     """THD in dB from harmonics 2..n_harmonics, FFT over the last n_periods whole periods."""
     t, y = _check_record(t, y, "transient")
@@ -391,8 +407,7 @@ def bias_settle_time(t, y, f_tone, t0, tol_rel, final_periods=3):
 def gain_settle_time(t, y, f_tone, t0, tol_db, final_periods=3):
     """Settling time after t0 of the tone amplitude per period, within tol_db of the final one."""
     t, y = _check_record(t, y, "settling record")
-    final, _, _ = tone_amplitude_phase(t, y, f_tone, t[-1] - final_periods / f_tone,
-                                       final_periods)
+    final = tone_amplitude_drift(t, y, f_tone, t[-1] - final_periods / f_tone, final_periods)
     if final <= 1e-9 * np.max(np.abs(y)):
         raise ValueError(f"no tone at {f_tone:.6g} Hz at the end of the record")
     centres, amplitudes = amplitude_per_period(t, y, f_tone, t0)
@@ -585,8 +600,9 @@ def wake_figures(path, gain_rf_db):
         raise ValueError(f"{path}: fewer than {FINAL_PERIODS} tone periods after READY")
 
     # bias and gain after EN rises
-    out_amplitude, _, final_bias = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
-    source_amplitude, _, _ = tone_amplitude_phase(time, source, F_TONE, t_final, FINAL_PERIODS)
+    _, _, final_bias = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
+    out_amplitude = tone_amplitude_drift(time, out, F_TONE, t_final, FINAL_PERIODS)
+    source_amplitude = tone_amplitude_drift(time, source, F_TONE, t_final, FINAL_PERIODS)
     _, _, final_vrefq = tone_amplitude_phase(time, vrefq, F_TONE, t_final, FINAL_PERIODS)
     # the bias over the first tone period after the servo is released, against the final one
     _, _, release_bias = tone_amplitude_phase(time, out, F_TONE, t_ready, 1)

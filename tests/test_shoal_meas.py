@@ -202,6 +202,22 @@ def distorted(t, harmonics):
     return y
 
 
+@pytest.mark.parametrize("drift", [2e-3, -2e-3])
+def test_tone_amplitude_beside_drift(drift):
+    t = jittered_time(4e-3, 200)
+    y = 0.9 + drift * t / PERIOD + 1e-3 * (t / PERIOD) ** 2 + 5e-3 * np.sin(2 * np.pi * F_TONE * t + 0.3)
+    assert sm.tone_amplitude_drift(t, y, F_TONE, 1e-3, 2) == pytest.approx(5e-3, rel=1e-3)
+    # the single-bin DFT is off by about drift / pi
+    dft, _, _ = sm.tone_amplitude_phase(t, y, F_TONE, 1e-3, 2)
+    assert abs(dft - 5e-3) > 1e-4
+
+
+def test_tone_amplitude_drift_outside_record_fails():
+    t = np.linspace(0, 2e-3, 2001)
+    with pytest.raises(ValueError, match="outside the record"):
+        sm.tone_amplitude_drift(t, np.sin(2 * np.pi * F_TONE * t), F_TONE, 1e-3, 2)
+
+
 @pytest.mark.parametrize("harmonics, expected", [
     ({2: 0.01}, -40.0),
     ({2: 0.02}, -33.979),
