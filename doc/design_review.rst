@@ -77,7 +77,7 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
        starts from an operating point does not see it.
      - Blocks every wake row at the first enable
      - PRESET lasts four clock cycles (122 us) and the replica's current is 2 uA, which moves
-       89 pF (80 pF at cap high) by 1.1 V in 49 us. The wake and range benches ramp VDD with
+       C_int at cap high (89 pF) by 1.1 V in 49 us. The wake and range benches ramp VDD with
        EN low from zero, so VG starts at VDD, and only then raise EN.
      - ``wake``, ``range``
    * - R9
@@ -99,7 +99,7 @@ The following departures from the plan have not been through a review of their o
 
 - The cascode gate VPC is no longer made in bias_gen. A source follower in mic_source sets it one
   NMOS Vgs below VG, biased by 250 nA that bias_gen pulls out of VPC. The first design, a replica
-  stack in bias_gen, carried the reference's noise into M1 (see doc/failures).
+  stack in bias_gen, carried the reference's noise into M1 (see the failure note on the cascode bias).
 - The servo's input pair is NMOS, so VG can rise close to VDD after the preset.
 - The sequencer has a PRESET_B output, bias_gen takes PRESET, PRESET_B and BOOST and gives PD,
   and the analog core brings its three loop break points out as ports, which the top joins.

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ---- plot_curves.py : datasheet curves from a sign-off run ----
+"""Draw the datasheet's main curves from the run folders of the last `signoff run`.
+
+    python3 scripts/plot_curves.py [--run build/signoff/shoal_sense/spec] [--out doc/plots]
+
+Writes gain.png (gain from the microphone's source to OUT), supply.png (supply-to-output gain)
+and wake.png (OUT after EN rises, typical corner). Every input must be there.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+import shoal_meas  # noqa: E402
+
+CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
+
+
+def response(ax, run, bench, name, ylabel, title):
+    for corner in CORNERS:
+        data = shoal_meas.read_wrdata(run / bench / corner / name, 1, complex_=True)
+        ax.semilogx(data.scale, 20 * np.log10(np.abs(data.vectors[0])), label=corner)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "shoal_sense" / "spec"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    args = parser.parse_args(argv)
+    run, out = Path(args.run), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    response(ax, run, "ac", "ac_out.txt", "gain (dB)", "Gain, microphone source to OUT")
+    ax.set_ylim(-10, 20)
+    fig.tight_layout()
+    fig.savefig(out / "gain.png", dpi=80)
+
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    response(ax, run, "psrr", "psrr_out.txt", "supply gain (dB)", "Supply to OUT")
+    ax.axhline(-34, color="k", linestyle="--", linewidth=0.8)
+    fig.tight_layout()
+    fig.savefig(out / "supply.png", dpi=80)
+
+    data = shoal_meas.read_wrdata(run / "wake" / CORNERS[0] / "wake_out.txt",
+                                  len(shoal_meas.WAKE_VECTORS))
+    vectors = dict(zip(shoal_meas.WAKE_VECTORS, data.vectors))
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.plot(data.scale * 1e3, vectors["out"], linewidth=0.8)
+    top.set_ylabel("OUT (V)")
+    top.set_title("Wake-up at typical, 1 mV rms tone at the source")
+    bottom.plot(data.scale * 1e3, vectors["en"], label="EN")
+    bottom.plot(data.scale * 1e3, vectors["ready"], label="READY")
+    bottom.set_xlabel("time (ms)")
+    bottom.set_ylabel("V")
+    bottom.legend()
+    fig.tight_layout()
+    fig.savefig(out / "wake.png", dpi=80)
+    print(f"plot_curves: gain.png, supply.png and wake.png written to {out}")
+
+
+if __name__ == "__main__":
+    main()

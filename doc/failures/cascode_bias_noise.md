@@ -12,5 +12,5 @@ capacitor low-pass in the audio band needs an RC of about 0.1 s, which no on-chi
 **Fix:** the cascode gate now follows VG one NMOS Vgs down, through a source follower in
 mic_source biased by 250 nA from bias_gen. VPC is then as quiet as VG, a weak-inversion follower
 turns sink noise into little voltage, and M1's drain voltage tracks its own Vsg. M1 now has
-0.08 to 0.21 V of saturation margin. The noise at typical is 5.1 uV (ac and noise benches, run
-of the commit that adds this note).
+0.08 to 0.21 V of saturation margin. The noise bench gives 5.10 uV at typical and 5.64 uV at ff in the sign-off run of 2026-12-19
+whose figures the README lists.

@@ -7,5 +7,5 @@ follower was added.
 source-body voltage moved too. Its Vgs changed by the body factor, VPC followed VDD only about
 70%, and M1's drain voltage moved against its source.
 
-**Fix:** the follower's body is tied to its source, in its own p-well over deep n-well. The
-supply gain at 1 kHz is back at -56 dB at typical.
+**Fix:** the follower's body is tied to its source, in its own p-well over deep n-well. The supply gain at 1 kHz is -56.4 dB at
+typical in the sign-off run of 2026-12-19 whose figures the README lists.
