@@ -2,12 +2,12 @@
 
 shoal-sense is a SKY130 hard macro that amplifies the electret microphone of a fully implanted
 cochlear-implant processor. The microphone's drain, not its source, is the input: it is held at a
-quiet 0.9 V and its AC current is sensed in transimpedance, so supply noise beside switching logic
-reaches the output 40 dB and more below the signal. A servo subtracts the microphone's DC current
-below about 20 Hz, a sequencer starts the servo at enable, and every bias gate is capacitively
-coupled to its own source. The technique follows "An Ultra-Low Power Programmable Analog Bionic
-Ear Processor" (Sarpeshkar et al., section II, the microphone front end, and section V,
-current-and-voltage biasing).
+quiet 0.9 V and its AC current is sensed in transimpedance, so that supply noise from switching
+logic beside it reaches the output strongly attenuated (section 3). A servo subtracts the
+microphone's DC current below about 20 Hz, a sequencer starts the servo at enable, and every bias
+gate is capacitively coupled to its own source. The technique follows "An Ultra-Low Power
+Programmable Analog Bionic Ear Processor" (Sarpeshkar et al., section II, the microphone front end,
+and section V, current-and-voltage biasing).
 
 ## 1. Block diagram
 
@@ -46,9 +46,9 @@ The macro's ports are listed below; the supply is one domain.
 
 ## 3. Results
 
-The figures below come from one `signoff run signoff/shoal_sense.toml` (the run that `make test`
-makes) on 2026-12-19, on the schematic netlists with estimated wire loads and junction areas; no
-block is drawn yet. `signoff` writes the same table to build/signoff/shoal_sense/spec/table.md.
+The figures below come from one `signoff run signoff/shoal_sense.toml`, made by `bash .ci/run` on a
+clean clone of commit 316a9c6 on 2026-12-19, on the schematic netlists with estimated wire loads and
+junction areas; no block is drawn yet. `signoff` writes the same table to build/signoff/shoal_sense/spec/table.md.
 The gain at ss and ff misses its window, as finding R1 of the design review foresaw, and stands on
 the pending list with the rows not built yet (the model, the sequencer's own checks). The stretch
 row `psrr_1k` misses at ss by 0.1 dB; a stretch row gates nothing.
@@ -60,13 +60,13 @@ row `psrr_1k` misses at ss by 0.1 dB; a stretch row gates nothing.
 | `f_low` | lower -3 dB point | <= 150 | Hz | 17.7 | 18.3 | 15.6 |
 | `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 5.10 | 4.73 | 5.64 |
 | `thd` | THD, 50 mV rms at 1 kHz, 1.62 V supply | <= -40 | dB | -65.9 | -66.3 | -60.1 |
-| `psrr` | supply gain, 100 Hz to 1 MHz | <= -34 | dB | -43.2 | -45.6 | -41.1 |
-| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -42.9 |  |  |
+| `psrr` | supply gain, 100 Hz to 1 MHz | <= -34 | dB | -43.1 | -45.6 | -41.0 |
+| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -42.8 |  |  |
 | `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -56.4 | -47.9 | -55.6 |
 | `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -43.9 | -41.7 | -45.1 |
 | `power` | active power, microphone excluded | <= 36 | uW | 21.0 |  |  |
 | `pd_current` | power-down supply current | <= 100 | nA | 4.3 | 3.6 | 9.2 |
-| `wake_bias` | bias within 1% after EN | <= 2 | ms | 0.95 | 0.99 | 0.91 |
+| `wake_bias` | bias within 1% after EN | <= 2 | ms | 0.85 | 0.89 | 0.83 |
 | `wake_gain` | gain within 0.5 dB after EN | <= 2 | ms | 1.57 | 1.58 | 1.57 |
 | `function` | gain after wake-up (whole circuit) | 11 to 13 | dB | 12.13 | 13.32 | 10.65 |
 | `sense_pm` | sense loop phase margin | >= 45 | deg | 77.3 | 85.4 | 68.2 |
