@@ -528,7 +528,7 @@ def noise_device_totals(names):
 def noise_owner(name):
     body = re.sub(r"^onoise[._](?:[a-z]\.)?", "", name)
     for prefix, owner in NOISE_OWNERS.items():
-        if body.startswith(prefix) or body == prefix:
+        if body.startswith(prefix):
             return owner
     raise ValueError(f"noise contribution {name!r} belongs to no known block or bench part")
 
@@ -626,14 +626,17 @@ def _measure_wake(run):
         _figure(name, value)
 
 
+RANGE_FIGURES = ("bias_offset_mv", "gain_track_db", "t_bias_ms", "t_gain_ms")
+
+
 def _measure_range(run):
     ref = read_figures(run / "range_ref.txt", ("gain_rf_db",))
     runs = {case: wake_figures(run / f"range_{case}.txt", ref["gain_rf_db"])
             for case in ("lo", "hi")}
     for case, figures in runs.items():
-        for name in ("bias_offset_mv", "gain_track_db", "t_bias_ms", "t_gain_ms"):
+        for name in RANGE_FIGURES:
             _figure(f"{name}_{case}", figures[name])
-    for name in ("bias_offset_mv", "gain_track_db", "t_bias_ms", "t_gain_ms"):
+    for name in RANGE_FIGURES:
         _figure(name, max(figures[name] for figures in runs.values()))
 
 

@@ -18,18 +18,14 @@ import sys
 import tempfile
 from pathlib import Path
 
+import tomllib
+
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias_gen", "mic_source", "ref_buf", "sense_amp", "servo_ota", "shoal_core"]
 BENCH = ROOT / "benches" / "ac.sp"
-
-# name, process, supply, temperature, resistor and capacitor corner (as the locked corners)
-CORNERS = [
-    ("tt_1v80_27c", "tt", 1.80, 27, "typical", "typical", "nom", "nom"),
-    ("ss_1v62_0c", "ss", 1.62, 0, "high", "high", "high", "high"),
-    ("ff_1v98_70c", "ff", 1.98, 70, "low", "low", "low", "low"),
-]
+LIMITS = ROOT / "signoff" / "shoal_sense.limits.toml"
 VDD_TYPICAL = 1.80
 
 # bench sources, the Rf replica, and the boost path are not guessed
@@ -38,11 +34,21 @@ SKIP_PREFIX = ("xrfr.",)
 BOOST_PATH = {"xdut.ibb", "xdut.xbias.vb", "xdut.xbias.vbm", "xdut.xbias.sb", "xdut.xservo.nb"}
 
 
-def kit_header(pdk_root, process, res, cap, res_param, cap_param):
+def corners():
+    """The locked corners: name, process, supply, temperature, resistor and capacitor corner."""
+    try:
+        table = tomllib.loads(LIMITS.read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"make_nodeset: no corners in {LIMITS}: {error}")
+    return [(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]),
+             corner.get("res", "typical"), corner.get("cap", "typical")) for corner in table]
+
+
+def kit_header(pdk_root, process, res, cap):
     combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
     files = [f"continuous/parameters_fet_{process}.spice",
-             f"continuous/parameters_res_{res_param}.spice",
-             f"continuous/parameters_cap_{cap_param}.spice",
+             f"continuous/parameters_res_{'nom' if res == 'typical' else res}.spice",
+             f"continuous/parameters_cap_{'nom' if cap == 'typical' else cap}.spice",
              "continuous/models_global.spice", "continuous/models_fet.spice",
              "continuous/models_bjt.spice", "continuous/models_diodes.spice",
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
@@ -97,8 +103,8 @@ def node_voltages(dump):
 
 
 def solve(pdk_root, corner):
-    name, process, vdd, temp, res, cap, res_param, cap_param = corner
-    header = kit_header(pdk_root, process, res, cap, res_param, cap_param)
+    name, process, vdd, temp, res, cap = corner
+    header = kit_header(pdk_root, process, res, cap)
     with tempfile.TemporaryDirectory() as work:
         dump = Path(work) / "op.txt"
         (Path(work) / ".spiceinit").write_text(
@@ -125,7 +131,7 @@ def main(argv=None):
     if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
         sys.exit("make_nodeset: PDK_ROOT does not hold sky130A")
 
-    solutions = [solve(pdk_root, corner) for corner in CORNERS]
+    solutions = [solve(pdk_root, corner) for corner in corners()]
     supplies = np.array([vdd for vdd, _ in solutions]) - VDD_TYPICAL
     names = sorted(set.intersection(*(set(values) for _, values in solutions)))
 
