@@ -1,8 +1,11 @@
 * ---- shoal_sense.spice : microphone current-sensing preamplifier, top level ---------------------
 .subckt shoal_sense MIC OUT VREF IREF CLK EN READY VDD VSS
 
+* power-on reset, so that the sequencer starts from its reset state with EN tied high
+XPOR   IREF RST_N VDD VSS por
+
 * wake-up sequencer, generated from rtl/wake_seq.sv
-XSEQ   CLK EN PRESET PRESET_B BOOST READY VDD VSS wake_seq
+XSEQ   CLK EN RST_N PRESET PRESET_B BOOST READY VDD VSS wake_seq
 
 * analog core, loop break points joined
 XCORE  MIC MIC OUT VG VG VREFQ VREFQ VREF IREF EN PRESET PRESET_B BOOST VDD VSS shoal_core

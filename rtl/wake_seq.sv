@@ -6,6 +6,7 @@ module wake_seq #(
 ) (
   input  logic CLK,
   input  logic EN,
+  input  logic RST_N,
   output logic PRESET,
   output logic PRESET_B,
   output logic BOOST,
@@ -18,11 +19,16 @@ module wake_seq #(
     $error("wake_seq: P must lie between 1 and N");
   end
 
+  // Reset while EN is low or during power-on
+  logic reset_n;
+
+  assign reset_n = EN & RST_N;
+
   // EN synchroniser
   logic sync_1, enabled;
 
-  always_ff @(posedge CLK or negedge EN) begin
-    if (!EN) begin
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
       sync_1  <= 1'b0;
       enabled <= 1'b0;
     end else begin
@@ -37,8 +43,8 @@ module wake_seq #(
 
   assign done = (count == WIDTH'(N));
 
-  always_ff @(posedge CLK or negedge EN) begin
-    if (!EN)
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n)
       count <= '0;
     else if (enabled && !done)
       count <= count + 1'b1;
@@ -51,8 +57,8 @@ module wake_seq #(
   assign boost_next  = enabled && !done;
   assign ready_next  = done;
 
-  always_ff @(posedge CLK or negedge EN) begin
-    if (!EN) begin
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
       PRESET   <= 1'b0;
       PRESET_B <= 1'b1;
       BOOST    <= 1'b0;
