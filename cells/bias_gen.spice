@@ -43,12 +43,6 @@ XOSA  SS   IREF SSM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd
 XOSB  SSM  IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XOSC  IBS  VNC  SS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* cascode bias sink, 250 nA
-* pulled out of the VPC follower in mic_source, which sets VPC one NMOS Vgs below VG
-XOP   SP   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XOPC  VPC  VNC  SP  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* gate coupled to VDD, with M1's cascode
-XCPC  VPC  VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * power-down: cascode of M1 off
 XPPC  VPC  ENI  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

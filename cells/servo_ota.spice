@@ -6,8 +6,9 @@ XIP   PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 p
 XIN   PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * normal tail
-* 3 nA pulled out of IBS, 45:1 of one unit device: about 70 pA sets f_c near 17 Hz
-XMSD  IBS  IBS  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 m=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3 nA pulled out of IBS, 90:1 of one unit device: about 35 pA sets f_c near 10 Hz, which
+* keeps the servo's in-band noise low at 40 uA
+XMSD  IBS  IBS  VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=8 nf=90 ad=13.05 as=13.34 pd=117.0 ps=119.6
 XMSO  NS   IBS  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN  NS   NS   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMST  TL   NS   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -14,3 +14,6 @@ mic_source biased by 250 nA from bias_gen. VPC is then as quiet as VG, a weak-in
 turns sink noise into little voltage, and M1's drain voltage tracks its own Vsg. M1 now has
 0.08 to 0.21 V of saturation margin. The noise bench gives 5.10 uV at typical and 5.64 uV at ff in the sign-off run of 2026-12-19
 whose figures the README lists.
+
+**Later:** the follower gave way to a replica of M1 when it failed to track M1's overdrive over
+the corners (see the note on the cascode bias tracking).

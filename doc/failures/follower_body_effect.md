@@ -9,3 +9,6 @@ source-body voltage moved too. Its Vgs changed by the body factor, VPC followed 
 
 **Fix:** the follower's body is tied to its source, in its own p-well over deep n-well. The supply gain at 1 kHz is -56.4 dB at
 typical in the sign-off run of 2026-12-19 whose figures the README lists.
+
+**Later:** the follower gave way to a replica of M1 when it failed to track M1's overdrive over
+the corners (see the note on the cascode bias tracking).
