@@ -2,6 +2,7 @@ shoal-sense pd: power-down supply current from a transient, whole top with the s
 .include $ROOT/cells/shoal_sense.spice
 .include $ROOT/cells/shoal_core.spice
 .include $ROOT/benches/parts.inc
+.include $ROOT/benches/clock_32k.inc
 
 * supplies and references; logic drivers have their own supply
 VDD    vdd 0 {vdd}
@@ -28,6 +29,8 @@ CL     out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* full precision: steps at the clock edges are shorter than six digits of the time
+set numdgt=15
 * 1 ms: the last 100 us, three clock periods, are averaged
 tran 0.2u 1m 0 0.2u
 let i_vdd = -i(VDD)

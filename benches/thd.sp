@@ -29,6 +29,8 @@ CL     out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* full precision: steps at the clock edges are shorter than six digits of the time
+set numdgt=15
 * 10 ms: awake by 1.5 ms, the last 5 periods measured
 tran 1u 10m 0 1u uic
 let out = v(out)

@@ -4,7 +4,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand computation. A second reading of
-the plan added two cases (R8 and R9). The table below gives each failing case in the project's
+the plan added two cases (R8 and R9), and a review of the first cut's departures from the plan two
+more (R10 and R11). The table below gives each failing case in the project's
 terms, its severity, the fix or the reason for none, and the bench or test that covers it.
 
 .. list-table::
@@ -19,12 +20,15 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
    * - R1
      - The gain rests on Rf's absolute value against the microphone's fixed 20 kOhm.
        res_xhigh_po moves by about +-15% at the resistor corners, which puts the gain at about
-       13.3 dB at ss and 10.6 dB at ff against the specification's 11 to 13 dB.
+       13.2 dB at ss and 10.6 dB at ff against the specification's 11 to 13 dB.
      - Blocks ``gain`` and ``function`` at ss and ff
-     - None with the specified part, and the limit stands. Rf uses w = 0.35 um. The three
-       attempts (the part centred, a geometry for least spread, a composite with a resistor of
-       another corner shift) are not recorded yet.
-     - ``ac`` and ``wake`` at ss and ff; pending, with the figures of the last run
+     - None with the specified part, and the limit stands. Rf uses w = 0.35 um. Three attempts
+       are recorded: the part centred (13.33 and 10.67 dB), every width of the part (no width
+       spreads less), and a composite of res_xhigh_po and the kit's n-diffusion resistor in
+       series, which meets the row at all three corners on the schematic but is not the part
+       that the specification names.
+     - ``ac`` and ``wake`` at ss and ff; ``make r1-attempts``; pending, with the figures of the
+       last run
    * - R2
      - The servo's integrator noise is VG's kT/C times gm1 Rf and does not depend on the servo's
        gm, so a small C_int or a high f_c breaks the noise limit.
@@ -41,7 +45,7 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
        only reduces it. Small-signal decks start from a guess on every node
        (benches/nodeset.inc) and print no figure unless \|OUT - VREFQ\| < 50 mV and
        10 uA < I(M1) < 40 uA after each operating point, the boosted one too.
-     - ``wake``; ``range`` with 10 uA and 40 uA microphones; the checks in ``ac``, ``noise``,
+     - ``wake``; ``range_10u`` and ``range_40u``; the checks in ``ac``, ``noise``,
        ``psrr``, ``loop``
    * - R4
      - A boost defined as a multiple of the normal tail cannot slew C_int in time.
@@ -79,7 +83,7 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
      - PRESET lasts four clock cycles (122 us) and the replica's current is 2 uA, which moves
        C_int at cap high (89 pF) by 1.1 V in 49 us. The wake and range benches ramp VDD with
        EN low from zero, so VG starts at VDD, and only then raise EN.
-     - ``wake``, ``range``
+     - ``wake``, ``range_10u``, ``range_40u``
    * - R9
      - Once ``gain`` and ``function`` are printed unmet at ss and ff, a locked or mis-biased
        wake-up there, or a gain error unrelated to Rf, passes: the wake rows compare with the
@@ -90,16 +94,39 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
        same geometry, in both ``ac`` and ``wake``, and after wake-up with both range
        microphones.
      - Rows ``ac_bias``, ``ac_gain_track``, ``wake_bias_offset``, ``wake_gain_track``,
-       ``range``, ``range_gain``
+       ``range_10u_bias``, ``range_10u_gain``, ``range_40u_bias``, ``range_40u_gain``
+   * - R10
+     - With EN tied high while VDD ramps, the sequencer's flops power up in any state; from
+       counts 4 to 26 PRESET is never asserted, C_int has carried VG to VDD, M1 stays off and
+       the channel locks up (R3) while READY still rises.
+     - Breaks the wake rows and ``function`` whenever a host ties EN high
+     - A power-on reset cell (por) holds the sequencer's asynchronous reset through the ramp
+       and about 0.1 ms after it, from a copy of IREF, inside the power-down budget.
+     - ``wake_por`` at every corner, with EN high from the start and the counter's flops started
+       in states that skip the preset; rows ``wake_por_bias_offset`` and ``wake_por_gain_track``
+   * - R11
+     - The cascode gate VPC, one NMOS Vgs below VG, fixed M1's drain a threshold below its gate,
+       so the cascode took all of the process and supply spread: at ss 1.62 V 0 C with a 40 uA
+       microphone it reached triode and the supply gain rose to -26.8 dB.
+     - Threatens ``psrr`` and ``noise`` over the microphone's range, and ``psrr_1k`` at ss
+     - VPC is made from a 1:16 replica of M1 whose current is mirrored out of a long lvt diode,
+       so M1's drain sits about one overdrive below its source at every corner and current. M1
+       is two 8 um devices in series at W/L 8, the cascode W/L 40 at 4 um, and the servo's
+       tail is halved. At ss 1.62 V 0 C with 40 uA the 0.72 V of headroom leaves M1 and the
+       cascode about 140 and 80 mV over their saturation voltages; the 100 mV that the review
+       asked for both is not reached there, and the supply rows are met instead.
+     - Rows ``psrr_range`` and ``noise_range`` (10 uA and 40 uA microphones) at every corner
 
 Changes since the review
 ------------------------
 
-The following departures from the plan have not been through a review of their own.
+The first cut's departures (the cascode-gate follower, the NMOS-input servo, the preset path,
+power-down and the soft boost release) were reviewed as R10 and R11. The following changes have
+not been through a review of their own.
 
-- The cascode gate VPC is no longer made in bias_gen. A source follower in mic_source sets it one
-  NMOS Vgs below VG, biased by 250 nA that bias_gen pulls out of VPC. The first design, a replica
-  stack in bias_gen, carried the reference's noise into M1 (see the failure note on the cascode bias).
-- The servo's input pair is NMOS, so VG can rise close to VDD after the preset.
-- The sequencer has a PRESET_B output, bias_gen takes PRESET, PRESET_B and BOOST and gives PD,
-  and the analog core brings its three loop break points out as ports, which the top joins.
+- The cascode gate VPC comes from a replica of M1 (R11) in place of the follower, and the replica
+  branch is cut in power-down through a new PD input of mic_source.
+- M1 is two devices in series, the servo's normal tail is 35 pA, and f_c is near 10 Hz.
+- The por cell and the sequencer's RST_N input (R10).
+- sense_amp and mic_source are drawn; their extracted netlists replace the schematics in every
+  bench of the macro.

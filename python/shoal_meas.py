@@ -442,13 +442,18 @@ def first_rise(t, v, level):
 # thd    thd_out.txt           v(out)                                  real, time
 # ac     ac_out.txt            v(out)/v(src)                           complex, frequency
 #        ac_ref.txt            gain_rf_db, op_out_err_mv
-# noise  noise_out.txt         the noise1 plot: onoise_spectrum and every contribution, V^2/Hz
+# noise  noise_out.txt         the noise spectrum plot: onoise_spectrum and every contribution,
+#                              V^2/Hz
 #        noise_gain.txt        v(out)/v(src)                           complex, frequency
 # psrr   psrr_out.txt          v(out)/v(vdd)                           complex, frequency
 # loop   loop_NAME.txt         T, the return ratio of loop NAME        complex, frequency
+# sense_loop  loop_sense.txt alone, from sense_amp's own bench
 # wake   wake_out.txt          en ready out src vdd i_vdd i_mic vrefq  real, time
 #        wake_ref.txt          gain_rf_db
-# range  range_lo.txt, range_hi.txt, as wake_out.txt, and range_ref.txt (gain_rf_db)
+# por    por_out.txt, por_ref.txt, as for wake, with EN tied high through the supply ramp
+# noise_range  noise_lo.txt, noise_gain_lo.txt and the same with _hi, as for noise, with 10 uA
+#              and 40 uA microphones
+# psrr_range   psrr_lo.txt and psrr_hi.txt, as psrr_out.txt
 # pd     pd_out.txt            i_vdd                                   real, time
 
 F_TONE = 1e3
@@ -458,7 +463,9 @@ NOISE_BAND = (100.0, 10e3)
 PSRR_BAND = (100.0, 1e6)
 LOOPS = ("sense", "servo", "servo_boost", "buffer")
 PD_WINDOW = 100e-6
+RANGE_CASES = ("lo", "hi")
 WAKE_VECTORS = ("en", "ready", "out", "src", "vdd", "i_vdd", "i_mic", "vrefq")
+SUPPLY_SETTLED = 0.99
 
 # noise contributions by owner: the core's instances, then the bench's own elements
 NOISE_OWNERS = {
@@ -533,48 +540,82 @@ def noise_owner(name):
     raise ValueError(f"noise contribution {name!r} belongs to no known block or bench part")
 
 
-def _measure_noise(run):
-    path = run / "noise_out.txt"
-    spectra = read_wrdata(path)
+def noise_figures(spectra_path, gain_path):
+    """Input-referred noise, the microphone model's removed, and each block's share, as a dict."""
+    spectra = read_wrdata(spectra_path)
     if spectra.names is None or "onoise_spectrum" not in spectra.names:
-        raise ValueError(f"{path}: needs wr_vecnames names without spaces, onoise_spectrum "
-                         "among them")
+        raise ValueError(f"{spectra_path}: needs wr_vecnames names without spaces, "
+                         "onoise_spectrum among them")
     columns = dict(zip(spectra.names, spectra.vectors))
     devices = noise_device_totals(spectra.names)
     total = columns["onoise_spectrum"]
     summed = sum(columns[name] for name in devices) if devices else np.zeros_like(total)
     if np.max(np.abs(summed - total) / total) > NOISE_SUM_TOLERANCE:
-        raise ValueError(f"{path}: the device contributions do not add up to onoise_spectrum")
+        raise ValueError(f"{spectra_path}: the device contributions do not add up to "
+                         "onoise_spectrum")
 
     shares = {}
     for name in devices:
         owner = noise_owner(name)
         shares[owner] = shares.get(owner, 0.0) + columns[name]
     if "microphone" not in shares:
-        raise ValueError(f"{path}: no microphone contribution (xmic) to remove")
+        raise ValueError(f"{spectra_path}: no microphone contribution (xmic) to remove")
 
     freq = spectra.scale
-    gain_data = read_wrdata(run / "noise_gain.txt", 1, complex_=True)
+    gain_data = read_wrdata(gain_path, 1, complex_=True)
     gain_db = np.array([gain_db_at(gain_data.scale, gain_data.vectors[0], f) for f in freq])
     gain = 10.0 ** (gain_db / 20.0)
-    band = NOISE_BAND
-    _figure("vn_in_uv", 1e6 * input_referred_rms(freq, total - shares["microphone"], gain, *band))
+    figures = {"vn_in_uv": 1e6 * input_referred_rms(freq, total - shares["microphone"], gain,
+                                                    *NOISE_BAND)}
     for owner in sorted(shares):
-        _figure(f"vn_{owner}_uv", 1e6 * input_referred_rms(freq, shares[owner], gain, *band))
+        figures[f"vn_{owner}_uv"] = 1e6 * input_referred_rms(freq, shares[owner], gain,
+                                                             *NOISE_BAND)
+    return figures
+
+
+def _measure_noise(run):
+    for name, value in noise_figures(run / "noise_out.txt", run / "noise_gain.txt").items():
+        _figure(name, value)
+
+
+def _measure_noise_range(run):
+    cases = {case: noise_figures(run / f"noise_{case}.txt", run / f"noise_gain_{case}.txt")
+             for case in RANGE_CASES}
+    for case, figures in cases.items():
+        for name, value in figures.items():
+            _figure(f"{name}_{case}", value)
+    _figure("vn_in_uv", max(figures["vn_in_uv"] for figures in cases.values()))
+
+
+def psrr_figures(path):
+    """Worst supply gain over the band, its frequency, and the gain at 1 kHz and 26 MHz."""
+    data = read_wrdata(path, 1, complex_=True)
+    freq, supply_gain = data.scale, data.vectors[0]
+    worst, f_worst = worst_in_band(freq, supply_gain, *PSRR_BAND)
+    return {
+        "supply_gain_db": worst,
+        "supply_gain_f_hz": f_worst,
+        "supply_gain_1k_db": gain_db_at(freq, supply_gain, 1e3),
+        "supply_gain_26m_db": gain_db_at(freq, supply_gain, 26e6),
+    }
 
 
 def _measure_psrr(run):
-    data = read_wrdata(run / "psrr_out.txt", 1, complex_=True)
-    freq, supply_gain = data.scale, data.vectors[0]
-    worst, f_worst = worst_in_band(freq, supply_gain, *PSRR_BAND)
-    _figure("supply_gain_db", worst)
-    _figure("supply_gain_f_hz", f_worst)
-    _figure("supply_gain_1k_db", gain_db_at(freq, supply_gain, 1e3))
-    _figure("supply_gain_26m_db", gain_db_at(freq, supply_gain, 26e6))
+    for name, value in psrr_figures(run / "psrr_out.txt").items():
+        _figure(name, value)
 
 
-def _measure_loop(run):
-    for loop in LOOPS:
+def _measure_psrr_range(run):
+    cases = {case: psrr_figures(run / f"psrr_{case}.txt") for case in RANGE_CASES}
+    for case, figures in cases.items():
+        for name, value in figures.items():
+            _figure(f"{name}_{case}", value)
+    for name in ("supply_gain_db", "supply_gain_1k_db"):
+        _figure(name, max(figures[name] for figures in cases.values()))
+
+
+def _measure_loops(run, loops):
+    for loop in loops:
         path = run / f"loop_{loop}.txt"
         data = read_wrdata(path, 1, complex_=True)
         f_unity, margin, crossings = phase_margin(data.scale, data.vectors[0])
@@ -585,15 +626,37 @@ def _measure_loop(run):
         _figure(f"{loop}_fu_hz", f_unity)
 
 
-def wake_figures(path, gain_rf_db):
-    """Figures of one wake-up record (WAKE_VECTORS), as a dict."""
+def _measure_loop(run):
+    _measure_loops(run, LOOPS)
+
+
+def _measure_sense_loop(run):
+    _measure_loops(run, ("sense",))
+
+
+def wake_figures(path, gain_rf_db, start="enable"):
+    """Figures of one wake-up record (WAKE_VECTORS), as a dict.
+
+    Times count from EN rising through half the supply, or with start="supply" from VDD
+    reaching SUPPLY_SETTLED of its final value, for a host that ties EN high: EN's own rise is
+    then the supply ramp seen through the host's driver, and no wake-up can start before the
+    supply is up.
+    """
     data = read_wrdata(path, len(WAKE_VECTORS))
     if data.names is not None and tuple(data.names) != WAKE_VECTORS:
         raise ValueError(f"{path}: vectors {data.names}, expected {WAKE_VECTORS}")
     time = data.scale
     enable, ready, out, source, vdd, i_vdd, i_mic, vrefq = data.vectors
     half = 0.5 * float(np.max(vdd))
-    t_enable = first_rise(time, enable, half)
+    if start == "enable":
+        t_start = first_rise(time, enable, half)
+    elif start == "supply":
+        t_start = first_rise(time, vdd, SUPPLY_SETTLED * vdd[-1])
+        if np.interp(t_start, time, enable) < half:
+            raise ValueError(f"{path}: EN is low when VDD reaches its level, at "
+                             f"{t_start:.6g} s: not tied high")
+    else:
+        raise ValueError(f"start must be 'enable' or 'supply', not {start!r}")
     t_ready = first_rise(time, ready, half)
     t_final = time[-1] - FINAL_PERIODS / F_TONE
     if t_final < t_ready:
@@ -609,9 +672,9 @@ def wake_figures(path, gain_rf_db):
     release_error = release_bias - final_bias
     gain_db = 20.0 * np.log10(out_amplitude / source_amplitude)
     return {
-        "t_bias_ms": 1e3 * bias_settle_time(time, out, F_TONE, t_enable, 0.01, FINAL_PERIODS),
-        "t_gain_ms": 1e3 * gain_settle_time(time, out, F_TONE, t_enable, 0.5, FINAL_PERIODS),
-        "t_ready_ms": 1e3 * (t_ready - t_enable),
+        "t_bias_ms": 1e3 * bias_settle_time(time, out, F_TONE, t_start, 0.01, FINAL_PERIODS),
+        "t_gain_ms": 1e3 * gain_settle_time(time, out, F_TONE, t_start, 0.5, FINAL_PERIODS),
+        "t_ready_ms": 1e3 * (t_ready - t_start),
         "release_error_pct": 100.0 * release_error / abs(final_bias),
         "gain_db": gain_db,
         "gain_track_db": abs(gain_db - gain_rf_db),
@@ -626,18 +689,10 @@ def _measure_wake(run):
         _figure(name, value)
 
 
-RANGE_FIGURES = ("bias_offset_mv", "gain_track_db", "t_bias_ms", "t_gain_ms")
-
-
-def _measure_range(run):
-    ref = read_figures(run / "range_ref.txt", ("gain_rf_db",))
-    runs = {case: wake_figures(run / f"range_{case}.txt", ref["gain_rf_db"])
-            for case in ("lo", "hi")}
-    for case, figures in runs.items():
-        for name in RANGE_FIGURES:
-            _figure(f"{name}_{case}", figures[name])
-    for name in RANGE_FIGURES:
-        _figure(name, max(figures[name] for figures in runs.values()))
+def _measure_por(run):
+    ref = read_figures(run / "por_ref.txt", ("gain_rf_db",))
+    for name, value in wake_figures(run / "por_out.txt", ref["gain_rf_db"], "supply").items():
+        _figure(name, value)
 
 
 def _measure_pd(run):
@@ -652,8 +707,11 @@ MEASUREMENTS = {
     "noise": _measure_noise,
     "psrr": _measure_psrr,
     "loop": _measure_loop,
+    "sense_loop": _measure_sense_loop,
     "wake": _measure_wake,
-    "range": _measure_range,
+    "por": _measure_por,
+    "noise_range": _measure_noise_range,
+    "psrr_range": _measure_psrr_range,
     "pd": _measure_pd,
 }
 

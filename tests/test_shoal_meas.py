@@ -661,6 +661,23 @@ def test_main_loop(tmp_path, capsys):
                                                           abs=0.5)
 
 
+def test_main_sense_loop_reads_its_loop_alone(tmp_path, capsys):
+    freq = log_grid(0.1, 1e9, 10)
+    write_wrdata(tmp_path / "loop_sense.txt", freq, [poles(freq, 1e3, 100.0, 150e3)], ["t"],
+                 "frequency")
+    code, figures, _ = run_main("sense_loop", tmp_path, capsys)
+    assert code == 0
+    assert set(figures) == {"sense_pm_deg", "sense_fu_hz"}
+    assert figures["sense_pm_deg"] == pytest.approx(exact_margin(1e3, 100.0, 150e3)[1], abs=0.5)
+
+
+def test_main_sense_loop_missing_record_fails(tmp_path, capsys):
+    code, figures, error = run_main("sense_loop", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "loop_sense.txt" in error
+
+
 def test_main_thd(tmp_path, capsys):
     t = jittered_time(8e-3, 150)
     write_wrdata(tmp_path / "thd_out.txt", t, [distorted(t, {2: 0.01})], ["out"])
@@ -700,38 +717,112 @@ def test_main_wake(tmp_path, capsys):
     assert figures["bias_offset_mv"] == pytest.approx(20.0, abs=0.01)
 
 
-def write_wake_record(path, vrefq_level, tone_gain):
-    t = jittered_time(8e-3, 100)
-    t_enable, t_ready = 0.2e-3, 1.3e-3
-    x = np.clip(t - t_enable, 0, None)
+def write_por_run(run, en_rise=None, supply_ramp=50e-6, names=sm.WAKE_VECTORS):
+    """A wake-up with EN tied high (or rising at en_rise) while VDD ramps from zero."""
+    t = jittered_time(6e-3, 1000)
+    t_ready, tau = 1.15e-3, 0.5e-3
+    vdd = 1.8 * np.clip(t / supply_ramp, 0, 1) if supply_ramp else np.full_like(t, 1.8)
+    enable = vdd if en_rise is None else np.where(t < en_rise, 0.0, vdd)
+    # the bias settles from VDD reaching 99% of its level, at 49.5 us
+    x = np.clip(t - 0.99 * supply_ramp, 0, None)
     source = 10e-3 * np.sqrt(2) * np.sin(2 * np.pi * F_TONE * t)
-    out = 0.9 - 0.05 * np.exp(-x / 0.5e-3) + tone_gain * source
-    i_mic = np.where(t < t_enable, 0.0, 20e-6)
-    vectors = [np.where(t < t_enable, 0.0, 1.8), np.where(t < t_ready, 0.0, 1.8), out, source,
-               np.full_like(t, 1.8), i_mic + 10e-6, i_mic, np.full_like(t, vrefq_level)]
-    write_wrdata(path, t, vectors, list(sm.WAKE_VECTORS))
+    out = 0.9 - 0.05 * np.exp(-x / tau) + 4 * source
+    ready = 1.8 * np.clip((t - t_ready) / 40e-6 + 0.5, 0, 1)
+    i_mic = np.full_like(t, 20e-6)
+    i_vdd = i_mic + 10e-6
+    vrefq = np.full_like(t, 0.88)
+    vectors = [enable, ready, out, source, vdd, i_vdd, i_mic, vrefq]
+    write_wrdata(run / "por_out.txt", t, vectors, list(names))
+    (run / "por_ref.txt").write_text("gain_rf_db = 12.3\n")
+    return tau
 
 
-@pytest.mark.parametrize("lo, hi", [((0.88, 4.0), (0.865, 3.8)), ((0.865, 3.8), (0.88, 4.0))])
-def test_main_range_takes_worst_of_both(tmp_path, capsys, lo, hi):
-    write_wake_record(tmp_path / "range_lo.txt", *lo)
-    write_wake_record(tmp_path / "range_hi.txt", *hi)
-    (tmp_path / "range_ref.txt").write_text("gain_rf_db = 12.041\n")
-    code, figures, _ = run_main("range", tmp_path, capsys)
+def test_main_por_counts_from_the_supply(tmp_path, capsys):
+    tau = write_por_run(tmp_path)
+    code, figures, _ = run_main("por", tmp_path, capsys)
     assert code == 0
-    assert figures["bias_offset_mv"] == pytest.approx(35.0, abs=0.01)
-    assert figures["gain_track_db"] == pytest.approx(20 * np.log10(4.0 / 3.8), abs=0.01)
-    assert figures["bias_offset_mv_lo"] == pytest.approx(1e3 * (0.9 - lo[0]), abs=0.01)
-    assert figures["bias_offset_mv_hi"] == pytest.approx(1e3 * (0.9 - hi[0]), abs=0.01)
+    # from EN crossing half the supply (25 us) every time would read 24.5 us longer
+    assert figures["t_ready_ms"] == pytest.approx(1.15 - 0.0495, abs=0.002)
+    expected_bias = tau * np.log(0.05 * window_factor(tau) / 0.009)
+    assert figures["t_bias_ms"] == pytest.approx(1e3 * expected_bias, rel=0.01)
+    assert figures["t_gain_ms"] == pytest.approx(0.5, rel=0.01)
+    assert figures["gain_db"] == pytest.approx(12.041, abs=0.01)
+    assert figures["gain_track_db"] == pytest.approx(12.3 - 12.041, abs=0.01)
+    assert figures["bias_offset_mv"] == pytest.approx(20.0, abs=0.01)
 
 
-def test_main_range_missing_record_fails(tmp_path, capsys):
-    write_wake_record(tmp_path / "range_lo.txt", 0.9, 4.0)
-    (tmp_path / "range_ref.txt").write_text("gain_rf_db = 12.041\n")
-    code, figures, error = run_main("range", tmp_path, capsys)
+@pytest.mark.parametrize("kwargs, message", [
+    ({"en_rise": 0.2e-3}, "EN is low when VDD reaches its level"),
+    ({"supply_ramp": 0.0}, "never rises"),
+    ({"names": ("en", "ready", "src", "out", "vdd", "i_vdd", "i_mic", "vrefq")}, "expected"),
+])
+def test_main_por_bad_record_fails(tmp_path, capsys, kwargs, message):
+    write_por_run(tmp_path, **kwargs)
+    code, figures, error = run_main("por", tmp_path, capsys)
     assert code == 1
     assert figures == {}
-    assert "range_hi.txt" in error
+    assert message in error
+
+
+def test_main_por_garbled_or_missing_input_fails(tmp_path, capsys):
+    write_por_run(tmp_path)
+    (tmp_path / "por_ref.txt").unlink()
+    code, _, error = run_main("por", tmp_path, capsys)
+    assert code == 1
+    assert "por_ref.txt: no such file" in error
+    write_por_run(tmp_path)
+    (tmp_path / "por_out.txt").write_text((CASES / "ragged.txt").read_text())
+    code, _, error = run_main("por", tmp_path, capsys)
+    assert code == 1
+    assert "columns where the first row has" in error
+
+
+@pytest.mark.parametrize("lo, hi", [(9.0, 4.0), (4.0, 9.0)])
+def test_main_psrr_range_takes_worst_of_both(tmp_path, capsys, lo, hi):
+    freq = log_grid(1, 1e9, 20)
+    for case, height in (("lo", lo), ("hi", hi)):
+        write_wrdata(tmp_path / f"psrr_{case}.txt", freq, [two_peaks(freq, height, 1.0) + 0j],
+                     ["psrr"], "frequency")
+    code, figures, _ = run_main("psrr_range", tmp_path, capsys)
+    assert code == 0
+    assert figures["supply_gain_db"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["supply_gain_1k_db"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["supply_gain_db_lo"] == pytest.approx(20 * np.log10(0.01 * (1 + lo)), abs=0.05)
+    assert figures["supply_gain_db_hi"] == pytest.approx(20 * np.log10(0.01 * (1 + hi)), abs=0.05)
+
+
+def test_main_psrr_range_missing_record_fails(tmp_path, capsys):
+    freq = log_grid(1, 1e9, 20)
+    write_wrdata(tmp_path / "psrr_lo.txt", freq, [two_peaks(freq, 1.0, 1.0) + 0j], ["psrr"],
+                 "frequency")
+    code, figures, error = run_main("psrr_range", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "psrr_hi.txt" in error
+
+
+@pytest.mark.parametrize("lo, hi", [(1e-16, 4e-16), (4e-16, 1e-16)])
+def test_main_noise_range_takes_worst_of_both(tmp_path, capsys, lo, hi):
+    for case, servo in (("lo", lo), ("hi", hi)):
+        write_noise_run(tmp_path, [SERVO_DEVICE, MIC_DEVICE], [servo, 9e-16])
+        (tmp_path / "noise_out.txt").rename(tmp_path / f"noise_{case}.txt")
+        (tmp_path / "noise_gain.txt").rename(tmp_path / f"noise_gain_{case}.txt")
+    code, figures, _ = run_main("noise_range", tmp_path, capsys)
+    assert code == 0
+    assert figures["vn_in_uv"] == pytest.approx(1e6 * np.sqrt(4e-16 * 9900), rel=1e-4)
+    assert figures["vn_in_uv_lo"] == pytest.approx(1e6 * np.sqrt(lo * 9900), rel=1e-4)
+    assert figures["vn_in_uv_hi"] == pytest.approx(1e6 * np.sqrt(hi * 9900), rel=1e-4)
+
+
+def test_main_noise_range_missing_gain_fails(tmp_path, capsys):
+    for case in ("lo", "hi"):
+        write_noise_run(tmp_path, [SERVO_DEVICE, MIC_DEVICE], [1e-16, 9e-16])
+        (tmp_path / "noise_out.txt").rename(tmp_path / f"noise_{case}.txt")
+    (tmp_path / "noise_gain.txt").rename(tmp_path / "noise_gain_lo.txt")
+    code, figures, error = run_main("noise_range", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "noise_gain_hi.txt" in error
 
 
 def test_main_pd(tmp_path, capsys):
