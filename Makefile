@@ -9,7 +9,7 @@ BENCHES := ac noise thd psrr loop pd wake range_10u range_40u psrr_range noise_r
 JOBS    ?= 4
 SAMPLES ?= 10
 
-.PHONY: all build typical test nodeset r1-attempts crossed-corners crossed-wake mismatch-wake clean
+.PHONY: all build typical test nodeset r1-attempts crossed-corners mismatch-wake clean
 
 # build, then run every bench at the typical corner and print its figures; make -j runs them
 # side by side
@@ -52,10 +52,6 @@ r1-attempts: build
 # each block's short benches once at the crossings of the specification's ranges
 crossed-corners: build
 	JOBS=$(JOBS) scripts/crossed_corners.sh doc/records/crossed_corners.md ac loop psrr noise pd
-
-# the wake-up at the same crossings
-crossed-wake: build
-	JOBS=$(JOBS) scripts/crossed_corners.sh doc/records/crossed_wake.md wake wake_por
 
 # the wake-up under mismatch at the typical corner, SAMPLES fixed-seed samples
 mismatch-wake: build

@@ -16,8 +16,10 @@ XMC   MIC VPC NC  VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=16 ad=23.2 as=26.
 * current would lower VPC's noise, less would save power
 XMQA  NQ1 VG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQB  NQ  VG  NQ1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* power-down: the replica branch is cut, so bias_gen can hold VPC at VDD without a current
-XSQ   ND  PD  NQ  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-down: the replica branch is cut, so bias_gen can hold VPC at VDD without a current;
+* lvt and wide, since its threshold sets the copy's drain: a standard-Vt switch left the copy at
+* the edge of triode at ss, and VPC then followed VDD only about 93%
+XSQ   ND  PD  NQ  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 1:1 NMOS mirror, large for its flicker noise, which reaches M1 through VPC
 XMND  ND  ND  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNO  VPC ND  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

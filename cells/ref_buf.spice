@@ -13,12 +13,14 @@ XCB   IB    VDD   sky130_fd_pr__cap_mim_m3_1 w=55 l=55 m=1                      
 * FB is joined to VREFQ one level up (a loop break point for the loop bench)
 XM1   N2    VREF  TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt w=192 l=4  nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 m=1 $ thermal and 1/f noise
 XM2   VREFQ FB    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt w=192 l=4  nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 m=1 $ thermal and 1/f noise
-XM3A  N2    N2    N3A   VSS   sky130_fd_pr__nfet_01v8     w=2   l=20 nf=1  ad=0.58 as=0.58 pd=4.58   ps=4.58   m=1  $ 3 x 20 um: 1/f
-XM3B  N3A   N2    N3B   VSS   sky130_fd_pr__nfet_01v8     w=2   l=20 nf=1  ad=0.58 as=0.58 pd=4.58   ps=4.58   m=1  $ 3 x 20 um: 1/f
-XM3C  N3B   N2    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2   l=20 nf=1  ad=0.58 as=0.58 pd=4.58   ps=4.58   m=1  $ 3 x 20 um: 1/f
-XM4A  VREFQ N2    N4A   VSS   sky130_fd_pr__nfet_01v8     w=2   l=20 nf=1  ad=0.58 as=0.58 pd=4.58   ps=4.58   m=1  $ 3 x 20 um: 1/f
-XM4B  N4A   N2    N4B   VSS   sky130_fd_pr__nfet_01v8     w=2   l=20 nf=1  ad=0.58 as=0.58 pd=4.58   ps=4.58   m=1  $ 3 x 20 um: 1/f
-XM4C  N4B   N2    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2   l=20 nf=1  ad=0.58 as=0.58 pd=4.58   ps=4.58   m=1  $ 3 x 20 um: 1/f
+XM3A  N2    N2    N3A   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=8  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ 4 x 8 um lvt: Vgs 0.75 V at fs 70 C
+XM3B  N3A   N2    N3B   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=8  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ series stack, W/L 1/8 in all
+XM3C  N3B   N2    N3C   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=8  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ series stack, W/L 1/8 in all
+XM3D  N3C   N2    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=8  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ series stack, W/L 1/8 in all
+XM4A  VREFQ N2    N4A   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=8  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ 4 x 8 um lvt: Vgs 0.75 V at fs 70 C
+XM4B  N4A   N2    N4B   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=8  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ series stack, W/L 1/8 in all
+XM4C  N4B   N2    N4C   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=8  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ series stack, W/L 1/8 in all
+XM4D  N4C   N2    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=8  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ series stack, W/L 1/8 in all
 
 * ---- output capacitor ----
 XCO   VREFQ VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1                                                      $ 5 pF, PSRR and PM

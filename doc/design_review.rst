@@ -4,8 +4,9 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand computation. A second reading of
-the plan added two cases (R8 and R9), and a review of the first cut's departures from the plan two
-more (R10 and R11). The table below gives each failing case in the project's
+the plan added two cases (R8 and R9), a review of the first cut's departures from the plan two more
+(R10 and R11), and a review of those two fixes, by a reviewer with no part in them, reading the
+netlists and computing by hand, four more (R12 to R15). The table below gives each failing case in the project's
 terms, its severity, the fix or the reason for none, and the bench or test that covers it.
 
 .. list-table::
@@ -116,17 +117,49 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
        cascode about 140 and 80 mV over their saturation voltages; the 100 mV that the review
        asked for both is not reached there, and the supply rows are met instead.
      - Rows ``psrr_range`` and ``noise_range`` (10 uA and 40 uA microphones) at every corner
+   * - R12
+     - With EN tied high and a supply ramp of more than about 3 ms (ff) to 6.5 ms (ss), the
+       power-on reset releases at 1.0 to 1.4 V, and the preset and the boost end before the
+       supply reaches 1.62 V, while the amplifiers have no headroom. The released servo then
+       needs about 0.5 s to correct M1, or the channel locks up (R3).
+     - Breaks the wake rows and ``function`` for a host that ties EN high behind a slow supply
+     - Not fixed yet. A release from a headroom detector (a copy of an input pair that must
+       carry its full tail current), or a lock-up monitor that runs the preset again, is the
+       fix the review proposed.
+     - Not covered: no bench ramps the supply slower than 50 us; listed in the pending list
+   * - R13
+     - The replica branch's power-down switch XSQ was a standard-Vt PMOS with its gate at VSS;
+       its threshold held the replica's drain so high that the replica sat at the edge of
+       triode at ss 1.62 V 0 C, VPC followed VDD only about 93%, and that path alone gave
+       -41 dB of supply gain with a 40 uA microphone.
+     - Threatens ``psrr_range`` at ss and the stretch ``psrr_1k``
+     - XSQ is an lvt device, 8/0.5 um in two fingers. The supply gain at 1 kHz with a 40 uA
+       microphone at ss improved by 3.3 dB on the schematic.
+     - ``psrr_range``, ``psrr`` (``psrr_1k``) at every corner
+   * - R14
+     - M1 keeps less than 100 mV over its saturation voltage with a 10 uA microphone (about
+       80 mV at ss 1.62 V 0 C), since its drain sits about one overdrive below its source.
+     - Against R11's own rule; raises M1's output conductance
+     - The review's fix, a longer diode stack (3.6/32), was simulated and not taken: it left
+       the cascode too little at 40 uA, and the supply gain at ss with a 40 uA microphone rose
+       to -32.2 dB on the schematic. The supply and noise rows over the range are met instead.
+     - ``psrr_range``, ``noise_range``
+   * - R15
+     - The cascode XMC (160/4 um) puts about 40 fF of drain junction from MIC onto its VDD
+       well, four times the plan's allocation for MIC-to-VDD capacitance.
+     - Threatens ``psrr`` from 100 kHz to 1 MHz and its mismatch rows
+     - Not changed: the 4 um length buys the low-frequency rejection at ss with 40 uA. The
+       psrr rows hold on the extracted blocks with 3 to 4 dB to spare.
+     - ``psrr``, ``psrr_mismatch``, ``psrr_mismatch_ff``
 
 Changes since the review
 ------------------------
 
-The first cut's departures (the cascode-gate follower, the NMOS-input servo, the preset path,
-power-down and the soft boost release) were reviewed as R10 and R11. The following changes have
-not been through a review of their own.
+The fixes of R10 and R11 were reviewed as R12 to R15. The following changes have not been through
+a review of their own.
 
-- The cascode gate VPC comes from a replica of M1 (R11) in place of the follower, and the replica
-  branch is cut in power-down through a new PD input of mic_source.
-- M1 is two devices in series, the servo's normal tail is 35 pA, and f_c is near 10 Hz.
-- The por cell and the sequencer's RST_N input (R10).
 - sense_amp and mic_source are drawn; their extracted netlists replace the schematics in every
-  bench of the macro.
+  bench of the macro. mic_source's VG is fenced by VDD metal on every layer it uses.
+- The NMOS mirror loads of sense_amp and ref_buf, and sense_amp's second-stage NMOS, are lvt
+  devices, for the input pairs' headroom at fs 1.98 V 70 C (a crossed corner); sense_amp's Rz is
+  37 kOhm.

@@ -116,7 +116,7 @@ mos xmrc pfet_01v8_lvt 6.4 4 1 [expr {$xB + 8.29 + 6.29}] $yb3
 set xb0 85.0
 foreach n {xmba xmbb xmbc xmbd} { mos $n pfet_01v8_lvt 4.2 8 1 $xb0 $yb4; set xb0 [expr {$xb0 + 9.43}] }
 R m1 [px xmba B] [expr {[py xmba B]-0.115}] [px xmbd B] [expr {[py xmba B]+0.115}]
-mos xsq pfet_01v8 2 0.5 1 125.0 $yb4
+mos xsq pfet_01v8_lvt 8 0.5 2 125.0 $yb4
 
 # ---- row N: NMOS mirror ----
 mos xmnd nfet_01v8 8 8 1 95.0 $ybN

@@ -4,8 +4,8 @@ shoal-sense is a SKY130 hard macro that amplifies the electret microphone of a f
 cochlear-implant processor. The microphone's drain, not its source, is the input: it is held at a
 quiet 0.9 V and its AC current is sensed in transimpedance, so that supply noise from switching
 logic beside it reaches the output strongly attenuated (section 3). A servo subtracts the
-microphone's DC current below about 20 Hz, a sequencer starts the servo at enable, and every bias
-gate is capacitively coupled to its own source. The technique follows "An Ultra-Low Power
+microphone's DC current below about 10 Hz, a sequencer starts the servo at enable (a power-on reset
+starts it when EN is tied high), and every bias gate is capacitively coupled to its own source. The technique follows "An Ultra-Low Power
 Programmable Analog Bionic Ear Processor" (Sarpeshkar et al., section II, the microphone front end,
 and section V, current-and-voltage biasing).
 
@@ -16,16 +16,16 @@ and section V, current-and-voltage biasing).
          │ C_int 80 pF      │ coupling capacitor on every bias gate       │
          │ (VG between      │                                             │
  EN ──┐  │  VDD plates)  ┌──┴───────┐                                     │
- CLK ─┤  VG ◄── VPC ◄────┤ bias_gen │◄── IREF (50 nA into the pin)        │
+ CLK ─┤  VG        VPC ◄─┤ bias_gen │◄── IREF (50 nA into the pin)        │
 ┌─────┴──┐ ┌───────────┐ └──────────┘ currents to every block             │
-│wake_seq├►│mic_source │ M1 + cascode; VPC follows VG; PRESET replica      │
-│PRESET  │ └────┬──────┘                                                  │
+│wake_seq├►│mic_source │ M1 + cascode; VPC from a 1:16 replica of M1;     │
+│PRESET  │ └────┬──────┘ PRESET replica (drawn)                           │
 │BOOST   │      │ I_dc ≈ 20 µA (10 to 40 µA)      Rf 80 kΩ res_xhigh_po     │
 │READY   │      ▼                                ┌────/\/\/────┐         │
-└───┬────┘ ┌──────────┐ MIC (held at VREFQ) ─────┤-            │         │
-    └─────►│servo_ota │◄── OUT                   │  sense_amp  ├──┬── OUT ─► 2 pF
-           │ 5T, sub-Vt│◄── VREFQ             ┌──┤+  two-stage │  │
-           └──────────┘                       │  └─────────────┘  │
+└──┬─▲───┘ ┌──────────┐ MIC (held at VREFQ) ─────┤-            │         │
+   │ └ por │servo_ota │◄── OUT                   │  sense_amp  ├──┬── OUT ─► 2 pF
+   │ RST_N │ 5T, sub-Vt│◄── VREFQ             ┌──┤+  (drawn)   │  │
+   └──────►└──────────┘                       │  └─────────────┘  │
  JFET microphone (bench): drain = MIC         └── VREFQ ◄── ref_buf ◄── VREF (0.9 V, 10 kΩ)
 ```
 
@@ -101,37 +101,70 @@ benches and the project's own rows.
 Two commands do all the set-up, from the project's root:
 
 ```
-make        # synthesise the sequencer, run every bench at the typical corner, print the figures
-make test   # the unit tests and the whole sign-off, as CI runs them
+make -j     # synthesise the sequencer, draw the blocks, run every bench at the typical corner
+make test   # the unit tests and the whole sign-off of every configuration, as CI runs them
 ```
 
 `make test` is the test command that `.ci/run` calls. It needs the kit under `$PDK_ROOT`,
-ngspice, Yosys and `signoff` on PATH, and numpy, scipy, pytest and matplotlib for Python
-(`requirements.txt`). After a change to the analog core, `make nodeset` rewrites the operating-point
-guesses of the small-signal benches.
+ngspice, Yosys, Magic and `signoff` on PATH, and numpy, scipy, pytest and matplotlib for Python
+(`requirements.txt`). The wake-up benches take about 8 minutes each on one core; `make -j` runs the
+benches side by side. After a change to the analog core, `make nodeset` rewrites the
+operating-point guesses of the small-signal benches.
+
+Records too long for CI are make targets of their own; each writes a short file in `doc/records/`
+that names the command and the commit that made it.
+
+| target | record | what it runs |
+|---|---|---|
+| `make r1-attempts` | `r1_centred.md`, `r1_width.md`, `r1_composite.md` | the ac bench with three alternatives for Rf (design review R1) |
+| `make crossed-corners` | `crossed_corners.md` | ac, loop, psrr, noise and pd at nine crossings of process, supply, temperature and passives |
+| `make mismatch-wake` | `mismatch_wake.md` | the wake-up at typical under fixed-seed mismatch (SAMPLES=10) |
+
+The layouts have records of their own (`sense_amp_layout.md`, `mic_source_layout.md`), made by
+hand from the commands they name.
 
 ## 6. Notes on the benches
 
-- Every small-signal deck starts from a guess on every node of the core (`benches/nodeset.inc`,
+- Every small-signal deck starts from a guess on the nets of the core (`benches/nodeset.inc`,
   written by `scripts/make_nodeset.py`), because the locked-up state of finding R3 is a DC solution
-  too. It prints no figure unless |OUT - VREFQ| < 50 mV and 10 uA < I(M1) < 40 uA.
+  too. It prints no figure unless |OUT - VREFQ| < 50 mV and M1 carries the microphone's current.
+  The guesses are fitted through the three locked corners; the crossed-corner runs use each
+  crossing's own solution.
 - The kit's res_xhigh_po is a behavioural resistor and makes no noise in `.noise`; the noise
-  bench copies the noise current of an equal ideal resistor across Rf.
-- The wake-up benches ramp VDD from zero with EN low, so C_int starts with VG at VDD, and the
-  clock has a point every 0.1 ns on its edges so that ngspice steps through them.
-- The thd bench drives the JFET's gate through the inverse of its square law, so that the source
-  carries a clean sine, and reaches its operating point through a wake-up sequence.
-- Noise is taken from `.noise` on a circuit whose clocked logic is idle after wake-up.
+  benches copy the noise current of an equal ideal resistor across Rf. Its temperature coefficient
+  is also dropped by ngspice, so no figure here carries Rf's drift with temperature.
+- The wake-up benches ramp VDD from zero with EN low, so C_int starts with VG at VDD; `wake_por`
+  ties EN high through the ramp and starts the sequencer's flops in a state that would skip the
+  preset. The bench clock (`benches/clock_32k.inc`, written by `scripts/make_clock.py`) has a point
+  every 0.1 ns on its edges, so that ngspice steps through them, and ends after 46 periods.
+- The thd bench and the range benches drive the JFET's gate through the inverse of its square law,
+  so that the source carries a clean sine at the wanted DC level.
+- Noise is taken from `.noise` on a circuit whose clocked logic is idle after wake-up; it is an
+  estimate for a clocked circuit, since ngspice has no periodic noise analysis.
 
-## 7. Layout of the repository
+## 7. Layout
+
+sense_amp (with Rf, Rz and Cc; a common-centroid input pair with dummies) and mic_source (M1 and its
+preset replica side by side, the cascode, the replica branch, and C_int with VG on the middle
+plates, fenced by VDD metal) are drawn by one Magic Tcl script each in `layout/`, from the kit's
+device generators; `make -C layout` writes their GDS to `build/layout/`. Each has a configuration
+of kind analog (`signoff/sense_amp.toml`, `signoff/mic_source.toml`) with DRC, LVS and one row of
+its own, and their extracted netlists replace the schematics in every bench of the macro. The
+other blocks are simulated as schematics with estimated wire loads.
+
+![sense_amp layout](doc/plots/sense_amp_layout.png)
+![mic_source layout](doc/plots/mic_source_layout.png)
+
+## 8. Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `shoal_core.spice` and `shoal_sense.spice` are the levels above |
+| `layout/` | one Magic Tcl script per drawn block, and their Makefile |
 | `rtl/` | the sequencer in SystemVerilog and its Makefile |
-| `scripts/` | synthesis, the netlist converter and the nodeset generator |
-| `benches/` | one ngspice deck per group of rows, and the bench's microphone and drivers |
+| `scripts/` | synthesis, the netlist converter, the nodeset and clock generators, the record scripts |
+| `benches/` | one ngspice deck per group of rows, and the bench's microphone, clock and drivers |
 | `python/` | the measurements that the benches' post-scripts make |
-| `tests/` | pytest tests of the measurements, with their input cases |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the notes on design failures |
+| `tests/` | pytest tests of the measurements, with their input cases, and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the notes on design failures, the records and the plots |
