@@ -24,7 +24,7 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
        13.2 dB at ss and 10.6 dB at ff against the specification's 11 to 13 dB.
      - Blocks ``gain`` and ``function`` at ss and ff
      - None with the specified part, and the limit stands. Rf uses w = 0.35 um. Three attempts
-       are recorded: the part centred (13.33 and 10.67 dB), every width of the part (no width
+       are recorded: the part centred (13.34 and 10.71 dB), every width of the part (no width
        spreads less), and a composite of res_xhigh_po and the kit's n-diffusion resistor in
        series, which meets the row at all three corners on the schematic but is not the part
        that the specification names.

@@ -31,6 +31,7 @@ VDD_TYPICAL = 1.80
 # bench sources, the Rf replica, and the boost path are not guessed
 SKIP = {"vdd", "en", "boost", "preset", "preset_b", "gate", "vrefs", "rfr"}
 SKIP_PREFIX = ("xrfr.",)
+DEFAULT_GUESSES = ".nodeset v(vg)={vdd - 0.9} v(out)=0.9 v(mic)=0.9 v(vrefq)=0.9 v(src)=0.4"
 BOOST_PATH = {"xdut.ibb", "xdut.xbias.vb", "xdut.xbias.vbm", "xdut.xbias.sb", "xdut.xservo.nb"}
 
 
@@ -42,6 +43,13 @@ def corners():
         raise SystemExit(f"make_nodeset: no corners in {LIMITS}: {error}")
     return [(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]),
              corner.get("res", "typical"), corner.get("cap", "typical")) for corner in table]
+
+
+def guessed(name):
+    """Nets of the bench and of each block only: a kit device's inner nodes (resistor heads) are
+    not there once a block is simulated from its extracted netlist."""
+    return not ("#" in name or name in SKIP or name.startswith(SKIP_PREFIX) or name in BOOST_PATH
+                or not re.fullmatch(r"[a-z0-9_]+(\.[a-z0-9_]+){0,2}", name))
 
 
 def kit_header(pdk_root, process, res, cap):
@@ -73,7 +81,7 @@ def bench_netlist(vdd):
     return "\n".join(lines).replace("{vdd}", str(vdd)).replace("{vdd-0.9}", str(vdd - 0.9))
 
 
-def deck(header, vdd, temp, dump):
+def deck(header, vdd, temp, dump, guesses=DEFAULT_GUESSES):
     cells = "\n".join(f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in CELLS)
     return f"""* operating point for nodeset.inc
 {header}
@@ -82,7 +90,7 @@ def deck(header, vdd, temp, dump):
 {cells}
 .include "{ROOT / 'benches' / 'parts.inc'}"
 {bench_netlist(vdd)}
-.nodeset v(vg)={vdd - 0.9} v(out)=0.9 v(mic)=0.9 v(vrefq)=0.9 v(src)=0.4
+{guesses}
 .control
 set num_threads=1
 op
@@ -102,25 +110,61 @@ def node_voltages(dump):
     return values
 
 
-def solve(pdk_root, corner):
+def solve(pdk_root, corner, guesses=DEFAULT_GUESSES):
     name, process, vdd, temp, res, cap = corner
     header = kit_header(pdk_root, process, res, cap)
     with tempfile.TemporaryDirectory() as work:
         dump = Path(work) / "op.txt"
         (Path(work) / ".spiceinit").write_text(
             "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        (Path(work) / "op.sp").write_text(deck(header, vdd, temp, dump))
+        (Path(work) / "op.sp").write_text(deck(header, vdd, temp, dump, guesses))
         run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, capture_output=True,
                              text=True, env={**os.environ, "SPICE_USERINIT_DIR": work})
         if run.returncode != 0 or not dump.exists():
             raise SystemExit(f"make_nodeset: ngspice failed at {name}\n"
                              f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
         values = node_voltages(dump)
-    out_err = values.get("out", 0.0) - values.get("vrefq", 0.0)
-    if abs(out_err) > 0.05:
-        raise SystemExit(f"make_nodeset: the operating point at {name} is locked up "
-                         f"(OUT - VREFQ = {out_err:.3f} V)")
+    # awake: the servo holds OUT and the sense amplifier holds MIC at VREFQ
+    for node in ("out", "mic"):
+        error = values.get(node, 0.0) - values.get("vrefq", 0.0)
+        if abs(error) > 0.05:
+            raise LockedUp(f"the operating point at {name} is locked up "
+                           f"({node.upper()} - VREFQ = {error:.3f} V)")
     return vdd, values
+
+
+class LockedUp(Exception):
+    pass
+
+
+def as_guesses(values):
+    """A solution's bench and block nets as .nodeset lines."""
+    return "\n".join(f".nodeset v({name})={value:.5f}" for name, value in sorted(values.items())
+                     if guessed(name))
+
+
+def locked_corner(name):
+    return next(corner for corner in corners() if corner[0] == name)
+
+
+def solve_crossing(pdk_root, corner, fitted):
+    """The crossing's awake solution, from the fitted guesses, then from each locked corner's."""
+    tried = []
+    candidates = [("the fit", fitted), ("a few nets", DEFAULT_GUESSES)]
+    candidates += [(locked[0], None) for locked in corners()]
+    for label, guesses in candidates:
+        if guesses is None:
+            try:
+                guesses = as_guesses(solve(pdk_root, locked_corner(label))[1])
+            except LockedUp as error:
+                tried.append(f"{label}: {error}")
+                continue
+        try:
+            return solve(pdk_root, corner, guesses)
+        except LockedUp as error:
+            tried.append(f"from {label}: {error}")
+    raise SystemExit(f"make_nodeset: no awake operating point at {corner[0]}\n  "
+                     + "\n  ".join(tried))
 
 
 def main(argv=None):
@@ -128,6 +172,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "benches" / "nodeset.inc"))
     parser.add_argument("--corner", metavar="NAME,PROCESS,VDD,TEMP,RES,CAP",
                         help="one corner outside the locked ones: its own solution, as constants")
+    parser.add_argument("--guesses", default=str(ROOT / "benches" / "nodeset.inc"),
+                        help="with --corner: the fitted guesses to start from")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
@@ -144,11 +190,24 @@ def main(argv=None):
         except ValueError:
             sys.exit(f"make_nodeset: --corner {args.corner!r}: VDD and TEMP must be numbers")
         chosen = [corner]
-        source = f"operating point of the ac bench's circuit at {corner[0]}"
+        source = f"operating point of the ac bench's circuit at\n* {corner[0]}"
+        # the locked corners' fit is the starting guess: a few guesses alone can land on a
+        # locked state at a crossing
+        fit = Path(args.guesses)
+        if not fit.is_file():
+            sys.exit(f"make_nodeset: {fit}: no fitted guesses to start the crossing from")
+        guesses = "\n".join(line for line in fit.read_text().splitlines()
+                              if line.startswith(".nodeset"))
     else:
         chosen = corners()
         source = "nominal operating points of the ac\n* bench's circuit at the three corners"
-    solutions = [solve(pdk_root, corner) for corner in chosen]
+    if args.corner:
+        solutions = [solve_crossing(pdk_root, chosen[0], guesses)]
+    else:
+        try:
+            solutions = [solve(pdk_root, corner) for corner in chosen]
+        except LockedUp as error:
+            sys.exit(f"make_nodeset: {error}")
     supplies = np.array([vdd for vdd, _ in solutions]) - VDD_TYPICAL
     names = sorted(set.intersection(*(set(values) for _, values in solutions)))
     degree = min(2, len(solutions) - 1)
@@ -156,10 +215,7 @@ def main(argv=None):
     lines = ["* ---- nodeset.inc : operating-point guesses for the small-signal benches ----",
              f"* Generated by scripts/make_nodeset.py from the {source}; do not edit."]
     for name in names:
-        # nets of the bench and of each block only: a kit device's inner nodes (resistor heads)
-        # are not there once a block is simulated from its extracted netlist
-        if ("#" in name or name in SKIP or name.startswith(SKIP_PREFIX) or name in BOOST_PATH
-                or not re.fullmatch(r"[a-z0-9_]+(\.[a-z0-9_]+){0,2}", name)):
+        if not guessed(name):
             continue
         levels = np.array([values[name] for _, values in solutions])
         coefficients = list(np.polyfit(supplies, levels, degree))[::-1] + [0.0] * (2 - degree)

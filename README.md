@@ -47,45 +47,62 @@ The macro's ports are listed below; the supply is one domain.
 ## 3. Results
 
 The figures below come from one `signoff run signoff/shoal_sense.toml`, made by `bash .ci/run` on a
-clean clone of commit 316a9c6 on 2026-12-19, on the schematic netlists with estimated wire loads and
-junction areas; no block is drawn yet. `signoff` writes the same table to build/signoff/shoal_sense/spec/table.md.
-The gain at ss and ff misses its window, as finding R1 of the design review foresaw, and stands on
-the pending list with the rows not built yet (the model, the sequencer's own checks). The stretch
-row `psrr_1k` misses at ss by 0.1 dB; a stretch row gates nothing.
+clean clone of commit d7f7352 on 2026-12-20 (SIGNOFF OPEN, 24 min 47 s on 8 cores). sense_amp and
+mic_source were simulated from their extracted layouts (capacitance only); bias_gen, ref_buf,
+servo_ota and the power-on reset from their schematics with estimated wire loads and junction areas,
+and the sequencer as kit cells; signoff therefore marks every row "on the schematic". `signoff`
+writes the same table to build/signoff/shoal_sense/spec/table.md. The gain and the whole circuit's
+gain miss their window at ss and ff, as finding R1 of the design review foresaw, and stand on the
+pending list with the rows not built yet (the model, the sequencer's own checks). Both stretch rows
+are met. The rows from `wake_por` down are the project's own.
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|---|---|
-| `gain` | gain at 1 kHz | 11 to 13 | dB | 12.04 | 13.26 | 10.59 |
-| `f_high` | upper -3 dB point | >= 10000 | Hz | 276392 | 225074 | 386451 |
-| `f_low` | lower -3 dB point | <= 150 | Hz | 17.7 | 18.3 | 15.6 |
-| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 5.10 | 4.73 | 5.64 |
-| `thd` | THD, 50 mV rms at 1 kHz, 1.62 V supply | <= -40 | dB | -65.9 | -66.3 | -60.1 |
-| `psrr` | supply gain, 100 Hz to 1 MHz | <= -34 | dB | -43.1 | -45.6 | -41.0 |
-| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -42.8 |  |  |
-| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -56.4 | -47.9 | -55.6 |
-| `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -43.9 | -41.7 | -45.1 |
-| `power` | active power, microphone excluded | <= 36 | uW | 21.0 |  |  |
-| `pd_current` | power-down supply current | <= 100 | nA | 4.3 | 3.6 | 9.2 |
-| `wake_bias` | bias within 1% after EN | <= 2 | ms | 0.85 | 0.89 | 0.83 |
-| `wake_gain` | gain within 0.5 dB after EN | <= 2 | ms | 1.57 | 1.58 | 1.57 |
-| `function` | gain after wake-up (whole circuit) | 11 to 13 | dB | 12.13 | 13.32 | 10.65 |
-| `sense_pm` | sense loop phase margin | >= 45 | deg | 77.3 | 85.4 | 68.2 |
-| `servo_pm` | servo loop phase margin, released | >= 45 | deg | 89.2 | 88.8 | 89.5 |
-| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 82.7 | 81.4 | 84.0 |
-| `buffer_pm` | ref_buf phase margin | >= 45 | deg | 69.7 | 71.0 | 69.2 |
-| `range` | bias offset after wake-up, 10 and 40 uA microphones | <= 50 | mV | 6.3 | 8.7 | 5.1 |
-| `range_gain` | gain tracking, 10 and 40 uA microphones | <= 0.3 | dB | 0.15 | 0.09 | 0.06 |
-| `ac_bias` | bias offset at the operating point | <= 50 | mV | 2.2 | 3.1 | 1.8 |
-| `ac_gain_track` | gain against the corner's Rf/20k, ac | <= 0.3 | dB | 0.01 | 0.00 | 0.04 |
-| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 2.6 | 4.3 | 1.7 |
-| `wake_gain_track` | gain against the corner's Rf/20k, wake | <= 0.3 | dB | 0.09 | 0.07 | 0.02 |
+| `gain` | gain at 1 kHz | 11 to 13 | dB | 12.03 | 13.24 | 10.61 |
+| `f_high` | upper -3 dB point | >= 10000 | Hz | 272343 | 230435 | 355283 |
+| `f_low` | lower -3 dB point | <= 150 | Hz | 9.4 | 9.5 | 8.8 |
+| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 4.00 | 3.72 | 4.49 |
+| `thd` | THD, 50 mV rms at 1 kHz, 1.62 V supply | <= -40 | dB | -67.8 | -69.7 | -65.3 |
+| `psrr` | supply gain, 100 Hz to 1 MHz | <= -34 | dB | -41.9 | -42.5 | -38.6 |
+| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -41.3 |  |  |
+| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -52.2 | -48.9 | -55.3 |
+| `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -42.1 | -40.7 | -42.9 |
+| `power` | active power, microphone excluded | <= 36 | uW | 25.0 |  |  |
+| `pd_current` | power-down supply current | <= 100 | nA | 8.82 | 6.78 | 15.2 |
+| `wake_bias` | bias within 1% after EN | <= 2 | ms | 0.869 | 0.895 | 0.846 |
+| `wake_gain` | gain within 0.5 dB after EN | <= 2 | ms | 1.58 | 1.58 | 1.56 |
+| `function_tt` | gain after wake-up, typical | 11 to 13 | dB | 12.06 |  |  |
+| `function` | gain after wake-up (whole circuit) | 11 to 13 | dB | 12.06 | 13.33 | 10.69 |
+| `sense_pm` | sense loop phase margin | >= 45 | deg | 76.1 | 82.7 | 68.8 |
+| `servo_pm` | servo loop phase margin, released | >= 45 | deg | 89.3 | 89.0 | 89.6 |
+| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 82.9 | 81.4 | 84.3 |
+| `buffer_pm` | ref_buf phase margin | >= 45 | deg | 75.5 | 76.8 | 74.3 |
+| `ac_bias` | bias offset at the operating point | <= 50 | mV | 2.11 | 3.44 | 1.28 |
+| `ac_gain_track` | gain against the corner's Rf/20k, ac | <= 0.3 | dB | 0.017 | 0.015 | 0.024 |
+| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 2.82 | 4.50 | 1.40 |
+| `wake_gain_track` | gain against the corner's Rf/20k, wake | <= 0.3 | dB | 0.019 | 0.073 | 0.052 |
+| `wake_por_bias_offset` | bias offset after wake-up, EN high through the ramp | <= 50 | mV | 2.45 | 4.07 | 1.63 |
+| `wake_por_gain_track` | gain tracking after wake-up, EN high through the ramp | <= 0.3 | dB | 0.025 | 0.063 | 0.020 |
+| `range_10u_bias` | bias offset after wake-up, 10 uA microphone | <= 50 | mV | 0.957 | 0.212 | 1.86 |
+| `range_10u_gain` | gain tracking, 10 uA microphone | <= 0.3 | dB | 0.004 | 0.037 | 0.016 |
+| `range_40u_bias` | bias offset after wake-up, 40 uA microphone | <= 50 | mV | 6.77 | 9.03 | 4.83 |
+| `range_40u_gain` | gain tracking, 40 uA microphone | <= 0.3 | dB | 0.033 | 0.107 | 0.091 |
+| `psrr_range` | supply gain, 10 and 40 uA microphones | <= -34 | dB | -40.3 | -36.3 | -37.8 |
+| `noise_range` | noise, 10 and 40 uA microphones | <= 6 | uV | 5.09 | 4.72 | 5.63 |
+| `ac_bias_mismatch` | bias offset, worst of 30 mismatch samples | <= 50 | mV | 12.7 |  |  |
+| `psrr_mismatch_ff` | supply gain at ff, worst of 30 mismatch samples | <= -34 | dB |  |  | -38.2 |
 
-The curves below were drawn by `scripts/plot_curves.py` from the same run.
+The gain tracks the corner's own Rf over the microphone's 20 kOhm within 0.11 dB everywhere; its
+spread is the resistor's. ngspice drops res_xhigh_po's temperature coefficient, so these figures
+carry none of Rf's drift over 0 to 70 C. Three attempts at the spread are recorded (section 5):
+neither the specified part's length nor its width helps, and a composite of res_xhigh_po and the
+kit's n-diffusion resistor in series meets the row at every corner on the schematic, but it is not
+the part that the specification names, so the specified part stays. The curves below were drawn by
+`scripts/plot_curves.py` from the same run.
 
 ![Gain from the microphone's source to OUT](doc/plots/gain.png)
 ![Supply-to-output gain](doc/plots/supply.png)
 ![Wake-up at typical](doc/plots/wake.png)
-
 
 ## 4. Sign-off
 
@@ -121,7 +138,10 @@ that names the command and the commit that made it.
 | `make mismatch-wake` | `mismatch_wake.md` | the wake-up at typical under fixed-seed mismatch (SAMPLES=10) |
 
 The layouts have records of their own (`sense_amp_layout.md`, `mic_source_layout.md`), made by
-hand from the commands they name.
+hand from the commands they name. In the mismatch record the gain after wake-up stays within 12.00
+to 12.23 dB over 8 samples, but the gain-tracking figure exceeds 0.3 dB in 3 of them: the bench's
+Rf replica and sense_amp's Rf take independent mismatch draws, so that figure measures their
+mismatch too under `--samples`; the row is held at the corners, without mismatch, in CI.
 
 ## 6. Notes on the benches
 
@@ -150,7 +170,16 @@ plates, fenced by VDD metal) are drawn by one Magic Tcl script each in `layout/`
 device generators; `make -C layout` writes their GDS to `build/layout/`. Each has a configuration
 of kind analog (`signoff/sense_amp.toml`, `signoff/mic_source.toml`) with DRC, LVS and one row of
 its own, and their extracted netlists replace the schematics in every bench of the macro. The
-other blocks are simulated as schematics with estimated wire loads.
+other blocks are simulated as schematics with estimated wire loads. The drawn blocks' own
+sign-offs in the same CI run gave the figures below (SIGNOFF PASS for both; the extraction is
+capacitance only, and antenna and density rules are not run).
+
+| block | area (um2) | DRC, LVS | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|---|---|---|---|
+| sense_amp | 31,594 | clean, match | `sense_pm`, loop alone (deg) | >= 45 | 77.0 | 82.4 | 70.7 |
+| mic_source | 45,715 | clean, match | `mic_supply`, d I(MIC)/d VDD at 20 uA (nA/V) | <= 63 | 29.1 | 35.7 | 25.0 |
+
+The pictures are drawn from the GDS by `scripts/plot_layout.py`.
 
 ![sense_amp layout](doc/plots/sense_amp_layout.png)
 ![mic_source layout](doc/plots/mic_source_layout.png)

@@ -69,3 +69,13 @@ The layout follows the schematic's copy branch without its cascode (XSQ's source
   branch lost its cascode and were not rerun.
 - Mismatch not simulated (the row has no samples).
 - The macro's supply rejection at 1 kHz was not rerun with this layout.
+
+## Replica switch XSQ made lvt (design review R13)
+
+XSQ, the power-down switch of the replica branch, became `sky130_fd_pr__pfet_01v8_lvt` 8/0.5 um in
+two fingers (was a standard-Vt 2/0.5 um device); one `mos` call in layout/mic_source.tcl changed, at
+the same place. `make -C layout mic_source` and `signoff run signoff/mic_source.toml` then passed DRC
+(KLayout and Magic) and LVS at the first try, with the area unchanged (45,715 um2). In the clean-clone
+CI run of commit d7f7352 the row mic_supply gave 29.07, 35.68 and 24.95 nA/V at tt, ss and ff
+(limit 63 nA/V). The picture doc/plots/mic_source_layout.png is drawn by
+`$PYTHON_EXE scripts/plot_layout.py build/layout/mic_source.gds doc/plots/mic_source_layout.png`.

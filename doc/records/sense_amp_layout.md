@@ -199,3 +199,10 @@ patch remade for the new line numbers) is caught: port MIC lacks 1 res_xhigh_po 
 
 **Open:** the tail's margin at ss_1v62_0c (0.097 V) and sf_1v62_0c (0.057 V) is under 0.1 V, as
 before; mismatch was not run on these rows; the ss_1v62_70c loop bench stops at the boosted point.
+
+## Picture
+
+doc/plots/sense_amp_layout.png is now drawn by
+`$PYTHON_EXE scripts/plot_layout.py build/layout/sense_amp.gds doc/plots/sense_amp_layout.png`
+(KLayout's default colours, 900 x 700 pixels), from the third cut's GDS.
+
