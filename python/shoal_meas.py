@@ -578,13 +578,18 @@ def _measure_noise(run):
         _figure(name, value)
 
 
-def _measure_noise_range(run):
-    cases = {case: noise_figures(run / f"noise_{case}.txt", run / f"noise_gain_{case}.txt")
-             for case in RANGE_CASES}
+def _range_figures(cases, worst):
+    """Each microphone's figures with its case's suffix, then the worst of each name in worst."""
     for case, figures in cases.items():
         for name, value in figures.items():
             _figure(f"{name}_{case}", value)
-    _figure("vn_in_uv", max(figures["vn_in_uv"] for figures in cases.values()))
+    for name in worst:
+        _figure(name, max(figures[name] for figures in cases.values()))
+
+
+def _measure_noise_range(run):
+    _range_figures({case: noise_figures(run / f"noise_{case}.txt", run / f"noise_gain_{case}.txt")
+                    for case in RANGE_CASES}, ("vn_in_uv",))
 
 
 def psrr_figures(path):
@@ -606,12 +611,8 @@ def _measure_psrr(run):
 
 
 def _measure_psrr_range(run):
-    cases = {case: psrr_figures(run / f"psrr_{case}.txt") for case in RANGE_CASES}
-    for case, figures in cases.items():
-        for name, value in figures.items():
-            _figure(f"{name}_{case}", value)
-    for name in ("supply_gain_db", "supply_gain_1k_db"):
-        _figure(name, max(figures[name] for figures in cases.values()))
+    _range_figures({case: psrr_figures(run / f"psrr_{case}.txt") for case in RANGE_CASES},
+                   ("supply_gain_db", "supply_gain_1k_db"))
 
 
 def _measure_loops(run, loops):
