@@ -143,19 +143,15 @@ def as_guesses(values):
                      if guessed(name))
 
 
-def locked_corner(name):
-    return next(corner for corner in corners() if corner[0] == name)
-
-
 def solve_crossing(pdk_root, corner, fitted):
     """The crossing's awake solution, from the fitted guesses, then from each locked corner's."""
     tried = []
-    candidates = [("the fit", fitted), ("a few nets", DEFAULT_GUESSES)]
-    candidates += [(locked[0], None) for locked in corners()]
-    for label, guesses in candidates:
-        if guesses is None:
+    candidates = [("the fit", fitted, None), ("a few nets", DEFAULT_GUESSES, None)]
+    candidates += [(locked[0], None, locked) for locked in corners()]
+    for label, guesses, locked in candidates:
+        if locked is not None:
             try:
-                guesses = as_guesses(solve(pdk_root, locked_corner(label))[1])
+                guesses = as_guesses(solve(pdk_root, locked)[1])
             except LockedUp as error:
                 tried.append(f"{label}: {error}")
                 continue
@@ -189,8 +185,6 @@ def main(argv=None):
                       fields[5])
         except ValueError:
             sys.exit(f"make_nodeset: --corner {args.corner!r}: VDD and TEMP must be numbers")
-        chosen = [corner]
-        source = f"operating point of the ac bench's circuit at\n* {corner[0]}"
         # the locked corners' fit is the starting guess: a few guesses alone can land on a
         # locked state at a crossing
         fit = Path(args.guesses)
@@ -198,16 +192,14 @@ def main(argv=None):
             sys.exit(f"make_nodeset: {fit}: no fitted guesses to start the crossing from")
         guesses = "\n".join(line for line in fit.read_text().splitlines()
                               if line.startswith(".nodeset"))
-    else:
-        chosen = corners()
-        source = "nominal operating points of the ac\n* bench's circuit at the three corners"
-    if args.corner:
-        solutions = [solve_crossing(pdk_root, chosen[0], guesses)]
+        solutions = [solve_crossing(pdk_root, corner, guesses)]
+        source = f"operating point of the ac bench's circuit at\n* {corner[0]}"
     else:
         try:
-            solutions = [solve(pdk_root, corner) for corner in chosen]
+            solutions = [solve(pdk_root, corner) for corner in corners()]
         except LockedUp as error:
             sys.exit(f"make_nodeset: {error}")
+        source = "nominal operating points of the ac\n* bench's circuit at the three corners"
     supplies = np.array([vdd for vdd, _ in solutions]) - VDD_TYPICAL
     names = sorted(set.intersection(*(set(values) for _, values in solutions)))
     degree = min(2, len(solutions) - 1)
