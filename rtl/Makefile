@@ -6,7 +6,6 @@ SCRIPTS := $(ROOT)/scripts
 
 PDK_ROOT ?= /opt/pdk
 CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIBERTY  := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SPICE    := $(CELLS)/spice/sky130_fd_sc_hd.spice
 
 YOSYS   ?= yosys
@@ -20,17 +19,19 @@ export PDK_ROOT
 .PHONY: all clean
 .DELETE_ON_ERROR:
 
-all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice
+all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.json $(BUILD)/wake_seq.spice
 
-$(BUILD)/wake_seq.v: $(ROOT)/rtl/wake_seq.sv $(SCRIPTS)/synth_wake_seq.tcl
+# One run writes both netlists
+$(BUILD)/wake_seq.v $(BUILD)/wake_seq.json &: $(ROOT)/rtl/wake_seq.sv $(SCRIPTS)/synth_wake_seq.tcl
 	@mkdir -p $(BUILD)
-	WAKE_SEQ_NETLIST=$@ $(YOSYS) -q -l $(BUILD)/wake_seq.yosys.log -c $(SCRIPTS)/synth_wake_seq.tcl
+	WAKE_SEQ_NETLIST=$(BUILD)/wake_seq.v $(YOSYS) -q -l $(BUILD)/wake_seq.yosys.log \
+	    -c $(SCRIPTS)/synth_wake_seq.tcl
 
 # Run from the root so that the generated file names its source relative to it
-$(BUILD)/wake_seq.spice: $(BUILD)/wake_seq.v $(SCRIPTS)/verilog_to_spice.py
-	cd $(ROOT) && $(PYTHON) scripts/verilog_to_spice.py build/wake_seq.v build/wake_seq.spice \
-	    --spice $(SPICE) --liberty $(LIBERTY)
+$(BUILD)/wake_seq.spice: $(BUILD)/wake_seq.json $(SCRIPTS)/netlist_to_spice.py
+	cd $(ROOT) && $(PYTHON) scripts/netlist_to_spice.py build/wake_seq.json build/wake_seq.spice \
+	    --spice $(SPICE)
 
 clean:
-	rm -f $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.stat.txt \
-	      $(BUILD)/wake_seq.yosys.log
+	rm -f $(BUILD)/wake_seq.v $(BUILD)/wake_seq.json $(BUILD)/wake_seq.spice \
+	      $(BUILD)/wake_seq.stat.txt $(BUILD)/wake_seq.yosys.log

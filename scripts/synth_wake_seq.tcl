@@ -32,3 +32,12 @@ hierarchy -check -top wake_seq
 # Report and write
 tee -o [file rootname $netlist].stat.txt stat -liberty $liberty
 write_verilog -noattr -noexpr $netlist
+
+# JSON netlist for the SPICE netlist, read back from the Verilog one: write_verilog
+# names the private cells and nets (_32_, _06_), and the benches use those names.
+design -reset
+read_liberty -lib $liberty
+read_verilog $netlist
+hierarchy -check -top wake_seq
+select wake_seq
+write_json -selected [file rootname $netlist].json
