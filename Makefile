@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/shoal_sense.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  := tt_1v80_27c
-BENCHES := ac noise thd psrr loop pd wake range_10u range_40u psrr_range noise_range wake_por
+BENCHES := ac noise thd psrr loop pd wake range_10u range_40u psrr_range noise_range wake_por \
+           model seq_bench seq_reset seq_flow
 JOBS    ?= 4
 SAMPLES ?= 10
 
-.PHONY: all build typical test nodeset r1-attempts crossed-corners mismatch-wake clean
+.PHONY: all build typical test nodeset r1-attempts crossed-corners mismatch-wake dr-record clean
 
 # build, then run every bench at the typical corner and print its figures; make -j runs them
 # side by side
@@ -18,6 +19,7 @@ all: typical
 build:
 	$(MAKE) -C rtl
 	$(MAKE) -C layout
+	$(MAKE) -C model
 
 typical: $(addprefix typical-,$(BENCHES))
 
@@ -57,7 +59,14 @@ crossed-corners: build
 mismatch-wake: build
 	scripts/mismatch_wake.sh doc/records/mismatch_wake.md $(SAMPLES) $(JOBS)
 
+# the input dynamic range from the model, its parameters from the model bench at each corner
+dr-record: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c --samples 0 \
+	    --out build/dr_record -j 3
+	$(PYTHON) python/shoal_model.py dr-record build/dr_record doc/records/dynamic_range.md
+
 clean:
 	$(MAKE) -C rtl clean
 	$(MAKE) -C layout clean
+	$(MAKE) -C model clean
 	rm -rf build/signoff

@@ -1,0 +1,3 @@
+model deck with a variable left unset
+.include $NOTSET/parts.inc
+.end
