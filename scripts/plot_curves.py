@@ -3,9 +3,12 @@
 """Draw the datasheet's main curves from the run folders of the last `signoff run`.
 
     python3 scripts/plot_curves.py [--run build/signoff/shoal_sense/spec] [--out doc/plots]
+                                   [--dynamic-range build/dr_record/dynamic_range.csv]
 
-Writes gain.png (gain from the microphone's source to OUT), supply.png (supply-to-output gain)
-and wake.png (OUT after EN rises, typical corner). Every input must be there.
+Writes gain.png (gain from the microphone's source to OUT), supply.png (supply-to-output gain),
+noise.png (input-referred noise density), wake.png (OUT after EN rises, typical corner) and
+dynamic_range.png (the model's output and THD against input, from `make dr-record`). Every input
+must be there.
 """
 import argparse
 import sys
@@ -34,10 +37,55 @@ def response(ax, run, bench, name, ylabel, title):
     ax.legend()
 
 
+def noise_density(ax, run):
+    """Input-referred density with the microphone model's own noise removed, each corner."""
+    for corner in CORNERS:
+        folder = run / "noise" / corner
+        spectra = shoal_meas.read_wrdata(folder / "noise_out.txt")
+        columns = dict(zip(spectra.names, spectra.vectors))
+        devices = shoal_meas.noise_device_totals(spectra.names)
+        microphone = sum(columns[name] for name in devices
+                         if shoal_meas.noise_owner(name) == "microphone")
+        gain = shoal_meas.read_wrdata(folder / "noise_gain.txt", 1, complex_=True)
+        magnitude = np.interp(spectra.scale, gain.scale, np.abs(gain.vectors[0]))
+        own = (columns["onoise_spectrum"] - microphone) / magnitude ** 2
+        ax.loglog(spectra.scale, np.sqrt(own) * 1e9, label=corner)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("noise (nV/rtHz)")
+    ax.set_title("Input-referred noise density, microphone model excluded")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+
+
+def dynamic_range(top, bottom, table):
+    rows = np.genfromtxt(table, delimiter=",", names=True, dtype=None, encoding="ascii")
+    if rows.size == 0:
+        raise ValueError(f"{table}: no rows")
+    for corner in CORNERS:
+        mine = rows[rows["corner"] == corner]
+        if mine.size == 0:
+            raise ValueError(f"{table}: no rows for {corner}")
+        top.loglog(mine["input_v_rms"] * 1e3, mine["output_v_rms"] * 1e3, marker=".",
+                   label=corner)
+        top.loglog(mine["input_v_rms"] * 1e3, mine["output_noise_v_rms"] * 1e3, linestyle=":",
+                   color=top.lines[-1].get_color())
+        bottom.semilogx(mine["input_v_rms"] * 1e3, mine["thd_db"], marker=".", label=corner)
+    top.set_ylabel("OUT (mV rms)")
+    top.set_title("Model: output and noise (dotted) against input, 1 kHz")
+    top.grid(True, which="both", alpha=0.3)
+    top.legend()
+    bottom.axhline(-40, color="k", linestyle="--", linewidth=0.8)
+    bottom.set_xlabel("input at the microphone's source (mV rms)")
+    bottom.set_ylabel("THD (dB)")
+    bottom.grid(True, which="both", alpha=0.3)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "shoal_sense" / "spec"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--dynamic-range",
+                        default=str(ROOT / "build" / "dr_record" / "dynamic_range.csv"))
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -68,7 +116,17 @@ def main(argv=None):
     bottom.legend()
     fig.tight_layout()
     fig.savefig(out / "wake.png", dpi=80)
-    print(f"plot_curves: gain.png, supply.png and wake.png written to {out}")
+
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    noise_density(ax, run)
+    fig.tight_layout()
+    fig.savefig(out / "noise.png", dpi=80)
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.0), sharex=True)
+    dynamic_range(top, bottom, Path(args.dynamic_range))
+    fig.tight_layout()
+    fig.savefig(out / "dynamic_range.png", dpi=80)
+    print(f"plot_curves: gain, supply, noise, wake and dynamic_range PNGs written to {out}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,298 @@
+# shoal-sense datasheet
+
+Current-sensing microphone preamplifier, SKY130 hard macro.
+
+## 1. Description
+
+shoal-sense amplifies the electret microphone of a fully implanted cochlear-implant processor and
+is built to sit beside switching logic. The microphone's JFET drain, not its source, is the input.
+The drain is held at a quiet 0.9 V (VREFQ) by a transimpedance amplifier, and the drain's AC
+current is converted to voltage by an 80 kOhm res_xhigh_po feedback resistor. The microphone's
+own 20 kOhm source resistor sets the current, so the gain from its source voltage to OUT is
+Rf / 20 kOhm, 12 dB.
+
+The microphone's DC current does not pass through Rf. A PMOS source (M1 with a cascode) supplies it,
+and a subthreshold servo integrates OUT - VREFQ onto M1's gate (VG) through an 80 pF capacitor
+(C_int), so the DC current is subtracted below about 10 Hz. C_int is returned to VDD, so VG moves
+with the supply and M1's gate drive stays put. Every other bias gate is coupled to its own source
+by a capacitor in the same way, so supply noise reaches OUT at least 46 dB below the signal
+(section 5). The technique follows "An Ultra-Low Power Programmable Analog Bionic Ear Processor"
+(Sarpeshkar et al.), section II (the microphone front end) and section V (current-and-voltage
+biasing).
+
+At enable a wake-up sequencer presets VG from a replica of M1 for four clock cycles, then widens
+the servo for 26 more, and then releases it; a power-on reset starts the sequencer when EN is tied
+high. In power-down the microphone is off and the macro draws leakage only.
+
+## 2. Block diagram
+
+The diagram shows the blocks and their main signals; the bias currents from bias_gen to every
+block are not drawn.
+
+```
+   VDD ──┬──────────────────┬─────────────────────────────────────────────┐
+         │ C_int 80 pF      │ coupling capacitor on every bias gate       │
+         │ (VG between      │                                             │
+ EN ──┐  │  VDD plates)  ┌──┴───────┐                                     │
+ CLK ─┤  VG        VPC ◄─┤ bias_gen │◄── IREF (50 nA into the pin)        │
+┌─────┴──┐ ┌───────────┐ └──────────┘ currents to every block             │
+│wake_seq├►│mic_source │ M1 + cascode; VPC from a 1:16 replica of M1;     │
+│PRESET  │ └────┬──────┘ PRESET replica (drawn)                           │
+│BOOST   │      │ I_dc ≈ 20 µA (10 to 40 µA)      Rf 80 kΩ res_xhigh_po     │
+│READY   │      ▼                                ┌────/\/\/────┐         │
+└──┬─▲───┘ ┌──────────┐ MIC (held at VREFQ) ─────┤-            │         │
+   │ └ por │servo_ota │◄── OUT                   │  sense_amp  ├──┬── OUT ─► 2 pF
+   │ RST_N │ 5T, sub-Vt│◄── VREFQ             ┌──┤+  (drawn)   │  │
+   └──────►└──────────┘                       │  └─────────────┘  │
+ JFET microphone (bench): drain = MIC         └── VREFQ ◄── ref_buf ◄── VREF (0.9 V, 10 kΩ)
+```
+
+The blocks are listed below with the file that holds each.
+
+| block | file | function |
+|---|---|---|
+| sense_amp | `cells/sense_amp.spice`, `layout/sense_amp.tcl` | two-stage Miller OTA, PMOS input pair, Rf 80 kOhm, drawn |
+| mic_source | `cells/mic_source.spice`, `layout/mic_source.tcl` | M1, cascode, VPC replica, C_int, preset replica, drawn |
+| servo_ota | `cells/servo_ota.spice` | subthreshold five-transistor OTA, normal and boost tails |
+| ref_buf | `cells/ref_buf.spice` | p-input five-transistor follower, VREF to VREFQ |
+| bias_gen | `cells/bias_gen.spice` | cascode mirrors from IREF, coupling capacitors, power-down |
+| por | `cells/por.spice` | power-on reset for the sequencer |
+| wake_seq | `rtl/wake_seq.sv` | wake-up sequencer, synthesised to sky130_fd_sc_hd |
+
+## 3. Ports
+
+The macro's ports are listed below; the supply is one domain.
+
+| port | direction | level | note |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 V | |
+| MIC | input (current) | held at 0.9 V | electret JFET drain, about 20 uA DC, servo range 10 to 40 uA |
+| OUT | output | 0.9 V +- 0.35 V | drives 2 pF; pulled to VSS in power-down |
+| VREF | input | 0.9 V behind 10 kOhm | no DC load |
+| IREF | input | 50 nA into the pin | NMOS diode to VSS, biased in power-down too |
+| CLK | input | 32.768 kHz, 1.8 V CMOS | needed until READY; may stop afterwards |
+| EN | input | 1.8 V CMOS, asynchronous | low: power-down and sequencer reset |
+| READY | output | 1.8 V CMOS | high once the servo is released |
+
+## 4. Operating conditions
+
+Every figure in section 5 holds over the conditions below; none is trimmed.
+
+| quantity | minimum | typical | maximum | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.80 | 1.98 | V |
+| temperature | 0 | 27 | 70 | C |
+| microphone DC current | 10 | 20 | 40 | uA |
+| microphone drain capacitance | | 2 | | pF |
+| microphone source resistor | | 20 | | kOhm |
+| IREF | | 50 | | nA |
+| VREF (behind 10 kOhm) | | 0.9 | | V |
+| CLK | | 32.768 | | kHz |
+| load on OUT | | 2 | | pF |
+
+The three sign-off corners are tt 1.80 V 27 C, ss 1.62 V 0 C with resistors and capacitors high,
+and ff 1.98 V 70 C with resistors and capacitors low.
+
+## 5. Electrical characteristics
+
+The rows of the specification are given below at each corner, from one `signoff run signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of commit 31ce50f on 2026-12-20 (SIGNOFF OPEN, 23 min 51 s on 8 cores). In the column
+"from", transistors means the whole macro in ngspice with sense_amp and mic_source extracted from
+their layouts (capacitance only), bias_gen, ref_buf, servo_ota and the power-on reset as
+schematics with junction areas and estimated wire loads, and the sequencer as kit cells; signoff
+reports such rows as "on the schematic". Model rows come from the Verilog-A model with its
+parameters from the same corner's block runs (section 8). Mismatch rows give the worst of 30
+fixed-seed samples. The stretch rows gate nothing. Figures in bold miss their limit (section 11).
+
+| row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
+|---|---|---|---|---|---|---|---|
+| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (unmet) | **10.61** (unmet) | transistors |
+| `f_high` | upper -3 dB point | >= 10000 | Hz | 272,343 | 230,435 | 355,283 | transistors |
+| `f_low` | lower -3 dB point | <= 150 | Hz | 9.44 | 9.53 | 8.81 | transistors |
+| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 4.00 | 3.72 | 4.49 | transistors |
+| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.7 | -65.3 | transistors |
+| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -41.9 | -42.5 | -38.6 | transistors |
+| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -41.3 |  |  | transistors |
+| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -52.2 | -48.9 | -55.3 | transistors |
+| `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -42.1 | -40.7 | -42.9 | transistors |
+| `power` | active power, microphone excluded | <= 36 | uW | 25.0 |  |  | transistors |
+| `pd_current` | power-down supply current, reference excluded | <= 100 | nA | 8.82 | 6.78 | 15.2 | transistors |
+| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.869 | 0.895 | 0.846 | transistors |
+| `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.58 | 1.58 | 1.56 | transistors |
+| `function_tt` | gain after wake-up, whole circuit, typical | 11 to 13 | dB | 12.06 |  |  | transistors |
+| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.06 | **13.33** (unmet) | **10.69** (unmet) | transistors |
+| `sense_pm` | sense loop phase margin | >= 45 | deg | 76.1 | 82.7 | 68.8 | transistors |
+| `servo_pm` | servo loop phase margin, released | >= 45 | deg | 89.3 | 89.0 | 89.6 | transistors |
+| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 82.9 | 81.4 | 84.3 | transistors |
+| `buffer_pm` | drain-reference follower phase margin | >= 45 | deg | 75.5 | 76.8 | 74.3 | transistors |
+| `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.012 | 0.010 | 0.019 | model |
+| `seq_bench` | sequencer bench failures | 0 |  | 0 |  |  | RTL, Icarus |
+| `seq_reset` | unknown outputs after reset | 0 |  | 0 |  |  | RTL and gates, Icarus |
+| `seq_route` | routing violations | 0 |  | 0 |  |  | OpenROAD flow |
+| `seq_setup` | worst setup slack, slow and fast, 5% derate | >= 0 | ns | 6.68 |  |  | OpenROAD flow |
+| `seq_hold` | worst hold slack, slow and fast, 5% derate | >= 0 | ns | 0.158 |  |  | OpenROAD flow |
+
+The project's own rows follow. They hold the bias after wake-up to VREFQ and the gain to the
+corner's own Rf over the microphone's 20 kOhm, so that a latched or mis-biased wake-up cannot pass
+unnoticed, and carry the supply rejection and noise over the microphone's range (design review
+R3, R10 and R11).
+
+| row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
+|---|---|---|---|---|---|---|---|
+| `ac_bias` | bias offset at the operating point | <= 50 | mV | 2.11 | 3.44 | 1.28 | transistors |
+| `ac_gain_track` | gain against the corner's Rf/20k, ac | <= 0.3 | dB | 0.017 | 0.015 | 0.024 | transistors |
+| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 2.82 | 4.50 | 1.40 | transistors |
+| `wake_gain_track` | gain against the corner's Rf/20k, after wake-up | <= 0.3 | dB | 0.019 | 0.073 | 0.052 | transistors |
+| `wake_por_bias_offset` | bias offset after wake-up, EN high through the ramp | <= 50 | mV | 2.45 | 4.07 | 1.63 | transistors |
+| `wake_por_gain_track` | gain tracking after wake-up, EN high through the ramp | <= 0.3 | dB | 0.025 | 0.063 | 0.020 | transistors |
+| `range_10u_bias` | bias offset after wake-up, 10 uA microphone | <= 50 | mV | 0.957 | 0.212 | 1.86 | transistors |
+| `range_10u_gain` | gain tracking, 10 uA microphone | <= 0.3 | dB | 0.004 | 0.037 | 0.016 | transistors |
+| `range_40u_bias` | bias offset after wake-up, 40 uA microphone | <= 50 | mV | 6.77 | 9.03 | 4.83 | transistors |
+| `range_40u_gain` | gain tracking, 40 uA microphone | <= 0.3 | dB | 0.033 | 0.107 | 0.091 | transistors |
+| `psrr_range` | supply gain, 10 and 40 uA microphones | <= -34 | dB | -40.3 | -36.3 | -37.8 | transistors |
+| `noise_range` | noise, 10 and 40 uA microphones | <= 6 | uV | 5.09 | 4.72 | 5.63 | transistors |
+| `ac_bias_mismatch` | bias offset, worst of 30 mismatch samples | <= 50 | mV | 12.7 |  |  | transistors |
+| `psrr_mismatch_ff` | supply gain at ff, worst of 30 mismatch samples | <= -34 | dB |  |  | -38.2 | transistors |
+| `model_f_low` | model lower -3 dB point | <= 150 | Hz | 9.56 | 9.71 | 8.88 | model |
+
+The gain tracks the corner's own Rf over 20 kOhm within 0.11 dB everywhere, so its spread is the
+resistor's. ngspice drops res_xhigh_po's temperature coefficient, so no figure here carries Rf's
+drift over 0 to 70 C. Noise is taken from `.noise` with the clocked logic idle after wake-up; for
+a clocked circuit it is an estimate, since ngspice has no periodic noise analysis.
+
+## 6. Wake-up sequence
+
+The sequencer counts cycles of CLK (30.5 us) from EN rising; its outputs are registered, so each
+step starts on a rising edge of CLK. The sequence is given below for the macro's parameters
+(P = 4 preset cycles, N = 26 boost cycles).
+
+| step | CLK edge after EN | lasts | starts (us after EN) | ends (us after EN) | what happens |
+|---|---|---|---|---|---|
+| synchronise | 1 | 2 cycles | 0 | 61 to 92 | EN passes two flip-flops; the bias currents start at once |
+| PRESET | 3 | 4 cycles | 61 to 92 | 183 to 214 | VG is set from a 1:25 replica of M1 carrying 2 uA, so M1 starts near 50 uA |
+| BOOST | 3 | 26 cycles | 61 to 92 | 855 to 885 | the servo runs on its 100 nA boost tail and settles VG to the microphone's current |
+| release, READY | 29 | | 855 to 885 | | BOOST falls, the boost current decays over about 0.3 ms, READY rises |
+
+EN falling resets every output at once, with or without the clock, and the macro powers down. A
+new EN edge runs the whole sequence again. With EN tied high, the power-on reset holds the
+sequencer through the supply ramp, and the sequence starts when it releases. The wake-up rows of
+section 5 (`wake_bias`, `wake_gain`) are measured from EN rising with a 1 mV rms tone at the
+microphone's source, phased so the release falls on its worst phase.
+
+![Wake-up at typical](plots/wake.png)
+
+## 7. Power-down
+
+With EN low the macro is in power-down. The states are listed below.
+
+| node or port | state |
+|---|---|
+| bias currents | off, every mirror gate switched to its rail |
+| MIC | off: the cascode's gate (VPC) is held at VDD |
+| OUT | pulled to VSS |
+| VREFQ | not driven |
+| PRESET, BOOST, READY | low; PRESET_B high |
+| IREF | its NMOS diode stays biased by the external 50 nA |
+
+The power-down supply current (`pd_current`, section 5) excludes the 50 nA reference; the
+power-on reset takes 3 to 4.4 nA of it.
+
+## 8. Behavioural model
+
+`model/shoal_sense.va` is an OpenVAF Verilog-A model of the macro (ports MIC, OUT, VDD, VSS), for
+records too long for the transistors. It is continuous-time and reads as follows:
+
+- the drain reference is `v_ref` with the buffer's noise;
+- the sense amplifier is one pole, `(V(pole) + dV(pole)/dt / (2 pi f_pole)) = a0 (VREFQ - V(MIC))`,
+  with its input noise, `c_in` on MIC, and a soft output limit
+  `OUT = mid + half * tanh((V(pole) - mid) / half)` between `out_low` and `VDD - out_top`;
+- the feedback resistor `rf` with its thermal noise;
+- M1 sources `i_source + gm_source * (Vsg - vsg_source)` into MIC with its current noise;
+- the servo pulls `i_servo * tanh(gm_servo * (OUT - VREFQ) / i_servo)` out of VG, which is held
+  by `c_int` to VDD, with its output noise. The lower corner is
+  `rf * gm_servo * gm_source / (2 pi c_int)`.
+
+Every parameter is taken at each corner by the model bench (`python/shoal_model.py bench`) from
+runs of the blocks alone, each with its own bias_gen: sense_amp in closed and open loop (Rf from
+1 uA through it, the swing from a slow current ramp, the open-loop gain and pole, the input
+capacitance, the input noise), mic_source with MIC held at 0.9 V (the source-gate voltage for
+20 uA, its transconductance, the capacitance at VG, the current noise), servo_ota with VG held
+there (transconductance, tail current, output noise) and ref_buf (VREFQ and its noise). Each
+noise is fitted as a white density with a flicker corner over 100 Hz to 10 kHz. The bench then
+runs the model and the whole core on transistors (the ac bench's deck) with the same microphone
+and load, and prints the difference of their gains at 1 kHz (`model_gain`). The parameters at the
+three corners are in the dynamic-range record.
+
+The model does not carry the transistors' own distortion, the supply coupling, the sequencer or
+power-down.
+
+The input dynamic range is recorded with the model from 5 uV to 50 mV rms at 1 kHz, and on to
+120 mV rms (`make dr-record`, record "Input dynamic range from the Verilog-A model"). The model's
+input-referred noise is 3.97, 3.69 and 4.46 uV rms at tt, ss and ff, within 0.04 uV of the noise
+bench's. Its THD is -60 to -63 dB at 50 mV rms and crosses -40 dB between 85 and 100 mV rms, where
+the output meets its swing limit. The dynamic range from the noise to 50 mV rms is 82.0, 82.6 and
+81.0 dB at tt, ss and ff, and 86.6, 87.2 and 85.6 dB up to the last level under -40 dB (85 mV
+rms). The model's only nonlinearity is its output limit, so the THD row of the specification is
+judged on transistors.
+
+![Model output and THD against input](plots/dynamic_range.png)
+
+## 9. Typical curves
+
+The curves below were drawn by `scripts/plot_curves.py` from the same run (commit 31ce50f), and the dynamic range from
+the record of section 8.
+
+![Gain from the microphone's source to OUT](plots/gain.png)
+![Supply-to-output gain](plots/supply.png)
+![Input-referred noise density](plots/noise.png)
+
+## 10. Layout
+
+sense_amp (with Rf, Rz and Cc, and a common-centroid input pair with dummies) and mic_source (M1
+and its preset replica side by side, the cascode, the replica branch, and C_int with VG on the
+middle plates, fenced by VDD metal) are drawn by one Magic Tcl script each in `layout/`, from the
+kit's device generators. Their extracted netlists (capacitance only) replace the schematics in
+every bench of the macro; the other blocks are simulated as schematics with estimated wire loads.
+Each drawn block has a sign-off of its own, with DRC, LVS and one row, whose results are given
+below (the same run (commit 31ce50f); antenna and density rules are not run).
+
+| block | area (um2) | DRC, LVS | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|---|---|---|---|
+| sense_amp | 31,594 | clean, match | `sense_pm`, loop alone (deg) | >= 45 | 77.0 | 82.4 | 70.7 |
+| mic_source | 45,715 | clean, match | `mic_supply`, d I(MIC)/d VDD at 20 uA (nA/V) | <= 63 | 29.1 | 35.7 | 25.0 |
+
+![sense_amp layout](plots/sense_amp_layout.png)
+![mic_source layout](plots/mic_source_layout.png)
+
+## 11. Unmet rows and open items
+
+The rows and items below stand in the pending list with their reasons.
+
+| item | reason | best figure |
+|---|---|---|
+| `gain` at ss and ff | Design review R1: the gain rests on Rf's absolute value, which the kit moves by about 15% at the resistor corners. Three attempts are recorded (`make r1-attempts`, records "R1 attempt: the specified part, its length centred for the corners' mean gain", "R1 attempt: every width of the specified part, each length set for 80 kOhm at typical" and "R1 attempt: res_xhigh_po and the kit's n-diffusion resistor in series in Rf's place"): the specified part misses at ss and ff whatever its length or width, and only a composite with the kit's n-diffusion resistor, which the specification does not name, meets the row. | 13.24 dB at ss, 10.61 dB at ff |
+| `function` at ss and ff | As for `gain`: the whole circuit's gain after wake-up is the same Rf over 20 kOhm. | 13.33 dB at ss, 10.69 dB at ff |
+| design review R12 | With EN tied high behind a supply ramp slower than about 3 ms (ff) to 6.5 ms (ss), the power-on reset releases the sequencer before the amplifiers have headroom. No bench ramps the supply that slowly, and the fix (a headroom detector or a lock-up monitor) is not built. | not measured |
+
+## 12. Verification
+
+The sign-off (`signoff run`) judges every row of section 5 at the three corners, with 30
+fixed-seed mismatch samples where a row asks for them, and reruns the planted faults. The benches
+and checks behind the rows are listed below.
+
+| bench | what it runs | rows |
+|---|---|---|
+| `ac`, `noise`, `psrr`, `loop` | small-signal decks on the whole core with the bench's JFET microphone | gain, corners, noise, supply rejection, phase margins |
+| `thd` | a 50 mV rms source tone at 1.62 V after a wake-up | `thd` |
+| `pd` | EN low, transient | `pd_current` |
+| `wake`, `wake_por`, `range_10u`, `range_40u` | the whole macro with the sequencer as kit cells, from the supply ramp | wake-up, power, function, range rows |
+| `psrr_range`, `noise_range` | small-signal decks with 10 and 40 uA microphones | range rows |
+| `model` | block runs, the model and the core on transistors | `model_gain`, `model_f_low` |
+| `seq_bench` | self-checking bench of wake_seq in Icarus (three parameter sets) | `seq_bench` |
+| `seq_reset` | reset test in Icarus on the RTL and on the gate-level netlist with the kit's cell models | `seq_reset` |
+| `seq_flow` | wake_seq through the kit's stock OpenROAD flow (sky130hd); the flow's LVS step fails as installed and is left out | `seq_route`, `seq_setup`, `seq_hold` |
+
+Four faults are planted as patches on a copy and must be caught: a bias gate's coupling capacitor
+returned to the wrong rail in servo_ota (caught by `psrr`), the servo's tail mirror output drawn
+as wide as its diode (caught by the model's `model_f_low`), a missing via on the MIC net in
+sense_amp's layout (caught by LVS) and the preset compare one cycle long in wake_seq (caught by
+`seq_bench`).
