@@ -10,7 +10,8 @@ BENCHES := ac noise thd psrr loop pd wake range_10u range_40u psrr_range noise_r
 JOBS    ?= 4
 SAMPLES ?= 10
 
-.PHONY: all build typical test nodeset r1-attempts crossed-corners mismatch-wake dr-record clean
+.PHONY: all build typical test nodeset r1-attempts crossed-corners mismatch-wake dr-record \
+        release-record clean
 
 # build, then run every bench at the typical corner and print its figures; make -j runs them
 # side by side
@@ -64,6 +65,12 @@ dr-record: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c --samples 0 \
 	    --out build/dr_record -j 3
 	$(PYTHON) python/shoal_model.py dr-record build/dr_record doc/records/dynamic_range.md
+
+# the servo's release error against tone level from the model (design review R6)
+release-record: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c --samples 0 \
+	    --out build/release_record -j 3
+	$(PYTHON) python/shoal_model.py release-record build/release_record doc/records/release_error.md
 
 clean:
 	$(MAKE) -C rtl clean

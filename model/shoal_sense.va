@@ -3,12 +3,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module shoal_sense(MIC, OUT, VDD, VSS);
-  inout MIC, OUT, VDD, VSS;
-  electrical MIC, OUT, VDD, VSS;
+module shoal_sense(MIC, OUT, VDD, VSS, BOOST);
+  inout MIC, OUT, VDD, VSS, BOOST;
+  electrical MIC, OUT, VDD, VSS, BOOST;
 
-  // sense amplifier's input, its first pole, M1's gate (VG), reference
-  electrical inp, pole, gate, ref;
+  // sense amplifier's input, its first pole, M1's gate (VG), reference, boost share
+  electrical inp, pole, gate, ref, boosted;
 
   // feedback and sense amplifier
   parameter real rf       = 80e3    from (0:inf);    // feedback resistance, ohm
@@ -27,6 +27,10 @@ module shoal_sense(MIC, OUT, VDD, VSS);
   parameter real gm_servo = 1e-9    from (0:inf);    // servo transconductance, S
   parameter real i_servo  = 50e-12  from (0:inf);    // servo tail current, A
   parameter real c_int    = 90e-12  from (0:inf);    // integrator capacitance, F
+  parameter real gm_boost = 1e-6    from (0:inf);    // servo transconductance, boosted, S
+  parameter real i_boost  = 100e-9  from (0:inf);    // servo tail current, boosted, A
+  parameter real tau_release = 30e-6 from (0:inf);   // boost current's decay at release, s
+  parameter real v_logic  = 1.8     from (0:inf);    // BOOST's high level (the supply), V
 
   // noise: white density and flicker corner of each block
   parameter real en_white  = 0      from [0:inf);    // sense amplifier input, V/sqrt(Hz)
@@ -38,7 +42,7 @@ module shoal_sense(MIC, OUT, VDD, VSS);
   parameter real er_white  = 0      from [0:inf);    // drain reference, V/sqrt(Hz)
   parameter real er_corner = 0      from [0:inf);
 
-  real out_high, out_mid, out_half, v_open;
+  real out_high, out_mid, out_half, v_open, gm_now, i_now;
 
   analog begin
     // drain reference with its noise
@@ -61,8 +65,14 @@ module shoal_sense(MIC, OUT, VDD, VSS);
     // feedback resistor
     I(OUT, MIC) <+ V(OUT, MIC)/rf + white_noise(4*`P_K*$temperature/rf, "feedback");
 
+    // boost share: BOOST over its logic high level, decaying with the bias generator's release
+    I(boosted, VSS) <+ V(boosted, VSS) - V(BOOST, VSS)/v_logic
+                       + tau_release*ddt(V(boosted, VSS));
+
     // servo: pulls VG down while OUT is above VREFQ, limited by its tail current
-    I(VDD, gate) <+ -i_servo*tanh(gm_servo*V(OUT, ref)/i_servo);
+    gm_now = gm_servo + (gm_boost - gm_servo)*V(boosted, VSS);
+    i_now  = i_servo + (i_boost - i_servo)*V(boosted, VSS);
+    I(VDD, gate) <+ -i_now*tanh(gm_now*V(OUT, ref)/i_now);
     I(gate, VDD) <+ c_int*ddt(V(gate, VDD));
     I(VDD, gate) <+ white_noise(is_white*is_white, "servo")
                    + flicker_noise(is_white*is_white*is_corner, 1, "servo_flicker");

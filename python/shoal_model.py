@@ -24,6 +24,7 @@ SWING_TOLERANCE_V = 0.01
 CIN_AT_HZ = 10e3
 CINT_AT_HZ = 100.0
 NOISE_SUM_TOLERANCE = 1e-3
+RELEASE_EDGE_S = 20e-6
 
 
 class SpiceError(RuntimeError):
@@ -151,6 +152,28 @@ def servo_transfer(v_in, current):
     return -gm, float(limit)
 
 
+def release_time_constant(time, current, t_edge):
+    """Time constant of a current's exponential decay after t_edge, from its 50% and 10% points
+    against its level before the edge."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    before = time < t_edge
+    if np.count_nonzero(before) < 2 or not np.any(~before):
+        raise ValueError("release: the record must span the edge")
+    level = float(np.mean(current[before]))
+    if level <= 0:
+        raise ValueError(f"release: current {level:.3g} A before the edge is not positive")
+    after_t, after_i = time[~before], current[~before] / level
+
+    def crossing(share):
+        below = np.nonzero(after_i < share)[0]
+        if below.size == 0 or below[0] == 0:
+            raise ValueError(f"release: the current never falls below {share:.0%} of its level")
+        k = below[0]
+        return float(np.interp(share, [after_i[k], after_i[k - 1]], [after_t[k], after_t[k - 1]]))
+
+    return (crossing(0.1) - crossing(0.5)) / np.log(5.0)
+
+
 def white_flicker(freq, density, band=NOISE_BAND):
     """White density and flicker corner of S(f) = w^2 (1 + f_c/f), fitted over band.
 
@@ -209,6 +232,11 @@ def block_parameters(folder, header, netlist):
     _block("servo", folder, header, netlist, {"vsg_op": parameters["vsg_source"]})
     dc = read_wrdata(folder / "servo_dc.txt", 1)
     parameters["gm_servo"], parameters["i_servo"] = servo_transfer(dc.scale, dc.vectors[0])
+    dc = read_wrdata(folder / "servo_boost_dc.txt", 1)
+    parameters["gm_boost"], parameters["i_boost"] = servo_transfer(dc.scale, dc.vectors[0])
+    release = read_wrdata(folder / "servo_release.txt", 1)
+    parameters["tau_release"] = release_time_constant(release.scale, release.vectors[0],
+                                                      RELEASE_EDGE_S)
     noise = read_wrdata(folder / "servo_noise.txt", 1)
     parameters["is_white"], parameters["is_corner"] = white_flicker(noise.scale, noise.vectors[0])
 
@@ -225,6 +253,7 @@ def write_card(path, parameters, out_high, vdd, temp):
     """The model card: .model line, supply and temperature of the corner."""
     parameters = dict(parameters)
     parameters["out_top"] = vdd - out_high
+    parameters["v_logic"] = vdd
     fields = [f"{name}={value:.6g}" for name, value in sorted(parameters.items())]
     lines = [f".param vdd={vdd:.6g}", f".temp {temp:.6g}", ".model shoal_card shoal_sense"]
     lines += [f"+ {' '.join(fields[k:k + 4])}" for k in range(0, len(fields), 4)]
@@ -435,6 +464,86 @@ def dr_record(runs, record, table):
             stream.write(",".join([row[0]] + [f"{value:.6g}" for value in row[1:]]) + "\n")
 
 
+RELEASE_LEVELS_RMS = (0.1e-3, 0.3e-3, 1e-3, 2e-3, 3e-3, 5e-3, 10e-3, 20e-3, 50e-3)
+RELEASE_PHASES_DEG = tuple(range(0, 360, 45))
+RELEASE_AT_S = 5e-3
+RELEASE_TOLERANCE = 0.01
+
+
+def release_figures(time, out, v_final, t_release=RELEASE_AT_S, tolerance=RELEASE_TOLERANCE):
+    """Bias error over the first tone period after the release, as a share of the final bias,
+    and the time from the release until every later period's mean stays within tolerance."""
+    time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
+    periods = int(np.floor((time[-1] - t_release) * F_TONE + 1e-9))
+    if periods < 2:
+        raise ValueError("release: fewer than two tone periods after the release")
+    means = np.array([tone_amplitude_phase(time, out, F_TONE, t_release + k / F_TONE, 1)[2]
+                      for k in range(periods)])
+    errors = (means - v_final) / v_final
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    if outside.size and outside[-1] == periods - 1:
+        settle = float("inf")
+    else:
+        settle = 0.0 if outside.size == 0 else (outside[-1] + 1) / F_TONE
+    return float(errors[0]), settle
+
+
+def release_record(runs, record, table):
+    """Release error against tone level at each corner, worst over the tone's phase."""
+    runs, record = Path(runs), Path(record)
+    sections, rows = [], []
+    for corner in DR_CORNERS:
+        folder = runs / "spec" / "model" / corner
+        card = folder / "model_card.inc"
+        if not card.is_file():
+            raise FileNotFoundError(f"{card}: run the model bench at {corner} first")
+        v_final = _parameters_of(card)["v_ref"]
+        measured = []
+        for level in RELEASE_LEVELS_RMS:
+            worst = None
+            for phase in RELEASE_PHASES_DEG:
+                prepare(DECKS / "release.sp", folder / "release.sp", (),
+                        {"amplitude": level * np.sqrt(2.0), "phase": phase},
+                        {"ROOT": ROOT, "RUN": folder.resolve()})
+                run_spice(folder / "release.sp", folder)
+                data = read_wrdata(folder / "release_out.txt", 1)
+                error, settle = release_figures(data.scale, data.vectors[0], v_final)
+                if worst is None or abs(error) > abs(worst[0]):
+                    worst = (error, settle, phase)
+            measured.append((level, *worst))
+            rows.append((corner, level, worst[0], worst[1]))
+        sections.append((corner, measured))
+
+    lines = ["# Release error against signal level, from the Verilog-A model", "",
+             "Made by `make release-record`, which runs the model bench at the three corners",
+             "(`signoff sim signoff/shoal_sense.toml model --corner ... --samples 0 --out "
+             f"{runs}`) and then `python3 python/shoal_model.py release-record {runs} {record}`.",
+             f"Tree: {_tree_state()}.", "",
+             "The model starts with the servo boosted (its transconductance, tail current and "
+             "release time constant from the servo's block run with its own bias generator) and "
+             "a 1 kHz tone at the microphone's source, and releases BOOST at "
+             f"{RELEASE_AT_S * 1e3:.0f} ms. The error is the mean of OUT over the first tone "
+             "period after the release against the final bias (VREFQ), as the wake bench's "
+             "release_error_pct; the settling time is from the release until every later "
+             f"period's mean stays within {RELEASE_TOLERANCE:.0%}, at most 40 ms (longer reads "
+             f"inf). Each level is run at {len(RELEASE_PHASES_DEG)} phases of the tone, "
+             f"{RELEASE_PHASES_DEG[1]} degrees apart, and the worst is given.", ""]
+    for corner, measured in sections:
+        lines += [f"## {corner}", "",
+                  "| tone (mV rms) | release error (%) | settles within 1% after (ms) | "
+                  "worst phase (deg) |", "|---:|---:|---:|---:|"]
+        for level, error, settle, phase in measured:
+            lines.append(f"| {level * 1e3:.4g} | {100 * error:.3f} | {settle * 1e3:.1f} | "
+                         f"{phase} |")
+        lines.append("")
+    record.write_text("\n".join(lines) + "\n")
+
+    with open(table, "w") as stream:
+        stream.write("corner,tone_v_rms,release_error,settle_s\n")
+        for corner, level, error, settle in rows:
+            stream.write(f"{corner},{level:.6g},{error:.6g},{settle:.6g}\n")
+
+
 def _tree_state():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
@@ -454,13 +563,20 @@ def main(argv=None):
     record.add_argument("runs", help="--out folder of the model bench's signoff sim")
     record.add_argument("record", help="Markdown record to write")
     record.add_argument("--table", help="CSV of the sweep for the datasheet's curve")
+    release = commands.add_parser("release-record", help="the model's release error at 1 kHz")
+    release.add_argument("runs", help="--out folder of the model bench's signoff sim")
+    release.add_argument("record", help="Markdown record to write")
+    release.add_argument("--table", help="CSV of the sweep for the datasheet's curve")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "bench":
             bench()
-        else:
+        elif arguments.command == "dr-record":
             table = arguments.table or Path(arguments.runs) / "dynamic_range.csv"
             dr_record(arguments.runs, arguments.record, table)
+        else:
+            table = arguments.table or Path(arguments.runs) / "release_error.csv"
+            release_record(arguments.runs, arguments.record, table)
     except (OSError, KeyError, ValueError, SpiceError) as error:
         print(f"shoal_model: error: {error}", file=sys.stderr)
         return 1

@@ -219,3 +219,48 @@ def test_dynamic_range_refuses_falling_levels():
 def test_dynamic_range_refuses_a_first_level_that_misses():
     with pytest.raises(ValueError, match="smallest"):
         model.dynamic_range_db([1e-3, 50e-3], [-30.0, -60.0], 4e-6)
+
+
+# ---- Boost release ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau", [29e-6, 80e-6])
+def test_release_time_constant(tau):
+    time = np.linspace(0.0, 0.5e-3, 2001)
+    current = np.where(time < 20e-6, 100e-9, 100e-9 * np.exp(-(time - 20e-6) / tau))
+    assert model.release_time_constant(time, current, 20e-6) == pytest.approx(tau, rel=0.01)
+
+
+def test_release_time_constant_needs_a_decay():
+    time = np.linspace(0.0, 0.5e-3, 2001)
+    with pytest.raises(ValueError, match="never falls"):
+        model.release_time_constant(time, np.full_like(time, 100e-9), 20e-6)
+
+
+def test_release_time_constant_refuses_a_negative_level():
+    time = np.linspace(0.0, 0.5e-3, 2001)
+    with pytest.raises(ValueError, match="not positive"):
+        model.release_time_constant(time, -100e-9 * np.exp(-time / 30e-6), 20e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_release_figures_exponential_error(sign):
+    time = np.linspace(0.0, 45e-3, 45001)
+    after = np.clip(time - 5e-3, 0.0, None)
+    decay = np.where(time >= 5e-3, np.exp(-after / 10e-3), 1.0)
+    out = 0.9 * (1 + sign * 0.05 * decay) + 0.01 * np.sin(2 * np.pi * 1e3 * time)
+    error, settle = model.release_figures(time, out, 0.9)
+    assert error == pytest.approx(sign * 0.05 * 10 * (1 - np.exp(-0.1)), rel=2e-3)
+    assert settle == pytest.approx(16e-3, abs=0.5e-3)
+
+
+def test_release_figures_never_settled():
+    time = np.linspace(0.0, 45e-3, 45001)
+    error, settle = model.release_figures(time, np.full_like(time, 0.95), 0.9)
+    assert error == pytest.approx(0.05 / 0.9, rel=1e-6)
+    assert settle == float("inf")
+
+
+def test_release_figures_refuses_a_short_record():
+    time = np.linspace(0.0, 5.5e-3, 5501)
+    with pytest.raises(ValueError, match="fewer than two"):
+        model.release_figures(time, np.full_like(time, 0.9), 0.9)

@@ -5,7 +5,7 @@ shoal-sense model: a 1 kHz tone at the microphone's source, for the dynamic rang
 
 * supply, macro, microphone, load
 VDD    vdd 0 {vdd}
-NDUT   mic out vdd 0 shoal_card
+NDUT   mic out vdd 0 0 shoal_card
 XMIC   mic gate src 0 jfet_mic
 * clean sine at the source: the gate is driven by the inverse of the bench JFET's square law at
 * a 0.9 V drain, as in the THD bench

@@ -4,7 +4,7 @@ shoal-sense model: the Verilog-A macro with the bench's microphone and load
 
 * supply, macro, microphone, load
 VDD    vdd 0 {vdd}
-NDUT   mic out vdd 0 shoal_card
+NDUT   mic out vdd 0 0 shoal_card
 XMIC   mic gate src 0 jfet_mic
 VGATE  gate 0 0.058 ac 1
 CL     out 0 2p

@@ -1,4 +1,4 @@
-shoal-sense model: servo amplifier alone, transconductance, output current and noise
+shoal-sense model: servo amplifier alone, released and boosted, its release and noise
 
 * supplies, reference, bias
 VDD    vdd 0 {vdd}
@@ -22,6 +22,21 @@ VSG    vdd vg {vsg_op}
 * servo output current into VG as a voltage, for .noise
 HVG    ivg 0 VSG 1
 
+* a second servo with its own bias generator, boosted until 20 us and then released; its boost
+* tail current is i(VIBB)
+IIREFB 0 irefb 50n
+VBST   boost 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+XBIASB irefb en boost low en pdb ib1b ib2b ibsb ibbb ibrb iprb vpcb vdd 0 bias_gen
+VB1B   vdd ib1b 0
+VB2B   vdd ib2b 0
+VBRB   vdd ibrb 0
+VPRB   vdd iprb 0
+VPCB   vdd vpcb 0
+VIBB   ibbs ibbb 0
+XSERVB outb vrefq vgb ibsb ibbs pdb vdd 0 servo_ota
+VOUTB  outb vrefq 0
+VSGB   vdd vgb {vsg_op}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -31,6 +46,16 @@ set wr_vecnames
 dc VOUT -0.2 0.2 1m
 let i_vg = -i(VSG)
 wrdata servo_dc.txt i_vg
+
+* the same, boosted
+dc VOUTB -0.2 0.2 1m
+let i_vg = -i(VSGB)
+wrdata servo_boost_dc.txt i_vg
+
+* boost tail current through the release
+tran 1u 0.5m
+let i_boost = i(VIBB)
+wrdata servo_release.txt i_boost
 
 * small signal
 op
