@@ -4,11 +4,13 @@
 
     python3 scripts/plot_curves.py [--run build/signoff/shoal_sense/spec] [--out doc/plots]
                                    [--dynamic-range build/dr_record/dynamic_range.csv]
+                                   [--release build/release_record/release_error.csv]
 
 Writes gain.png (gain from the microphone's source to OUT), supply.png (supply-to-output gain),
-noise.png (input-referred noise density), wake.png (OUT after EN rises, typical corner) and
-dynamic_range.png (the model's output and THD against input, from `make dr-record`). Every input
-must be there.
+noise.png (input-referred noise density), wake.png (OUT after EN rises, typical corner),
+dynamic_range.png (the model's output and THD against input, from `make dr-record`) and
+release.png (the model's release error against tone level, from `make release-record`). Every
+input must be there.
 """
 import argparse
 import sys
@@ -80,12 +82,32 @@ def dynamic_range(top, bottom, table):
     bottom.grid(True, which="both", alpha=0.3)
 
 
+def release_error(ax, table):
+    rows = np.genfromtxt(table, delimiter=",", names=True, dtype=None, encoding="ascii")
+    if rows.size == 0:
+        raise ValueError(f"{table}: no rows")
+    for corner in CORNERS:
+        mine = rows[rows["corner"] == corner]
+        if mine.size == 0:
+            raise ValueError(f"{table}: no rows for {corner}")
+        ax.loglog(mine["tone_v_rms"] * 1e3, np.abs(mine["release_error"]) * 100, marker=".",
+                  label=corner)
+    ax.axhline(1.0, color="k", linestyle="--", linewidth=0.8)
+    ax.set_xlabel("tone at the microphone's source (mV rms)")
+    ax.set_ylabel("|bias error| (%)")
+    ax.set_title("Model: bias error in the first period after release, worst phase")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "shoal_sense" / "spec"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     parser.add_argument("--dynamic-range",
                         default=str(ROOT / "build" / "dr_record" / "dynamic_range.csv"))
+    parser.add_argument("--release",
+                        default=str(ROOT / "build" / "release_record" / "release_error.csv"))
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -126,7 +148,13 @@ def main(argv=None):
     dynamic_range(top, bottom, Path(args.dynamic_range))
     fig.tight_layout()
     fig.savefig(out / "dynamic_range.png", dpi=80)
-    print(f"plot_curves: gain, supply, noise, wake and dynamic_range PNGs written to {out}")
+
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    release_error(ax, Path(args.release))
+    fig.tight_layout()
+    fig.savefig(out / "release.png", dpi=80)
+    print(f"plot_curves: gain, supply, noise, wake, dynamic_range and release PNGs written "
+          f"to {out}")
 
 
 if __name__ == "__main__":
