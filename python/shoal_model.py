@@ -548,11 +548,12 @@ def _tree_state():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                                 capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":(exclude)doc"],
                                cwd=ROOT, check=True, capture_output=True, text=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise OSError(f"git: {error}") from None
-    return f"commit {commit}" + (" with uncommitted changes" if dirty.strip() else "")
+    return f"commit {commit}" + (" with uncommitted changes outside doc/" if dirty.strip() else "")
 
 
 def main(argv=None):
