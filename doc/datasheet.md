@@ -180,6 +180,18 @@ microphone's source, phased so the release falls on its worst phase.
 
 ![Wake-up at typical](plots/wake.png)
 
+At release the servo keeps the share of the tone current that the boosted loop was cancelling,
+so the output's bias starts off by an amount that grows with the tone (design review R6). The
+model charts it (`make release-record`, record "Release error against signal level, from the
+Verilog-A model"): the error over the first tone period after the release is 0.57, 0.63 and
+0.50% per mV rms of tone at the source at tt, ss and ff, worst over eight phases. Up to about
+1.6 mV rms the bias is within 1% from the release on. Above that it settles with the released
+servo, 3 to 12 ms after the release at 2 to 3 mV rms and more than 40 ms from about 10 mV rms,
+so `wake_bias` holds for tones below about 1.6 mV rms at the source. The wake bench's 1 mV rms
+tone gives -0.23, -0.35 and -0.14% on transistors at its one phase.
+
+![Release error against tone level](plots/release.png)
+
 ## 7. Power-down
 
 With EN low the macro is in power-down. The states are listed below.
@@ -198,8 +210,9 @@ power-on reset takes 3 to 4.4 nA of it.
 
 ## 8. Behavioural model
 
-`model/shoal_sense.va` is an OpenVAF Verilog-A model of the macro (ports MIC, OUT, VDD, VSS), for
-records too long for the transistors. It is continuous-time and reads as follows:
+`model/shoal_sense.va` is an OpenVAF Verilog-A model of the macro (ports MIC, OUT, VDD, VSS and
+the sequencer's BOOST), for records too long for the transistors. It is continuous-time and reads
+as follows:
 
 - the drain reference is `v_ref` with the buffer's noise;
 - the sense amplifier is one pole, `(V(pole) + dV(pole)/dt / (2 pi f_pole)) = a0 (VREFQ - V(MIC))`,
@@ -209,21 +222,24 @@ records too long for the transistors. It is continuous-time and reads as follows
 - M1 sources `i_source + gm_source * (Vsg - vsg_source)` into MIC with its current noise;
 - the servo pulls `i_servo * tanh(gm_servo * (OUT - VREFQ) / i_servo)` out of VG, which is held
   by `c_int` to VDD, with its output noise. The lower corner is
-  `rf * gm_servo * gm_source / (2 pi c_int)`.
+  `rf * gm_servo * gm_source / (2 pi c_int)`;
+- while BOOST is high the servo's transconductance and tail current move to `gm_boost` and
+  `i_boost`, and after it falls they return with the bias generator's decay, `tau_release`.
 
 Every parameter is taken at each corner by the model bench (`python/shoal_model.py bench`) from
 runs of the blocks alone, each with its own bias_gen: sense_amp in closed and open loop (Rf from
 1 uA through it, the swing from a slow current ramp, the open-loop gain and pole, the input
 capacitance, the input noise), mic_source with MIC held at 0.9 V (the source-gate voltage for
 20 uA, its transconductance, the capacitance at VG, the current noise), servo_ota with VG held
-there (transconductance, tail current, output noise) and ref_buf (VREFQ and its noise). Each
+there (transconductance and tail current, released and boosted, the boost current's decay at
+release, output noise) and ref_buf (VREFQ and its noise). Each
 noise is fitted as a white density with a flicker corner over 100 Hz to 10 kHz. The bench then
 runs the model and the whole core on transistors (the ac bench's deck) with the same microphone
 and load, and prints the difference of their gains at 1 kHz (`model_gain`). The parameters at the
 three corners are in the dynamic-range record.
 
-The model does not carry the transistors' own distortion, the supply coupling, the sequencer or
-power-down.
+The model does not carry the transistors' own distortion, the supply coupling, the preset, the
+sequencer's counting or power-down.
 
 The input dynamic range is recorded with the model from 5 uV to 50 mV rms at 1 kHz, and on to
 120 mV rms (`make dr-record`, record "Input dynamic range from the Verilog-A model"). The model's
@@ -238,8 +254,8 @@ judged on transistors.
 
 ## 9. Typical curves
 
-The curves below were drawn by `scripts/plot_curves.py` from the same run (commit 31ce50f), and the dynamic range from
-the record of section 8.
+The curves below were drawn by `scripts/plot_curves.py` from the run of section 5 (commit
+31ce50f). The wake-up and the release error are in section 6, and the dynamic range in section 8.
 
 ![Gain from the microphone's source to OUT](plots/gain.png)
 ![Supply-to-output gain](plots/supply.png)
@@ -252,8 +268,8 @@ and its preset replica side by side, the cascode, the replica branch, and C_int 
 middle plates, fenced by VDD metal) are drawn by one Magic Tcl script each in `layout/`, from the
 kit's device generators. Their extracted netlists (capacitance only) replace the schematics in
 every bench of the macro; the other blocks are simulated as schematics with estimated wire loads.
-Each drawn block has a sign-off of its own, with DRC, LVS and one row, whose results are given
-below (the same run (commit 31ce50f); antenna and density rules are not run).
+Each drawn block has a sign-off of its own, with DRC, LVS and one row. Its results in the run of
+section 5 are given below; antenna and density rules are not run.
 
 | block | area (um2) | DRC, LVS | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 Made by `make dr-record`, which runs the model bench at the three corners
 (`signoff sim signoff/shoal_sense.toml model --corner ... --samples 0 --out build/dr_record`) and then `python3 python/shoal_model.py dr-record build/dr_record doc/records/dynamic_range.md`.
-Tree: commit c701a3c.
+Tree: commit e8e8d60.
 
 The model's parameters come from the block runs of the model bench at each corner
 (extracted sense_amp and mic_source; servo_ota, ref_buf and bias_gen on the schematic). A 1 kHz tone is set at the microphone's source through the bench's JFET, its gate predistorted as in the THD bench; the output and THD are read over the last 10 periods of a 40 ms transient. Noise is the model's .noise, input-referred over 100 Hz to 10 kHz with the microphone model's own removed: the transient is noiseless, so the SNR column is the tone over that noise. The model's only nonlinearity is its soft output limit, inside the sense loop: below a few millivolts its THD column is the measurement's floor near -95 dB, above that the limit's. The transistors distort in ways that the model does not carry, and the THD row of the specification is judged on them by the THD bench.
@@ -99,8 +99,10 @@ The cards, as the model bench wrote them:
 | er_corner | 680.8 | 829.1 | 545.1 |
 | er_white | 5.169e-08 | 4.619e-08 | 5.975e-08 |
 | f_pole | 19 | 19.32 | 18.94 |
+| gm_boost | 9.699e-07 | 1.043e-06 | 8.74e-07 |
 | gm_servo | 5.727e-10 | 5.024e-10 | 6.431e-10 |
 | gm_source | 0.0001244 | 0.0001379 | 0.0001094 |
+| i_boost | 9.595e-08 | 9.913e-08 | 9.273e-08 |
 | i_servo | 4.134e-11 | 3.343e-11 | 5.216e-11 |
 | i_source | 2e-05 | 2e-05 | 2e-05 |
 | in_corner | 441 | 525.8 | 354 |
@@ -110,5 +112,7 @@ The cards, as the model bench wrote them:
 | out_low | 0.1431 | 0.1265 | 0.2054 |
 | out_top | 0.3612 | 0.1267 | 0.6681 |
 | rf | 8e+04 | 9.199e+04 | 6.8e+04 |
+| tau_release | 2.905e-05 | 3.436e-05 | 2.625e-05 |
+| v_logic | 1.8 | 1.62 | 1.98 |
 | v_ref | 0.898 | 0.8983 | 0.8972 |
 | vsg_source | 0.8094 | 0.9108 | 0.691 |
