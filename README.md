@@ -73,6 +73,7 @@ that names the command and the commit that made it.
 | `make crossed-corners` | `crossed_corners.md` | ac, loop, psrr, noise and pd at nine crossings of process, supply, temperature and passives |
 | `make mismatch-wake` | `mismatch_wake.md` | the wake-up at typical under fixed-seed mismatch (SAMPLES=10) |
 | `make dr-record` | `dynamic_range.md` | the model bench at three corners, then the model from 5 uV to 120 mV rms at 1 kHz |
+| `make release-record` | `release_error.md` | the model bench at three corners, then the model's release of the boosted servo with tones of 0.1 to 50 mV rms (design review R6) |
 
 The layouts have records of their own (`sense_amp_layout.md`, `mic_source_layout.md`), made by
 hand from the commands they name. In the mismatch record the gain after wake-up stays within 12.00
