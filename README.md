@@ -12,9 +12,10 @@ II, the microphone front end, and section V, current-and-voltage biasing).
 ## 1. Results
 
 The datasheet, `doc/datasheet.md`, describes the macro in full: its ports, operating conditions,
-every row at each corner with the run that made it, the wake-up sequence, power-down, the
-Verilog-A model and its dynamic range, the curves, the layout and the unmet rows. The main figures
-are given below, from one `signoff run signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of commit 31ce50f on 2026-12-20 (SIGNOFF OPEN, 23 min 51 s on 8 cores).
+every row at each corner with the run that made it, the wake-up sequence, power-down, the Verilog-A
+model and its dynamic range, the curves, the layout and the unmet rows. The main figures are given
+below, from one `signoff run signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of
+commit f8a70f7 on 2026-12-20 (SIGNOFF OPEN, 24 min 39 s on 8 cores).
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|

@@ -95,13 +95,15 @@ and ff 1.98 V 70 C with resistors and capacitors low.
 
 ## 5. Electrical characteristics
 
-The rows of the specification are given below at each corner, from one `signoff run signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of commit 31ce50f on 2026-12-20 (SIGNOFF OPEN, 23 min 51 s on 8 cores). In the column
-"from", transistors means the whole macro in ngspice with sense_amp and mic_source extracted from
-their layouts (capacitance only), bias_gen, ref_buf, servo_ota and the power-on reset as
-schematics with junction areas and estimated wire loads, and the sequencer as kit cells; signoff
-reports such rows as "on the schematic". Model rows come from the Verilog-A model with its
-parameters from the same corner's block runs (section 8). Mismatch rows give the worst of 30
-fixed-seed samples. The stretch rows gate nothing. Figures in bold miss their limit (section 11).
+The rows of the specification are given below at each corner, from one `signoff run
+signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of commit f8a70f7 on 2026-12-20
+(SIGNOFF OPEN, 24 min 39 s on 8 cores). In the column "from", transistors means the whole macro in
+ngspice with sense_amp and mic_source extracted from their layouts (capacitance only), bias_gen,
+ref_buf, servo_ota and the power-on reset as schematics with junction areas and estimated wire
+loads, and the sequencer as kit cells; signoff reports such rows as "on the schematic". Model rows
+come from the Verilog-A model with its parameters from the same corner's block runs (section 8).
+Mismatch rows give the worst of 30 fixed-seed samples. The stretch rows gate nothing. Figures in
+bold miss their limit (section 11).
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
@@ -255,7 +257,7 @@ judged on transistors.
 ## 9. Typical curves
 
 The curves below were drawn by `scripts/plot_curves.py` from the run of section 5 (commit
-31ce50f). The wake-up and the release error are in section 6, and the dynamic range in section 8.
+f8a70f7). The wake-up and the release error are in section 6, and the dynamic range in section 8.
 
 ![Gain from the microphone's source to OUT](plots/gain.png)
 ![Supply-to-output gain](plots/supply.png)
