@@ -395,15 +395,21 @@ def _parameters_of(card):
             if name not in ("vdd",)}
 
 
+def _corner_cards(runs):
+    """Each corner's run folder and model card from the model bench's signoff sim."""
+    for corner in DR_CORNERS:
+        folder = Path(runs) / "spec" / "model" / corner
+        card = folder / "model_card.inc"
+        if not card.is_file():
+            raise FileNotFoundError(f"{card}: run the model bench at {corner} first")
+        yield corner, folder, card
+
+
 def dr_record(runs, record, table):
     """Model sweeps at each corner's card, a Markdown record and a CSV for the datasheet."""
     runs, record = Path(runs), Path(record)
     rows, sections = [], []
-    for corner in DR_CORNERS:
-        folder = runs / "spec" / "model" / corner
-        card = folder / "model_card.inc"
-        if not card.is_file():
-            raise FileNotFoundError(f"{card}: run the model bench at {corner} first")
+    for corner, folder, card in _corner_cards(runs):
         model = model_figures(folder)
         noise_in = model["vn_in_uv"] * 1e-6
         gain = 10.0 ** (model["gain_db"] / 20.0)
@@ -492,11 +498,7 @@ def release_record(runs, record, table):
     """Release error against tone level at each corner, worst over the tone's phase."""
     runs, record = Path(runs), Path(record)
     sections, rows = [], []
-    for corner in DR_CORNERS:
-        folder = runs / "spec" / "model" / corner
-        card = folder / "model_card.inc"
-        if not card.is_file():
-            raise FileNotFoundError(f"{card}: run the model bench at {corner} first")
+    for corner, folder, card in _corner_cards(runs):
         v_final = _parameters_of(card)["v_ref"]
         measured = []
         for level in RELEASE_LEVELS_RMS:

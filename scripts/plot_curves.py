@@ -59,7 +59,8 @@ def noise_density(ax, run):
     ax.legend()
 
 
-def dynamic_range(top, bottom, table):
+def corner_rows(table):
+    """A record's CSV rows, corner by corner; every corner must be there."""
     rows = np.genfromtxt(table, delimiter=",", names=True, dtype=None, encoding="ascii")
     if rows.size == 0:
         raise ValueError(f"{table}: no rows")
@@ -67,6 +68,11 @@ def dynamic_range(top, bottom, table):
         mine = rows[rows["corner"] == corner]
         if mine.size == 0:
             raise ValueError(f"{table}: no rows for {corner}")
+        yield corner, mine
+
+
+def dynamic_range(top, bottom, table):
+    for corner, mine in corner_rows(table):
         top.loglog(mine["input_v_rms"] * 1e3, mine["output_v_rms"] * 1e3, marker=".",
                    label=corner)
         top.loglog(mine["input_v_rms"] * 1e3, mine["output_noise_v_rms"] * 1e3, linestyle=":",
@@ -83,13 +89,7 @@ def dynamic_range(top, bottom, table):
 
 
 def release_error(ax, table):
-    rows = np.genfromtxt(table, delimiter=",", names=True, dtype=None, encoding="ascii")
-    if rows.size == 0:
-        raise ValueError(f"{table}: no rows")
-    for corner in CORNERS:
-        mine = rows[rows["corner"] == corner]
-        if mine.size == 0:
-            raise ValueError(f"{table}: no rows for {corner}")
+    for corner, mine in corner_rows(table):
         ax.loglog(mine["tone_v_rms"] * 1e3, np.abs(mine["release_error"]) * 100, marker=".",
                   label=corner)
     ax.axhline(1.0, color="k", linestyle="--", linewidth=0.8)
