@@ -472,6 +472,7 @@ NOISE_OWNERS = {
     "xdut.xsense.": "sense_amp", "xdut.xservo.": "servo_ota", "xdut.xsrc.": "mic_source",
     "xdut.xref.": "ref_buf", "xdut.xbias.": "bias_gen",
     "xmic.": "microphone", "rrfn": "sense_amp", "rref": "vref_source", "xrfr.": "rf_replica",
+    "ndut": "model",
 }
 NOISE_SUM_TOLERANCE = 1e-3
 

@@ -10,9 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from shoal_meas import (F_TONE, NOISE_BAND, gain_db_at, f_minus3db, input_referred_rms,  # noqa: E402
-                        noise_device_totals, read_figures, read_wrdata, thd_db,
-                        tone_amplitude_phase)
+from shoal_meas import (F_TONE, NOISE_BAND, gain_db_at, f_minus3db, noise_figures,  # noqa: E402
+                        read_figures, read_wrdata, thd_db, tone_amplitude_phase)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -23,7 +22,6 @@ REFERENCE_V = 0.9
 SWING_TOLERANCE_V = 0.01
 CIN_AT_HZ = 10e3
 CINT_AT_HZ = 100.0
-NOISE_SUM_TOLERANCE = 1e-3
 RELEASE_EDGE_S = 20e-6
 
 
@@ -279,23 +277,7 @@ def prepare_model_folder(folder):
 
 def model_noise_uv(spectra_path, gain_path):
     """The model's input-referred noise over the band, the microphone model's own removed."""
-    spectra = read_wrdata(spectra_path)
-    if spectra.names is None or "onoise_spectrum" not in spectra.names:
-        raise ValueError(f"{spectra_path}: needs wr_vecnames, onoise_spectrum among them")
-    columns = dict(zip(spectra.names, spectra.vectors))
-    devices = noise_device_totals(spectra.names)
-    total = columns["onoise_spectrum"]
-    if not devices or np.max(np.abs(sum(columns[name] for name in devices) - total)
-                             / total) > NOISE_SUM_TOLERANCE:
-        raise ValueError(f"{spectra_path}: the device contributions do not add up")
-    microphone = [name for name in devices if re.match(r"onoise[._](?:[a-z]\.)?xmic\.", name)]
-    if not microphone:
-        raise ValueError(f"{spectra_path}: no microphone contribution (xmic) to remove")
-    gain_data = read_wrdata(gain_path, 1, complex_=True)
-    gain = np.array([10.0 ** (gain_db_at(gain_data.scale, gain_data.vectors[0], f) / 20.0)
-                     for f in spectra.scale])
-    own = total - sum(columns[name] for name in microphone)
-    return 1e6 * input_referred_rms(spectra.scale, own, gain, *NOISE_BAND)
+    return noise_figures(spectra_path, gain_path)["vn_in_uv"]
 
 
 def model_figures(folder):
