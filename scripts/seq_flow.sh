@@ -22,6 +22,10 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 log=$work/flow.log
 
+# The flow's own make must not join an outer make's job server: under `make -j` it raced its
+# own targets ("No rule to make target ... 2_1_floorplan.sdc")
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 # The flow's own settings: corners' Liberty, SDC and folders
 flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/wake_seq/config.mk" WORK_HOME="$work" NUM_CORES=2)
 setting() {
