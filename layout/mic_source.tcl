@@ -1,9 +1,13 @@
 # ---- mic_source.tcl : layout of the microphone source from the kit's generators -------------------
-# Units um. Rows, bottom to top: NMOS mirror; diode stack and PD switch; cascodes; M1B; M1A and
-# the preset gate; C_int. M1, its preset replica XMR and its copy XMQ side by side, one orientation.
+# Units um. Rows, bottom to top: NMOS mirror and the level shift's sink; booster, level shift XMX
+# and PD switch; cascodes; M1B; M1A and the preset gate; C_int. M1, its preset replica XMR and its
+# copy XMQ side by side, one orientation.
 # m1 inside devices, m2 straps and channel tracks (horizontal), m3 drops (vertical).
 # C_int: 32 cap_mim_m3_1 units under 32 cap_mim_m3_2 units; m3 and m5 on VDD, VG on the m4 between.
+# XCPC1/XCPC2 the same, 4 + 4 units of 30 um in two columns, VPC on the m4 between.
+# The cascode and XMX in n-wells on NC, the replica cascode XMRC in one on RS, apart from VDD's.
 # VG's shapes fenced by VDD on their own metal (C_int's sheet, tracks, bus, M1's gate straps).
+# NF, the loop's fast node, kept in one short m2 strap along the booster's gates, off VDD's plates.
 
 snap internal
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "../build/layout"}]
@@ -79,12 +83,14 @@ proc py {name t} { global pins; return [lindex $pins($name,$t) 1] }
 
 # ---- rows (diffusion edges) and channel tracks ----
 set ybN 0.0;  set yb4 14.0;  set yb3 26.0;  set yb2 41.0;  set yb1 56.0
+# the booster's top diffusion edge (gates down), and the NF strap at its gates
+set yb4t 19.3; set tNF 12.98
 # C0 below the NMOS row
 set tVSS -1.8
 # C1
 set tND1 10.0;  set tVPC1 10.8;  set tPD1 11.6
 # C2
-set tMIC 20.2;  set tNQC 21.0;  set tVPC2 21.8;  set tVDD2 23.4
+set tMIC 20.2;  set tNQS 21.0;  set tVPC2 21.8;  set tVDD2 23.4
 # C3
 set tVPC3 38.0; set tIPR3 38.8
 # C4
@@ -111,17 +117,24 @@ mos xmqb pfet_01v8_lvt 8 8 1 [expr {$xC + 8.29}] $yb2
 mos xmc pfet_01v8_lvt 160 4 16 35.155 $yb3 1 6
 mos xmrc pfet_01v8_lvt 6.4 4 1 [expr {$xB + 8.29 + 6.29}] $yb3
 
-# ---- row P4: diode stack XMBA..XMBD (abutted), PD switch XSQ ----
+# ---- row P4: booster XMBA..XMBD (abutted, gates down on the NF strap), PD switch XSQ (standard Vt) ----
 # rings shared between neighbours: pitch = 2 x (half width - 0.18) - 0.17
 set xb0 85.0
-foreach n {xmba xmbb xmbc xmbd} { mos $n pfet_01v8_lvt 4.2 8 1 $xb0 $yb4; set xb0 [expr {$xb0 + 9.43}] }
+foreach n {xmba xmbb xmbc xmbd} { mos $n pfet_01v8_lvt 6 8 1 $xb0 $yb4t -1; set xb0 [expr {$xb0 + 9.43}] }
 R m1 [px xmba B] [expr {[py xmba B]-0.115}] [px xmbd B] [expr {[py xmba B]+0.115}]
-mos xsq pfet_01v8_lvt 8 0.5 2 125.0 $yb4
+mos xsq pfet_01v8 8 0.5 2 125.0 $yb4
+# level shift XMX in an n-well of its own (NC), left of the booster, 4.9 um off VDD's well; its
+# source under the last source strip of the cascode, its gate on the NF strap
+set xX 71.62
+mos xmx pfet_01v8_lvt 2 4 1 $xX [expr {$tNF + 2.32}] -1
 
-# ---- row N: NMOS mirror ----
+# ---- row N: level shift's sink XMNXD..XMNXA (abutted, XMNXA beside the mirror), NMOS mirror ----
+# rings of unequal heights not shared (their contacts would not line up): 0.43 um apart
+set xn0 56.71
+foreach n {xmnxd xmnxc xmnxb xmnxa} { mos $n nfet_01v8 1 8 1 $xn0 $ybN; set xn0 [expr {$xn0 + 9.43}] }
 mos xmnd nfet_01v8 8 8 1 95.0 $ybN
-mos xmno nfet_01v8 8 8 1 104.43 $ybN
-R m1 [px xmnd B] [expr {[py xmnd B]-0.115}] [px xmno B] [expr {[py xmnd B]+0.115}]
+mos xmno nfet_01v8 4 8 1 105.0 $ybN
+R m1 [px xmnxd B] [expr {[py xmnd B]-0.115}] [px xmno B] [expr {[py xmnd B]+0.115}]
 
 # ---- M1's gate straps (VG) fenced by m1 on the ring beside them (VDD), for their fringe field ----
 foreach n {xm1a xm1b} {
@@ -130,9 +143,15 @@ foreach n {xm1a xm1b} {
     for {set xc $xa} {$xc < $xb - 0.3} {set xc [expr {$xc + 4.0}]} { SQ mcon [expr {$xc+0.2}] $y 0.085 }
 }
 
-# ---- one nwell under the PMOS rows and their channels (VG and VPC tracks over VDD) ----
-R nwell -4.6 [expr {$yb4 - 0.74}] 171.7 [expr {$yb3 + 11.1}]
-R nwell -4.6 [expr {$yb3 + 11.1}] 163.19 [expr {$tIPR5 + 0.6}]
+# ---- one nwell (VDD) under the PMOS rows and their channels (VG and VPC tracks over VDD) ----
+# The cascode XMC (NC), the replica cascode XMRC (RS) and the level shift XMX (NC) keep their
+# generators' wells, on their own sources, at least 1.3 um (nwell.2a: 1.27) from VDD's: below
+# the cascodes from the booster on, around XMRC, and above XMC from 38.4 um
+R nwell 79.5 [expr {$tNF - 0.78}] 171.7 23.9
+R nwell 79.5 23.9 151.5 38.4
+R nwell 160.2 23.9 171.7 38.4
+R nwell -4.6 38.4 71.7 [expr {$tIPR5 + 0.6}]
+R nwell 71.7 [expr {$yb3 + 11.1}] 163.19 [expr {$tIPR5 + 0.6}]
 
 # ---- wiring ----
 # VDD: M1A's sources and ring straight up into C_int's m3 plate
@@ -143,12 +162,12 @@ foreach k {0 2 4 6 8} {
     R m3 [expr {$x-0.175}] [py xm1a S] [expr {$x+0.175}] $yplate
 }
 foreach k {0 4 8} { set x [px xm1a S $k]; V1 $x [py xm1a B]; DROP $x [py xm1a B] [py xm1a S] }
-# VDD for the replica, the copy and the diode stack: bus in the gap beside M1
+# VDD for the replica, the booster and XSQ: bus in the gap beside M1
 set xVDD 135.3
 DROP $xVDD $tVDD2 [py xm1a S]
 R m3 [expr {$xVDD-0.175}] [py xm1a S] [expr {$xVDD+0.175}] $yplate
-HM2 [py xm1a S] [px xm1a S 8] [px xmqa S]
-foreach n {xmra xmqa} { R m2 [expr {[px $n S]-0.16}] [py xm1a S] [expr {[px $n S]+0.16}] [py $n S] }
+HM2 [py xm1a S] [px xm1a S 8] [px xmra S]
+R m2 [expr {[px xmra S]-0.16}] [py xm1a S] [expr {[px xmra S]+0.16}] [py xmra S]
 DROP [px xmba S] [py xmba S] $tVDD2
 TRK $tVDD2 [expr {[px xmba S] - 0.3}] [expr {$xVDD + 0.3}]
 
@@ -159,6 +178,9 @@ foreach k {0 1 2 3} { DROP [px xm1b D $k] [py xm1b D] [py xmc S] }
 DROP [px xmra D] [py xmra D] [py xmrb S]
 DROP [px xmqa D] [py xmqa D] [py xmqb S]
 DROP [px xmrb D] [py xmrb D] [py xmrc S]
+# XMRC's well on RS: its ring up to its source
+V1 [px xmrc S] [py xmrc B]; V2 [px xmrc S] [py xmrc B]
+R m3 [expr {[px xmrc S]-0.175}] [py xmrc B] [expr {[px xmrc S]+0.175}] [py xmrc S]
 
 # VG: C_int's exit on the left, bus down to C5 and C4, gates of M1A, XMQA, M1B, XMQB, preset drains
 set xVG -3.0
@@ -198,53 +220,71 @@ TRK $tIPR3 139.7 [expr {[px xmrc D] + 0.3}]
 # PRESET, PRESET_B: gates of the preset pair, out to the right in C4, away from VG
 DROP [px xsp G] [py xsp G] $tPRB
 DROP [px xsn G] [py xsn G] $tPR
-TRK $tPRB [expr {[px xsp G] - 0.3}] 176.0
-TRK $tPR  [expr {[px xsn G] - 0.3}] 176.0
+TRK $tPRB [expr {[px xsp G] - 0.3}] 168.6
+TRK $tPR  [expr {[px xsn G] - 0.3}] 168.6
 
-# VPC: cascode gates (C3), diode stack gates and top (C2), XMNO's drain (C1); bus on the right
-set xVPC 173.5
+# VPC: cascode gates (C3), the booster's bottom (C2), XMNO's drain (C1); bus on the right, beside
+# XMQB's drain, up to XCPC
+set xVPC 166.7
 DROP [px xmc G] [py xmc G] $tVPC3
 DROP [px xmrc G] [py xmrc G] $tVPC3
 TRK $tVPC3 [expr {[px xmc G] - 0.3}] [expr {$xVPC + 0.3}]
-foreach n {xmba xmbb xmbc xmbd} { DROP [px $n G] [py $n G] $tVPC2 }
 DROP [px xmbd D] [py xmbd D] $tVPC2
-TRK $tVPC2 [expr {[px xmba G] - 0.3}] [expr {$xVPC + 0.3}]
+TRK $tVPC2 [expr {[px xmbd D] - 0.3}] [expr {$xVPC + 0.3}]
 DROP [px xmno D] [py xmno D] $tVPC1
 TRK $tVPC1 [expr {[px xmno D] - 0.3}] [expr {$xVPC + 0.3}]
 DROP $xVPC $tVPC1 $tVPC3
 V2 $xVPC $tVPC2
 
-# NB1..NB3: stack drains to the next sources, m2 across the abutment
+# NB1..NB3: booster drains to the next sources, m2 across the abutment
 foreach {a b} {xmba xmbb xmbb xmbc xmbc xmbd} { HM2 [py $a D] [px $a D] [px $b S] }
 
-# NQ: XMQB's drain down to XSQ's source
+# NF: one m2 strap along the booster's gates to XMX's gate, XMX's drain on it, XMNXA's drain
+# up to it on m3 (crossing only the ND track)
+HM2 $tNF [px xmx G] [px xmbd G]
+R m2 [expr {[px xmx D]-0.16}] $tNF [expr {[px xmx D]+0.16}] [py xmx D]
+DROP [px xmnxa D] [py xmnxa D] $tNF
+# NC: XMX's source and its well's ring up to the cascode's last source strip, picking up the
+# cascode's own ring (its well, on NC) on the way
+DROP [px xmx S] [py xmx S] [py xmc S]
+V1 [px xmx S] [py xmx B]; V2 [px xmx S] [py xmx B]
+V1 [px xmx S] [py xmc B]; V2 [px xmx S] [py xmc B]
+# NX1..NX3: the sink's drains to the next sources, m2 across the abutment
+foreach {a b} {xmnxd xmnxc xmnxc xmnxb xmnxb xmnxa} { HM2 [py $a D] [px $a D] [px $b S] }
+
+# XSQ's sources up to the VDD track in C2
 set xq [expr {[px xsq S] - 1.0}]
 HM2 [py xsq S] $xq [px xsq S]
-DROP $xq [py xsq S] $tNQC
-DROP [px xmqb D] [py xmqb D] $tNQC
-TRK $tNQC [expr {$xq - 0.3}] [expr {[px xmqb D] + 0.3}]
+DROP $xq [py xsq S] $tVDD2
+# NQS: XSQ's drain up to C2, beside XMRB and over the VG track up to XMQA's source
+set xd [expr {[px xsq D] + 1.0}]
+set xn 151.5
+HM2 [py xsq D] [px xsq D] $xd
+DROP $xd [py xsq D] $tNQS
+TRK $tNQS [expr {$xd - 0.3}] [expr {$xn + 0.3}]
+DROP $xn $tNQS [py xmqa S]
+HM2 [py xmqa S] [px xmqa S] $xn
 # PD: XSQ's gate out to the right
 DROP [px xsq G] [py xsq G] $tPD1
-TRK $tPD1 [expr {[px xsq G] - 0.3}] 176.0
-# ND: XSQ's drain, XMND's drain and gate, XMNO's gate (C1)
-set xd [expr {[px xsq D] + 1.0}]
-HM2 [py xsq D] [px xsq D] $xd
-DROP $xd [py xsq D] $tND1
+TRK $tPD1 [expr {[px xsq G] - 0.3}] 168.6
+# ND: XMQB's drain, XMND's drain and gate, XMNO's gate (C1)
+DROP [px xmqb D] [py xmqb D] $tND1
 DROP [px xmnd D] [py xmnd D] $tND1
 DROP [px xmnd G] [py xmnd G] $tND1
 DROP [px xmno G] [py xmno G] $tND1
+foreach n {xmnxa xmnxb xmnxc xmnxd} { DROP [px $n G] [py $n G] $tND1 }
 
 # MIC: XMC's drains down to C2
 foreach k {1 3 5 7} { DROP [px xmc D $k] [py xmc D] $tMIC }
 TRK $tMIC -4.0 [expr {[px xmc D 7] + 0.3}]
 
-# VSS: mirror sources and rings down to C0
-foreach n {xmnd xmno} {
+# VSS: mirror and sink sources and rings down to C0
+foreach n {xmnd xmno xmnxd} {
     DROP [px $n S] [py $n S] $tVSS
     V1 [px $n S] [py $n B]
     R m2 [expr {[px $n S]-0.16}] $tVSS [expr {[px $n S]+0.16}] [py $n B]
 }
-TRK $tVSS 85.0 200.0
+TRK $tVSS 38.7 [expr {[px xmno S] + 0.3}]
 
 # ---- C_int: 8 x 4 stacks; unit capm centres X, Y ----
 # cap_mim_m3_1 (VG top on m4, VDD bottom on m3, its m3-m4 pick-up strip east);
@@ -306,23 +346,52 @@ R m4 [expr {$xVG-0.5}] [expr {$Y0-10.0}] [expr {$X0-13.0}] [expr {$Y0-8.0}]
 V3 $xVG [expr {$Y0-9.0}]
 R m3 [expr {$xVG-0.175}] $tVG5 [expr {$xVG+0.175}] [expr {$Y0-9.0}]
 
-# ---- XCPC (VPC top, VDD bottom) and XCND (ND top, VSS bottom) ----
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpc w 30 l 30
-place xcpc 200.0 45.0
-R m3 195.0 59.0 205.0 [expr {$Y0-12.0}]
-R m4 [expr {$xVPC-0.25}] 44.0 185.5 46.0
+# ---- XCPC1 / XCPC2: four C_int-like stacks of 30 um units, 2 x 2, under C_int's corner ----
+# cap_mim_m3_1 (VPC top on m4, VDD bottom on m3, pick-up strip east), cap_mim_m3_2 above it turned
+# a quarter (VPC bottom on m4, its m5 pick-up strip north), VDD m5 band over each row; C_int's
+# offsets, 2.57 um more at the outer edges for 30 um units. The upper stacks 0.3 um below C_int's
+# m4 fence.
+# West column's plate 1.2 um from the preset gate's drops (capm.2b), east column's capm2 1.4 um
+# from the west column's pick-up strip (cap2m.11); only the east column's strips go up to m5.
+set XPW 184.9; set XP 218.25; set YP0 12.76; set YP1 47.9
+foreach X [list $XPW $XP] c {w e} {
+    foreach j {0 1} Y [list $YP0 $YP1] {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpc1_$c$j w 30 l 30
+        place xcpc1_$c$j [expr {$X + 0.73}] $Y
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 xcpc2_$c$j w 30 l 30
+        place xcpc2_$c$j [expr {$X - 0.3}] [expr {$Y + 1.4}] 0 270
+    }
+    # VPC: m4 sheets joined across the gap; VDD: m3 plates joined and up to C_int's
+    R m4 [expr {$X-15.7}] [expr {$YP0+17.97}] [expr {$X+15.1}] [expr {$YP0+19.87}]
+    R m3 [expr {$X-10.0}] [expr {$YP0+15.0}] [expr {$X+10.0}] [expr {$YP1-15.0}]
+    R m3 [expr {$X-10.0}] [expr {$YP1+15.0}] [expr {$X+10.0}] [expr {$Y0-12.0}]
+}
+foreach Y [list $YP0 $YP1] {
+    R m5 [expr {$XPW-15.22}] [expr {$Y-14.92}] [expr {$XP+19.07}] [expr {$Y+14.92}]
+    R m4 [expr {$XP+16.16}] [expr {$Y-3.0}] [expr {$XP+18.97}] [expr {$Y+3.0}]
+    V4 [expr {$XP+17.97}] $Y
+}
+# VPC: the columns' m4 joined between the west column's pick-up strips; VDD: m3 plates joined
+# across the columns, m5 bands joined east
+R m4 [expr {$XPW+14.0}] [expr {$YP0+16.44}] [expr {$XP-14.0}] [expr {$YP0+18.44}]
+R m3 [expr {$XPW+16.0}] [expr {$YP0-15.2}] [expr {$XP-14.5}] [expr {$YP1+15.2}]
+R m5 [expr {$XP+17.07}] [expr {$YP0-14.92}] [expr {$XP+19.07}] [expr {$YP1+14.92}]
+# VPC bus up to the west column's upper stack
+R m4 [expr {$xVPC-0.25}] 44.0 [expr {$XPW-15.0}] 46.0
 V3 $xVPC 45.0
 R m3 [expr {$xVPC-0.175}] $tVPC3 [expr {$xVPC+0.175}] 45.0
+# ---- XCND (ND top, VSS bottom), left of the level shift's sink ----
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcnd w 10 l 10
-place xcnd 190.0 8.0
-R m3 188.0 $tVSS 192.0 4.0
-V2 189.0 $tVSS; V2 191.0 $tVSS
-R m4 179.25 7.0 185.5 9.0
-V3 179.5 8.0
-DROP 179.5 $tND1 8.0
-TRK $tND1 [expr {[px xmnd G] - 0.3}] 179.8
+place xcnd 40.0 6.0
+R m3 38.0 $tVSS 42.0 2.0
+V2 39.0 $tVSS; V2 41.0 $tVSS
+R m4 29.25 5.0 35.5 7.0
+V3 29.5 6.0
+DROP 29.5 $tND1 6.0
+TRK $tND1 29.2 [expr {[px xmqb D] + 0.3}]
 
 # ---- ports, on metal ----
 proc pin {name layer x y} {
@@ -333,12 +402,12 @@ proc pin {name layer x y} {
 pin MIC      m2 -3.5 $tMIC
 pin VG       m3 $xVG 60.0
 pin VPC      m3 $xVPC 30.0
-pin PRESET   m2 175.5 $tPR
-pin PRESET_B m2 175.5 $tPRB
+pin PRESET   m2 168.3 $tPR
+pin PRESET_B m2 168.3 $tPRB
 pin IPR      m2 169.0 $tIPR5
-pin PD       m2 175.5 $tPD1
+pin PD       m2 168.3 $tPD1
 pin VDD      m3 $xVDD 30.0
-pin VSS      m2 199.0 $tVSS
+pin VSS      m2 39.5 $tVSS
 
 select top cell
 cellname rename ms_top mic_source

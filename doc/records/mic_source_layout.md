@@ -79,3 +79,180 @@ the same place. `make -C layout mic_source` and `signoff run signoff/mic_source.
 CI run of commit d7f7352 the row mic_supply gave 29.07, 35.68 and 24.95 nA/V at tt, ss and ff
 (limit 63 nA/V). The picture doc/plots/mic_source_layout.png is drawn by
 `$PYTHON_EXE scripts/plot_layout.py build/layout/mic_source.gds doc/plots/mic_source_layout.png`.
+
+## Copy switch XSQ moved to the copy's source, standard Vt
+
+XSQ now cuts the 1:16 copy of M1 at its source: `XSQ NQS PD VDD VDD sky130_fd_pr__pfet_01v8`
+8/0.5 um in two fingers (was lvt, between NQ and ND), XMQA's source on NQS, XMQB's drain on ND, and
+the net NQ gone. In layout/mic_source.tcl, at the same places:
+- `mos xsq` draws a pfet_01v8 in place of the pfet_01v8_lvt;
+- XSQ's sources go up to the VDD track in C2 (the m3 drop that took them to NQ, lengthened);
+- XSQ's drain goes up to C2 on the old NQ track, now NQS, out to x = 151.5 um, and up on m3 beside
+  XMRB (crossing the VG track in C4) to XMQA's source;
+- XMQA's source is off the VDD strap of row P1 (the strap now ends at XMRA);
+- XMQB's drain drops on to the ND track in C1.
+M1, the cascode, C_int and the VDD fences around VG are as they were.
+
+    make -C layout mic_source
+    signoff extract signoff/mic_source.toml mic_source
+    signoff run signoff/mic_source.toml
+    $PYTHON_EXE scripts/plot_layout.py build/layout/mic_source.gds doc/plots/mic_source_layout.png
+
+| check | XSQ on the copy's source |
+|---|---|
+| verdict | SIGNOFF PASS, at the first try |
+| DRC, KLayout (sky130A_mr) and Magic (full) | 0 errors |
+| LVS (netgen) | match, 21 devices and 9 ports |
+| area | 45,715 um2 (unchanged) |
+| mic_supply tt_1v80_27c, max 63 nA/V | 31.51 |
+| mic_supply ss_1v62_0c | 41.63 |
+| mic_supply ff_1v98_70c | 26.01 |
+
+The same bench on the schematic (`signoff sim signoff/mic_source.toml supply --corner C --schematic`)
+gives 20.43, 30.41 and 15.27 nA/V at tt, ss and ff: the layout adds 10.7 to 11.2 nA/V at each
+corner. The clean-clone CI run of the lvt drain switch (commit d7f7352) gave 29.07, 35.68 and 24.95 nA/V
+for the extracted block; its schematic figures were not taken, so how much of the rise (up to 6 nA/V at ss)
+is the new schematic and how much the new wiring is not separated.
+
+Extracted parasitics of VG: to VSS and substrate 6.74 fF (unchanged), to VDD 4.168 pF, to NQ1
+2.09 fF, to ND 0.99 fF, and 1.36 fF to the new net NQS (XMQA's source side and the NQS drop
+where it crosses the VG track), which was part of VG to VDD before.
+
+Not done: the power-down leakage of the extracted block was not simulated (the sign-off has no row for
+it); mismatch not simulated; the macro's supply rejection not rerun with this layout. The run was in a
+working tree holding uncommitted changes to other blocks; the supply bench reads only
+cells/mic_source.spice and the extracted block.
+
+## Regulated cascode gate: booster, level shift XMX, sink XMNX, XCPC1/XCPC2
+
+The cascode's gate VPC is now driven by a loop in place of the lvt diode stack: the booster
+XMBA..XMBD (4 x lvt 6/8 um in series, VDD to VPC, gates on the new net NF) and a level-shift diode
+XMX (lvt 2/4 um, NF to M1's drain NC, in an n-well of its own on NC) hold M1's drain one overdrive
+below VDD; XMNXA..XMNXD (4 x 1/8 um in series, gates on ND) sink XMX's current, XMNO became 4/8 um,
+and VPC's capacitor became two stacked pairs, XCPC1 and XCPC2. In layout/mic_source.tcl:
+- row P4: the four booster devices abutted at the old stack's places, 6 um wide and turned gates
+  down; NF is one m2 strap along their gates at y = 12.98 um, 42 um long, away from VDD's plates;
+- XMX, gates down, left of the booster under the cascode's last source strip, its own n-well
+  (ring tied to NC) 4.9 um from VDD's; the VDD n-well now starts at the booster's left edge below
+  the cascode row; NC goes down on m3 from that strip to XMX's source and ring;
+- row N: XMNXD..XMNXA abutted left of XMND, XMNXA's drain up to the NF strap on m3 (crossing only
+  the ND track), their gates on the ND track; XMNXA and XMNO 0.57 um further from XMND than an
+  abutment, since rings of unequal heights cannot be shared (see below);
+- XCPC1/XCPC2: one column of two C_int-like stacks of 30 um units (cap_mim_m3_1 under a quarter-turned
+  cap_mim_m3_2, VDD on m3 and m5, VPC on the m4 between) at x = 213 um, under C_int's right corner,
+  fed by the VPC bus on m4; XCND stays where it was, the VSS track ends at 196 um.
+M1, the cascode, C_int, the VDD fences around VG, the replica, the preset gate, XMQ, XSQ and XMND
+are as they were.
+
+    make -C layout mic_source
+    signoff extract signoff/mic_source.toml mic_source
+    signoff run signoff/mic_source.toml
+    signoff sim signoff/mic_source.toml supply --schematic -j 2 --out build/helper_layout2/sch
+    $PYTHON_EXE scripts/plot_layout.py build/layout/mic_source.gds doc/plots/mic_source_layout.png
+
+| check | booster and level shift | schematic |
+|---|---|---|
+| verdict | SIGNOFF PASS | |
+| DRC, KLayout (sky130A_mr) and Magic (full) | 0 errors | |
+| LVS (netgen) | match, 27 devices and 9 ports | |
+| area | 45,868 um2 (238.1 x 192.64 um) | |
+| mic_supply tt_1v80_27c, max 63 nA/V | 17.74 | 6.98 |
+| mic_supply ss_1v62_0c | 19.57 | 8.72 |
+| mic_supply ff_1v98_70c | 16.37 | 5.90 |
+
+The area grew by 153 um2: the lower XCPC stack reaches 0.64 um below the old bottom edge.
+
+Extracted parasitics (build/extracted/mic_source.spice, Cw lines):
+
+| node | to | fF |
+|---|---|---|
+| VG | VSS and substrate | 6.72 (unchanged) |
+| NF | VDD | 12.85 |
+| NF | VSS and substrate | 4.07 |
+| NF | NC, ND, VPC | 1.97, 1.43, 0.94 |
+| NF | NB1, NB2, NB3 | 1.16, 1.14, 1.14 |
+
+Of NF's 12.85 fF to VDD, 12.0 fF is the booster's own gate poly and gate contacts over its n-well
+(2.9 fF a device, in a Magic extraction of the four devices alone, without the strap); the strap
+adds 0.4 fF. The layout adds 10.5 to 10.9 nA/V to the schematic's figures, as before. At tt, the
+run's deck (build/signoff/mic_source/spec/supply/tt_1v80_27c/run.sp) run again with ngspice on the
+extracted netlist with some capacitors taken out gives 17.75 nA/V without any of NF's, 8.95 nA/V
+without VG's 6.72 fF to VSS, and 6.95 nA/V with no capacitor but VG's to VDD: VG's parasitic to
+VSS is most of what the layout adds, and NF's parasitics make no difference to this row.
+
+Failed attempts:
+- first extraction: LVS failed, ND split in three; the ND track in C1 still started at XMND's gate.
+  Fix: the track starts at XMNXD's gate.
+- first `signoff run`: DRC failed, 17 x licon.2 (KLayout and Magic) where XMNXA (w = 1 um) and XMNO
+  (w = 4 um) shared a ring column with XMND (w = 8 um); the generators' ring contacts do not line up
+  between rings of unequal heights. Fix: those neighbours 0.43 um apart, rings not shared.
+
+Not done: the loop's stability and settling (the pole at NF against VPC's 7.2 pF) were not
+simulated on the extracted block, since the sign-off row is one frequency, 1 kHz; power-down
+leakage of the extracted block not simulated; mismatch not simulated; the macro's supply rejection
+not rerun with this layout. The run was in a working tree holding uncommitted changes to other
+blocks; the supply bench reads only cells/mic_source.spice and the extracted block.
+
+## Cascodes on n-wells of their own sources, XCPC1/XCPC2 doubled
+
+The cascode XMC now has its body on its source NC, and the replica cascode XMRC on its source RS,
+so neither sees body effect; VPC's capacitor is doubled to 4 + 4 units of 30 um (14.4 pF) for the
+regulation loop's margin. In layout/mic_source.tcl:
+- wells: XMC, XMRC and XMX keep their generators' n-wells (XMC's and XMX's on NC, apart; XMRC's on
+  RS); VDD's filler n-well is cut back to at least 1.3 um from them (nwell.2a: 1.27 um): from
+  38.4 um up over XMC, and with a gap around XMRC;
+- XMC's ring (its well) is picked up by a via stack on the m3 drop that already joins XMX's source
+  and ring to XMC's last source strip, so NC gains no wiring; XMRC's ring goes up on m3 to its source;
+- XCPC1/XCPC2: a second column of two stacks, drawn as the first, west of it at x = 184.9 um (the
+  first moved to 218.25 um); VPC's m4 joined across the columns between the west column's two
+  pick-up strips, the m3 plates joined and up to C_int's, the m5 bands run across both columns;
+  the VPC bus moved to x = 166.7 um, beside XMQB's drain, and feeds the west column;
+- XCND moved out of the new column's way, left of the level shift's sink (x = 40 um), on the ND
+  track (now 29.2 um to XMQB's drain) and the VSS track (now 38.7 um to XMNO's source);
+- the PRESET, PRESET_B and PD tracks end at 168.6 um and their port labels sit at 168.3 um; the VSS
+  label sits at 39.5 um. Port names and order are as they were.
+M1, XMX, the booster, XMNXA..D, XMNO, XMND, XMQ, XSQ, C_int, the VDD fences around VG and the
+preset devices are as they were.
+
+    make -C layout mic_source
+    signoff extract signoff/mic_source.toml mic_source
+    signoff run signoff/mic_source.toml
+    signoff sim signoff/mic_source.toml supply --schematic -j 2 --out build/helper_layout3/sch
+    $PYTHON_EXE scripts/plot_layout.py build/layout/mic_source.gds doc/plots/mic_source_layout.png
+
+| check | own-source wells, 14.4 pF on VPC | schematic |
+|---|---|---|
+| verdict | SIGNOFF PASS | |
+| DRC, KLayout (sky130A_mr) and Magic (full) | 0 errors | |
+| LVS (netgen) | match, 27 devices and 9 ports | |
+| area | 46,603 um2 (241.92 x 192.64 um) | |
+| mic_supply tt_1v80_27c, max 63 nA/V | 17.49 | 6.83 |
+| mic_supply ss_1v62_0c | 18.97 | 8.24 |
+| mic_supply ff_1v98_70c | 16.11 | 5.81 |
+
+The area grew by 735 um2 (1.6%): the east column reaches 3.8 um past C_int's right edge.
+
+Extracted parasitics (build/extracted/mic_source.spice, Cw lines):
+
+| node | to | fF |
+|---|---|---|
+| VG | VSS and substrate | 6.57 (6.72 before) |
+| NC | VSS and substrate | 97.1 |
+| NC | VDD | 7.74 |
+| NC | VPC, VG, MIC | 42.0, 21.1, 10.9 |
+| RS | VSS and substrate, VDD | 6.13, 1.44 |
+| VPC | VDD, besides XCPC1/XCPC2 | 673 |
+
+Most of NC's 97 fF to the substrate is XMC's n-well (70.3 x 11.8 um), now on NC in place of VDD.
+
+Failed attempt:
+- first `signoff run`, DRC failed: the west XCPC column's plate 0.37 um from the preset gate's m3
+  drops (capm.2b, capm.11, met3.3d), the east column's capm2 0.86 um from the west one's m4 strip
+  (cap2m.11). Fix: the columns at x = 184.9 and 218.25 um (were 184.0 and 216.8), 1.2 and 1.41 um clear.
+
+Not done: the loop's stability and settling with 14.4 pF on VPC and 97 fF on NC were not simulated
+on the extracted block (the sign-off row is one frequency, 1 kHz); NC's parasitics of the previous
+layout were not extracted for comparison (it no longer matches the schematic, so no netlist is
+written); power-down leakage and mismatch not simulated; the macro's supply rejection not rerun
+with this layout. The run was in a working tree holding uncommitted changes to other blocks; the
+supply bench reads only cells/mic_source.spice and the extracted block.
