@@ -47,9 +47,13 @@ XOSC  IBS  VNC  SS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 XPPC  VPC  ENI  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * boost current, 100 nA with soft release
-* BOOST high: VB joins the diode gate; BOOST low: a 2 nA sink ramps VB down at 1 V/ms, so the
-* subthreshold boost current falls by e every 35 us and is gone about 0.3 ms after release
-XSB   VB   BOOST IREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* BOOST high: VB joins a diode of its own; BOOST low: a 2 nA sink ramps VB down at 1 V/ms, so
+* the subthreshold boost current falls by e every 35 us and is gone about 0.3 ms after release
+* VB's 2 pF starts near 0 V at each enable: joined to IREF, it pulled every mirror's gate down for
+* about 20 us at the start of the preset, so it shares its charge with the boost diode alone
+XMK5  VBD  PK   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB  VBD  VBD  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB   VB   BOOST VBD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCB   VB   VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XDBA  VB   IREF VBM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBB  VBM  IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42

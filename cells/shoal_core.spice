@@ -22,4 +22,10 @@ CWRQ   VREFQ VSS 15f
 CWOUT  OUT   VSS 15f
 * PD across the macro, 300 um met1
 CWPD   PD    VSS 30f
+* VG from the servo's output to mic_source, 150 um met2 between VDD fence tracks, as inside
+* mic_source: the field goes to VDD, and only the open ends see the substrate
+CWVG   VG    VDD 15f
+CWVGS  VG    VSS 1f
+* MIC from sense_amp to mic_source, 150 um met2
+CWMIC  MIC   VSS 15f
 .ends shoal_core
