@@ -432,6 +432,16 @@ def first_rise(t, v, level):
     return float(t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k]))
 
 
+def first_fall(t, v, level):
+    """Time at which v first falls through level, interpolated."""
+    t, v = _check_record(t, v, "logic record")
+    falling = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    if falling.size == 0:
+        raise ValueError(f"signal never falls through {level:.3g}")
+    k = falling[0]
+    return float(t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k]))
+
+
 # ---- Run-folder files ---------------------------------------------------------------------------
 # Each bench writes its files in its run folder with set wr_singlescale and set wr_vecnames, one
 # scale column first. Currents are written positive into the macro (e.g. let i_vdd = -i(Vvdd)),
@@ -454,16 +464,38 @@ def first_rise(t, v, level):
 # noise_range  noise_lo.txt, noise_gain_lo.txt and the same with _hi, as for noise, with 10 uA
 #              and 40 uA microphones
 # psrr_range   psrr_lo.txt and psrr_hi.txt, as psrr_out.txt
-# pd     pd_out.txt            i_vdd                                   real, time
+# pd     pd_out.txt            en vdd i_vdd_idle i_vdd_awake vg_awake out_awake vrefq_awake
+#                              real, time: two macros, one idle, one powered down from
+#                              operation by EN (en, vdd and the last three are its own)
+# rect   rect_out.txt          v(out) v(vdd) v(outh)                   real, time: the macro with
+#                              the nominal microphone, the supply, the macro with a 40 uA one
+#        rect_ref.txt          gain_db, gain_hi_db, from each microphone's source at 1 kHz
 
 F_TONE = 1e3
 THD_PERIODS = 5
 FINAL_PERIODS = 2
-NOISE_BAND = (100.0, 10e3)
+SIGNAL_BAND = (100.0, 10e3)
+NOISE_BAND = SIGNAL_BAND
 PSRR_BAND = (100.0, 1e6)
 LOOPS = ("sense", "servo", "servo_boost", "buffer")
-PD_WINDOW = 100e-6
+# three periods of the bench's 32.768 kHz clock, so that each window holds the same clock edges
+PD_WINDOW = 3 / 32768.0
+PD_VECTORS = ("en", "vdd", "i_vdd_idle", "i_vdd_awake", "vg_awake", "out_awake", "vrefq_awake")
+PD_CASES = ("idle", "awake")
+# the awake macro's state just before EN falls: OUT held at VREFQ as in the small-signal
+# benches' operating-point check, and M1 on, VG well below VDD (the servo leaves it 0.7 to 1 V
+# below; a macro that never woke has VG near VDD)
+PD_AWAKE_LEAD = 1e-6
+PD_AWAKE_BIAS_MV = 50.0
+PD_AWAKE_VG_V = -0.4
+# a current that still rises from one window to the next reads low: no figure beyond this
+PD_RISE = 0.05
 RANGE_CASES = ("lo", "hi")
+RECT_BASE = (1e-6, 5e-6)
+RECT_LATE = (25e-6, 45e-6)
+# the nominal 20 uA microphone, then the 40 uA one
+RECT_CASES = ("", "_hi")
+RECT_GAINS = ("gain_db", "gain_hi_db")
 WAKE_VECTORS = ("en", "ready", "out", "src", "vdd", "i_vdd", "i_mic", "vrefq")
 SUPPLY_SETTLED = 0.99
 
@@ -594,13 +626,15 @@ def _measure_noise_range(run):
 
 
 def psrr_figures(path):
-    """Worst supply gain over the band, its frequency, and the gain at 1 kHz and 26 MHz."""
+    """Worst supply gain over the band and over the signal band, and the gain at 1 kHz and 26 MHz."""
     data = read_wrdata(path, 1, complex_=True)
     freq, supply_gain = data.scale, data.vectors[0]
     worst, f_worst = worst_in_band(freq, supply_gain, *PSRR_BAND)
+    worst_signal, _ = worst_in_band(freq, supply_gain, *SIGNAL_BAND)
     return {
         "supply_gain_db": worst,
         "supply_gain_f_hz": f_worst,
+        "supply_gain_inband_db": worst_signal,
         "supply_gain_1k_db": gain_db_at(freq, supply_gain, 1e3),
         "supply_gain_26m_db": gain_db_at(freq, supply_gain, 26e6),
     }
@@ -613,7 +647,44 @@ def _measure_psrr(run):
 
 def _measure_psrr_range(run):
     _range_figures({case: psrr_figures(run / f"psrr_{case}.txt") for case in RANGE_CASES},
-                   ("supply_gain_db", "supply_gain_1k_db"))
+                   ("supply_gain_db", "supply_gain_inband_db", "supply_gain_1k_db"))
+
+
+def rect_figures(path, gains_db):
+    """Shift of OUT's mean under a constant-envelope supply disturbance, and what it means at the
+    microphone's source as a 1 kHz tone.
+
+    Under square-law detection a carrier modulated 100% at 1 kHz gives a 1 kHz component at OUT
+    whose peak is twice the shift of OUT's mean under the constant carrier, so its rms is
+    sqrt(2) times the shift; it is referred to the source by the corner's gain. The shift is the
+    mean over RECT_LATE, whole periods of the disturbance, against the mean over RECT_BASE before
+    it starts; settle_uv is the second half of RECT_LATE against the first. The record holds
+    OUT, VDD, then each further macro's OUT; gains_db gives each OUT's gain in that order, and
+    the further macros' figures carry the suffixes of RECT_CASES.
+    """
+    data = read_wrdata(path, 1 + len(gains_db))
+    time, vdd = data.scale, data.vectors[1]
+    outs = [data.vectors[0]] + list(data.vectors[2:])
+    if time[0] > RECT_BASE[0] or time[-1] < RECT_LATE[1]:
+        raise ValueError(f"{path}: the record spans {time[0]:.3g} to {time[-1]:.3g} s, not "
+                         f"{RECT_BASE[0]:.3g} to {RECT_LATE[1]:.3g} s")
+    middle = 0.5 * (RECT_LATE[0] + RECT_LATE[1])
+    figures = {"vdd_shift_mv": 1e3 * (mean_current(time, vdd, *RECT_LATE)
+                                      - mean_current(time, vdd, *RECT_BASE))}
+    for suffix, out, gain_db in zip(RECT_CASES, outs, gains_db):
+        shift = mean_current(time, out, *RECT_LATE) - mean_current(time, out, *RECT_BASE)
+        figures[f"shift{suffix}_uv"] = 1e6 * shift
+        figures[f"settle{suffix}_uv"] = 1e6 * (mean_current(time, out, middle, RECT_LATE[1])
+                                               - mean_current(time, out, RECT_LATE[0], middle))
+        figures[f"vin{suffix}_uv"] = 1e6 * np.sqrt(2.0) * abs(shift) / 10.0 ** (gain_db / 20.0)
+    return figures
+
+
+def _measure_rect(run):
+    ref = read_figures(run / "rect_ref.txt", RECT_GAINS)
+    gains = [ref[name] for name in RECT_GAINS]
+    for name, value in rect_figures(run / "rect_out.txt", gains).items():
+        _figure(name, value)
 
 
 def _measure_loops(run, loops):
@@ -697,10 +768,55 @@ def _measure_por(run):
         _figure(name, value)
 
 
+def pd_figures(path):
+    """Power-down current of each macro over the last PD_WINDOW, the window before it, the
+    awake macro's state before EN falls, and the worse case's current, as a dict.
+
+    No figure is given unless the awake macro really was awake before EN fell, both windows lie
+    after the fall, and neither current rises by more than PD_RISE from one window to the next.
+    """
+    data = read_wrdata(path, len(PD_VECTORS))
+    if data.names is not None and tuple(data.names) != PD_VECTORS:
+        raise ValueError(f"{path}: vectors {data.names}, expected {PD_VECTORS}")
+    time = data.scale
+    enable, vdd, i_idle, i_awake, vg, out, vrefq = data.vectors
+    t_fall = first_fall(time, enable, 0.5 * float(np.max(vdd)))
+
+    # awake before EN falls
+    t_check = t_fall - PD_AWAKE_LEAD
+    if t_check < time[0]:
+        raise ValueError(f"{path}: EN falls at {t_fall:.6g} s, less than {PD_AWAKE_LEAD:.3g} s "
+                         "after the start: no awake state to check")
+    bias_mv = 1e3 * abs(np.interp(t_check, time, out) - np.interp(t_check, time, vrefq))
+    vg_vdd = float(np.interp(t_check, time, vg) - np.interp(t_check, time, vdd))
+    if not (bias_mv <= PD_AWAKE_BIAS_MV and vg_vdd <= PD_AWAKE_VG_V):
+        raise ValueError(f"{path}: the macro was not awake before EN fell: |OUT - VREFQ| = "
+                         f"{bias_mv:.4g} mV (at most {PD_AWAKE_BIAS_MV:g}), VG - VDD = "
+                         f"{vg_vdd:.4g} V (at most {PD_AWAKE_VG_V:g})")
+
+    # power-down current, last window and the one before it
+    t_end = time[-1]
+    if t_end - 2 * PD_WINDOW < t_fall:
+        raise ValueError(f"{path}: the record ends {t_end - t_fall:.6g} s after EN falls, "
+                         f"less than two windows of {PD_WINDOW:.3g} s")
+    figures = {}
+    for case, current in zip(PD_CASES, (i_idle, i_awake)):
+        last = 1e9 * mean_current(time, current, t_end - PD_WINDOW, t_end)
+        previous = 1e9 * mean_current(time, current, t_end - 2 * PD_WINDOW, t_end - PD_WINDOW)
+        if last > previous + PD_RISE * abs(previous):
+            raise ValueError(f"{path}: the {case} current still rises, {previous:.4g} nA then "
+                             f"{last:.4g} nA over the last two windows: the record is too short")
+        figures[f"i_pd_{case}_na"] = last
+        figures[f"i_pd_{case}_prev_na"] = previous
+    figures["awake_bias_mv"] = bias_mv
+    figures["awake_vg_vdd_v"] = vg_vdd
+    figures["i_pd_na"] = max(figures[f"i_pd_{case}_na"] for case in PD_CASES)
+    return figures
+
+
 def _measure_pd(run):
-    data = read_wrdata(run / "pd_out.txt", 1)
-    time, i_vdd = data.scale, data.vectors[0]
-    _figure("i_pd_na", 1e9 * mean_current(time, i_vdd, time[-1] - PD_WINDOW, time[-1]))
+    for name, value in pd_figures(run / "pd_out.txt").items():
+        _figure(name, value)
 
 
 MEASUREMENTS = {
@@ -715,6 +831,7 @@ MEASUREMENTS = {
     "noise_range": _measure_noise_range,
     "psrr_range": _measure_psrr_range,
     "pd": _measure_pd,
+    "rect": _measure_rect,
 }
 
 

@@ -593,6 +593,8 @@ def test_main_psrr(tmp_path, capsys):
     assert code == 0
     assert figures["supply_gain_db"] == pytest.approx(-20.0, abs=0.05)
     assert figures["supply_gain_f_hz"] == pytest.approx(100e3, rel=0.02)
+    # the signal band ends at 10 kHz, below the larger peak
+    assert figures["supply_gain_inband_db"] == pytest.approx(20 * np.log10(0.05), abs=0.05)
     assert figures["supply_gain_1k_db"] == pytest.approx(20 * np.log10(0.05), abs=0.05)
     assert figures["supply_gain_26m_db"] == pytest.approx(-40.0, abs=0.05)
 
@@ -787,6 +789,9 @@ def test_main_psrr_range_takes_worst_of_both(tmp_path, capsys, lo, hi):
     assert code == 0
     assert figures["supply_gain_db"] == pytest.approx(-20.0, abs=0.05)
     assert figures["supply_gain_1k_db"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["supply_gain_inband_db"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["supply_gain_inband_db_lo"] == pytest.approx(20 * np.log10(0.01 * (1 + lo)),
+                                                                abs=0.05)
     assert figures["supply_gain_db_lo"] == pytest.approx(20 * np.log10(0.01 * (1 + lo)), abs=0.05)
     assert figures["supply_gain_db_hi"] == pytest.approx(20 * np.log10(0.01 * (1 + hi)), abs=0.05)
 
@@ -825,13 +830,104 @@ def test_main_noise_range_missing_gain_fails(tmp_path, capsys):
     assert "noise_gain_hi.txt" in error
 
 
-def test_main_pd(tmp_path, capsys):
-    t = np.linspace(0, 1e-3, 1001)
-    i_vdd = np.where(t < 0.8e-3, 1e-6, 50e-9)
-    write_wrdata(tmp_path / "pd_out.txt", t, [i_vdd], ["i_vdd"])
+def write_pd_run(run, idle_na=40.0, awake_na=120.0, bias_mv=3.0, vg_vdd=-0.8, t_fall=5e-6,
+                 t_end=0.5e-3, names=sm.PD_VECTORS, step_na=(5.0, 10.0)):
+    """Two macros' supply currents: each is its figure over the last window and step_na (idle,
+    awake) more over the window before; the awake one draws 30 uA and decays after EN falls
+    (t_fall None: EN stays high)."""
+    window = sm.PD_WINDOW
+    edges = [] if t_fall is None else [t_fall, t_fall + 5e-9]
+    time = np.unique(np.round(np.concatenate((np.linspace(0.0, t_end, 5001), edges,
+                                              [t_end - window - 1e-9, t_end - window])), 15))
+    vdd = np.full_like(time, 1.98)
+    before = np.full(time.shape, True) if t_fall is None else time <= t_fall
+    enable = np.where(before, vdd, 0.0)
+    previous = time < t_end - window
+    i_idle = 1e-9 * (idle_na + step_na[0] * previous)
+    decay = np.exp(-np.clip(time - (t_fall or 0.0), 0.0, None) / 10e-6)
+    i_awake = np.where(before, 30e-6, 1e-9 * (awake_na + step_na[1] * previous) + 2e-6 * decay)
+    vrefq = np.full_like(time, 0.9)
+    out = np.where(before, vrefq + 1e-3 * bias_mv, 0.1)
+    vg = vdd + np.where(before, vg_vdd, vg_vdd + 0.01)
+    write_wrdata(run / "pd_out.txt", time, [enable, vdd, i_idle, i_awake, vg, out, vrefq], names)
+
+
+def test_main_pd_known_answer(tmp_path, capsys):
+    write_pd_run(tmp_path)
     code, figures, _ = run_main("pd", tmp_path, capsys)
     assert code == 0
-    assert figures["i_pd_na"] == pytest.approx(50.0, rel=0.01)
+    assert figures["i_pd_idle_na"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["i_pd_awake_na"] == pytest.approx(120.0, rel=1e-3)
+    assert figures["i_pd_idle_prev_na"] == pytest.approx(45.0, rel=1e-3)
+    assert figures["i_pd_awake_prev_na"] == pytest.approx(130.0, rel=1e-3)
+    assert figures["awake_bias_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["awake_vg_vdd_v"] == pytest.approx(-0.8, rel=1e-3)
+    assert figures["i_pd_na"] == pytest.approx(120.0, rel=1e-3)
+
+
+def test_main_pd_allows_small_rise(tmp_path, capsys):
+    # 4% up from the window before, inside PD_RISE
+    write_pd_run(tmp_path, step_na=(-1.6, -4.8))
+    code, figures, _ = run_main("pd", tmp_path, capsys)
+    assert code == 0
+    assert figures["i_pd_idle_prev_na"] == pytest.approx(38.4, rel=1e-3)
+    assert figures["i_pd_awake_prev_na"] == pytest.approx(115.2, rel=1e-3)
+    assert figures["i_pd_na"] == pytest.approx(120.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("idle, awake", [(90.0, 30.0), (30.0, 90.0)])
+def test_main_pd_takes_worse_of_both(tmp_path, capsys, idle, awake):
+    write_pd_run(tmp_path, idle_na=idle, awake_na=awake)
+    code, figures, _ = run_main("pd", tmp_path, capsys)
+    assert code == 0
+    assert figures["i_pd_idle_na"] == pytest.approx(idle, rel=1e-3)
+    assert figures["i_pd_awake_na"] == pytest.approx(awake, rel=1e-3)
+    assert figures["i_pd_na"] == pytest.approx(90.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"bias_mv": 80.0}, "not awake before EN fell: |OUT - VREFQ| = 80 mV"),
+    ({"bias_mv": -80.0}, "not awake before EN fell: |OUT - VREFQ| = 80 mV"),
+    ({"vg_vdd": -0.05}, "VG - VDD = -0.05 V"),
+    ({"t_fall": None}, "never falls"),
+    ({"t_fall": 0.5e-6}, "no awake state to check"),
+    ({"t_end": 0.15e-3}, "less than two windows"),
+    ({"step_na": (0.0, -10.0)}, "the awake current still rises, 110 nA then 120 nA"),
+    ({"step_na": (-3.0, 0.0)}, "the idle current still rises, 37 nA then 40 nA"),
+    ({"names": ("en", "vdd", "i_vdd_awake", "i_vdd_idle", "vg_awake", "out_awake",
+                "vrefq_awake")}, "expected"),
+])
+def test_main_pd_bad_record_gives_no_figure(tmp_path, capsys, kwargs, message):
+    write_pd_run(tmp_path, **kwargs)
+    code, figures, error = run_main("pd", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert message in error
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "pd_out.txt: no such wrdata file"),
+    ("ragged.txt", "columns where the first row has"),
+    ("non_numeric.txt", "non-numeric line"),
+    ("empty.txt", "empty file"),
+    ("tran_single.txt", "do not hold 7 real vector(s)"),
+])
+def test_main_pd_missing_or_garbled_input_fails(tmp_path, capsys, case, message):
+    if case is not None:
+        (tmp_path / "pd_out.txt").write_text((CASES / case).read_text())
+    code, figures, error = run_main("pd", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert message in error
+
+
+def test_pd_post_script_fails_without_record(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "python" / "shoal_meas.py"), "pd",
+                             str(tmp_path)], capture_output=True, text=True, check=False)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "shoal_meas: error: pd:" in result.stderr
+    assert "pd_out.txt: no such wrdata file" in result.stderr
 
 
 def test_main_missing_file_fails(tmp_path, capsys):
@@ -868,3 +964,67 @@ def test_post_script_command_line(tmp_path):
     assert [line.split(" = ")[0] for line in lines] == ["gain_db", "f_low_hz", "f_high_hz",
                                                          "gain_track_db", "bias_offset_mv"]
     assert all(np.isfinite(float(line.split(" = ")[1])) for line in lines)
+
+
+# ---- rectification ------------------------------------------------------------------------------
+
+def write_rect_run(run, shift, gain_db=12.0, drift=0.0, t_end=45e-6, carrier=26e6,
+                   shift_hi=0.0, gain_hi_db=12.0):
+    """Each OUT steps by its shift at 5 us and rides a carrier of 1 mV after it; VDD carries
+    150 mV. The nominal macro's OUT may also drift."""
+    time = 0.5e-9 * np.arange(int(round(t_end / 0.5e-9)) + 1)
+    on = time >= 5e-6
+    ripple = 1e-3 * np.sin(2 * np.pi * carrier * (time - 5e-6))
+    out = 0.9 + on * (shift + drift * (time - 5e-6) / 40e-6 + ripple)
+    out_hi = 0.9 + on * (shift_hi + ripple)
+    vdd = 1.8 + on * 0.15 * np.sin(2 * np.pi * carrier * (time - 5e-6))
+    write_wrdata(run / "rect_out.txt", time, [out, vdd, out_hi], ["v(out)", "v(vdd)", "v(outh)"])
+    (run / "rect_ref.txt").write_text(f"gain_db = {gain_db}\ngain_hi_db = {gain_hi_db}\n")
+
+
+@pytest.mark.parametrize("shift, shift_hi", [(-100e-6, 40e-6), (40e-6, -100e-6)])
+def test_main_rect_known_shift(tmp_path, capsys, shift, shift_hi):
+    write_rect_run(tmp_path, shift, gain_db=20 * np.log10(4.0), shift_hi=shift_hi,
+                   gain_hi_db=20 * np.log10(2.0))
+    code, figures, _ = run_main("rect", tmp_path, capsys)
+    assert code == 0
+    assert figures["shift_uv"] == pytest.approx(1e6 * shift, abs=0.2)
+    assert figures["shift_hi_uv"] == pytest.approx(1e6 * shift_hi, abs=0.2)
+    # twice the shift as the 1 kHz peak, its rms over each macro's own gain
+    assert figures["vin_uv"] == pytest.approx(1e6 * np.sqrt(2) * abs(shift) / 4, rel=0.01)
+    assert figures["vin_hi_uv"] == pytest.approx(1e6 * np.sqrt(2) * abs(shift_hi) / 2, rel=0.01)
+    assert figures["settle_uv"] == pytest.approx(0.0, abs=0.2)
+    assert figures["vdd_shift_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_main_rect_settle_sees_drift(tmp_path, capsys):
+    write_rect_run(tmp_path, 0.0, drift=40e-6)
+    code, figures, _ = run_main("rect", tmp_path, capsys)
+    assert code == 0
+    # OUT rises 1 uV per us: the halves of 25 to 45 us are 10 us apart
+    assert figures["settle_uv"] == pytest.approx(10.0, abs=0.3)
+    assert figures["shift_uv"] == pytest.approx(30.0, abs=0.3)
+    assert figures["settle_hi_uv"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_main_rect_short_or_missing_record_fails(tmp_path, capsys):
+    write_rect_run(tmp_path, 1e-5, t_end=30e-6)
+    code, figures, error = run_main("rect", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "not 1e-06 to 4.5e-05 s" in error
+    write_rect_run(tmp_path, 1e-5)
+    (tmp_path / "rect_ref.txt").unlink()
+    code, figures, error = run_main("rect", tmp_path, capsys)
+    assert code == 1
+    assert "rect_ref.txt" in error
+    write_rect_run(tmp_path, 1e-5)
+    (tmp_path / "rect_ref.txt").write_text("gain_db = 12.0\n")
+    code, figures, error = run_main("rect", tmp_path, capsys)
+    assert code == 1
+    assert "gain_hi_db" in error
+    write_rect_run(tmp_path, 1e-5)
+    (tmp_path / "rect_out.txt").write_text((CASES / "non_numeric.txt").read_text())
+    code, figures, error = run_main("rect", tmp_path, capsys)
+    assert code == 1
+    assert "non-numeric" in error
