@@ -2,14 +2,22 @@
 
 .subckt sense_amp MIC INN VREFQ OUT IB1 IB2 PD VDD VSS
 
+* ---- tail supply filter ----
+* The tail source has 0.19 V at ss 1.62 V 0 C, so a large fast carrier on VDD drove it into triode
+* at every trough, and the pair mixed the modulated tail current with the carrier that reaches MIC
+* from the microphone source: a shift of OUT's mean. The tail group (XMB1, XMT, XCB1, XMS1) sits on
+* VTF, in an n-well of its own, behind 5 kOhm and 10 pF (corner 3.2 MHz, 12 mV drop).
+XRT   VDD   VTF   VSS         sky130_fd_pr__res_high_po_0p35 l=5 m=1                                                   $ 5k
+XCT   VTF   VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8                                                         $ 10 pF, 8 units
+
 * ---- bias mirrors ----
-XMB1  IB1   IB1   VDD   VDD   sky130_fd_pr__pfet_01v8     w=4   l=4  nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=1   $ unit diode, 250n
-XMT   TAIL  IB1   VDD   VDD   sky130_fd_pr__pfet_01v8     w=4   l=4  nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=8   $ x8 tail, 2u
+XMB1  IB1   IB1   VTF   VTF   sky130_fd_pr__pfet_01v8     w=4   l=4  nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=1   $ unit diode, 250n
+XMT   TAIL  IB1   VTF   VTF   sky130_fd_pr__pfet_01v8     w=4   l=4  nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58   m=8   $ x8 tail, 2u
 XMB2  IB2   IB2   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=5  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58   m=1   $ unit diode, 250n
 XM7   OUT   IB2   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=5  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58   m=24  $ x24, 6u, narrow: PSRR
 
 * ---- bias gate coupling ----
-XCB1  IB1   VDD   sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=4                                                         $ 2 pF, corner 0.3 MHz; 4 units, 32 x 32 um in all
+XCB1  IB1   VTF   sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=4                                                         $ 2 pF, corner 0.3 MHz; 4 units, 32 x 32 um in all
 XCB2  IB2   VDD   sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=4                                                     $ 6 pF, corner 0.1 MHz; 4 units, 55 x 55 um in all
 
 * ---- first stage ----
@@ -38,7 +46,7 @@ XRF   OUT   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=10.88 m=1       
 * ---- power-down ----
 XMI1  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1   $ PD inverter
 XMI2  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1   $ PD inverter
-XMS1  IB1   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1   $ tail off
+XMS1  IB1   PDB   VTF   VTF   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1   $ tail off
 XMS2  IB2   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1   $ load off
 XMS3  OUT   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1   $ output low
 

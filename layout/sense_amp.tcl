@@ -1,9 +1,14 @@
 # ---- sense_amp.tcl : layout of the sense amplifier from the kit's generators ----------------------
 # Units are Magic's internal 5 nm. Rows, bottom to top: NMOS; input pair (two rows, common
-# centroid); PMOS bias; PMOS output; MIM caps. m1 inside devices, m2 horizontal, m3 vertical.
+# centroid); PMOS bias; PMOS output; MIM caps (CB1, CB2, CC; CT above CB1 and CB2).
+# m1 inside devices, m2 horizontal, m3 vertical.
 # Each MOS: S strap on its S side (guard ring's m1 side), D strap and gate row on the other.
 # Supply rejection: IB2 is one short strap from MB2 through the XM7 gap to CB2, over VDD metal
-# or wells; OUT keeps clear of IB1, IB2 and VDD; IB1 and VDD reach the caps past the left end.
+# or wells; OUT keeps clear of IB1, IB2 and VDD; IB1 reaches CB1 past the left end.
+# Tail supply VTF: MS1, MB1 and MT in an n-well of their own, on a source strap of their own
+# below the VDD strap; one column up at the left to CB1's plate; RT above CB1, to CB2's VDD
+# strip; CT above CB1 and CB2, its top plates from CB1's plate, its bottom plate on a VSS column
+# up the left edge.
 
 snap internal
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "../build/layout"}]
@@ -89,9 +94,10 @@ set PD1 1420; set PDB1 1580; set INN 1740; set VREFQ 1900
 set TAIL2 6396; set PD2 6556; set PDB2 6716; set IB12 6876
 # row straps
 set NS -579; set ND 579;  set PAD 2060; set PTAIL 4128; set PBD 6196
-set P1D 7196; set VDDS 8564; set P2D 10200
-# columns: PD and OUT at the right, IB1 and VDD at the left, IB2 in the XM7 gap
-set bx {PD 28600 OUT 29400 IB1 -400 VDD -150 IB2 13575}
+set P1D 7196; set VTFS 8520; set VDDS 8800; set P2D 10400
+# columns: PD and OUT at the right; VSS, IB1 and VTF at the left (VTF on MS1's source);
+# IB2 in the XM7 gap; VDD up to CB2 on an XM7 source finger
+set bx {PD 28600 OUT 29400 VSS -1006 IB1 -400 VTF 1145 VDD 8831 IB2 13575}
 
 # ---- NMOS row (cy 0) ----
 # name type w l nf cx cy s sy dy sd dd gi
@@ -153,15 +159,16 @@ TRK $PTAIL [expr {[lindex $ux 0] - 400}] [expr {[lindex $ux 5] + 400}]
 DROP [lindex $ux 2] $PTAIL $TAIL2
 DROP [lindex $ux 3] $PTAIL $TAIL2
 
-# ---- PMOS bias row (flipped: D and gates face C2), sources on the VDD strap ----
+# ---- PMOS bias row (flipped: D and gates face C2), sources on the VDD strap; ----
+# the tail group (MS1, MB1, MT) on the VTF strap below it
 set cyp1 7880
 set g [mos xmi1 pfet_01v8 0.42 0.5 1 400 $cyp1 -1 $VDDS $P1D -279 279 0]
 DROP [lindex $g 0] [lindex $g 1] $PD2;   DROP 679 $P1D $PDB2
-set g [mos xms1 pfet_01v8 0.42 0.5 1 1424 $cyp1 -1 $VDDS $P1D -279 279 0]
+set g [mos xms1 pfet_01v8 0.42 0.5 1 1424 $cyp1 -1 $VTFS $P1D -279 279 0]
 DROP [lindex $g 0] [lindex $g 1] $PDB2;  DROP 1703 $P1D $IB12
-set g [mos xmb1 pfet_01v8 4 4 1 3756 $cyp1 -1 $VDDS $P1D -429 429 0]
+set g [mos xmb1 pfet_01v8 4 4 1 3756 $cyp1 -1 $VTFS $P1D -429 429 0]
 DROP [lindex $g 0] [lindex $g 1] $IB12;  DROP 4185 $P1D $IB12
-set g [mos xmt pfet_01v8 4 4 8 8351 $cyp1 -1 $VDDS $P1D 0 858 3]
+set g [mos xmt pfet_01v8 4 4 8 8351 $cyp1 -1 $VTFS $P1D 0 858 3]
 DROP [lindex $g 0] [lindex $g 1] $IB12;  DROP 9209 $P1D $TAIL2
 # MB2 and MS2 beside the XM7 gap; their drains share one short IB2 strap
 set g [mos xmb2 pfet_01v8 1 5 1 13046 $cyp1 -1 $VDDS $P1D -529 529 0]
@@ -172,7 +179,7 @@ TRK $P1D 12980 14830
 
 # ---- PMOS output row: XM7 as two 12-finger devices, flipped: gates face the VDD strap, ----
 # drains go up to the OUT strap; S stubs run on to the far ring (body tie)
-set cyp2 9008
+set cyp2 9308
 set ga [mos xm7a pfet_01v8 1 5 12 6715 $cyp2 -1 $VDDS $P2D 0 1058 11]
 set gb [mos xm7b pfet_01v8 1 5 12 20145 $cyp2 -1 $VDDS $P2D 0 1058 0]
 set yg7 [lindex $ga 1]
@@ -184,11 +191,16 @@ foreach cx {6715 20145} {
 }
 # gate stacks on the fingers next to the gap, joined on m3 to the IB2 column
 R m3 [expr {[lindex $ga 0] - 35}] [expr {$yg7 - 35}] [expr {[lindex $gb 0] + 35}] [expr {$yg7 + 35}]
-TRK $VDDS -190 26800
-# one n-well for the bias and output rows (all bodies on VDD): IB2's gates and strap sit over it
-R nwell 0 7600 26700 8760
+TRK $VDDS 0 26800
+TRK $VTFS 1085 11843
+# n-wells: the tail group's on VTF; MB2, MS2 and XM7 on VDD (IB2's gates and strap sit over it),
+# 1.5 um from the VTF well beside and 1.3 um above it (nwell spacing 1.27 um), with XM7's gate
+# rows 2.2 um above that edge; MI1 in its own
+R nwell 1178 7296 11950 8464
+R nwell 12250 7600 26700 8724
+R nwell 200 8724 26660 9024
 R nwell 12900 6900 26700 7600
-R nwell 13200 8700 13660 9292
+R nwell 13200 9024 13660 9592
 
 # ---- resistors: Rz from N1 (C1) up to the CC top-plate bus, Rf from OUT (C3) down to MIC ----
 proc res {name type l cx cy} {
@@ -215,9 +227,9 @@ TRK $micy $rfx [expr {$rfx + 600}]
 # ---- MIM caps: units from the generator, bottom plates joined on m3, top plates on m4 ----
 # units on a grid: name, unit w and l (um), columns, rows, lower-left corner
 set capy 12200
-proc mimarray {name w l nx ny x0 y0} {
+proc mimarray {name w l nx ny x0 y0 {gap 500}} {
     set A [expr {round($w*200)}]; set B [expr {round($l*200)}]
-    set px [expr {$A + 500}]; set py [expr {$B + 500}]
+    set px [expr {$A + $gap}]; set py [expr {$B + 500}]
     set tops {}
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
@@ -249,18 +261,43 @@ set ccx [lindex $r 0]
 # top-plate buses (m4) and drops
 set tb [expr {$capy - 340}]
 set tbc [expr {$tb - 40}]
-set ib1x [dict get $bx IB1]; set vddx [dict get $bx VDD]; set ib2x [dict get $bx IB2]
+set ib1x [dict get $bx IB1]; set vtfx [dict get $bx VTF]; set vddx [dict get $bx VDD]
+set ib2x [dict get $bx IB2]; set vssx [dict get $bx VSS]
 R m4 [expr {$ib1x - 45}] [expr {$tb-80}] [expr {$cb1x}] [expr {$tb}]
 R m4 [expr {$cb1x + 600}] [expr {$tb-80}] [expr {$cb2x}] [expr {$tb}]
 R m4 [expr {$cb2x + 2040}] [expr {$tb-80}] $ccx [expr {$tb}]
-# VDD apron: the CB1 and CB2 bottom plates carried down under their top-plate buses
+# aprons: each bottom plate carried down under its top-plate bus, CB1's on VTF, CB2's on VDD,
+# 1.5 um apart; VDD also around CB2 (its top plate's fringe lands on VDD)
 set apy [expr {$capy - 1000}]
-# and around CB2 (its top plate's fringe lands on VDD)
-R m3 [expr {$vddx - 35}] $apy [expr {$cb2x + 400}] $capy
-R m3 $cb1x $capy [expr {$cb1x + 600}] [expr {$capy + 12000}]
-R m3 $cb1x [expr {$capy + 11580}] [expr {$cb2x + 400}] [expr {$capy + 12400}]
+R m3 -185 $apy $cb1x $capy
+R m3 [expr {$cb1x + 300}] $apy [expr {$cb2x + 400}] $capy
+R m3 [expr {$cb1x + 300}] $capy [expr {$cb1x + 600}] [expr {$capy + 12000}]
+R m3 [expr {$cb1x + 300}] [expr {$capy + 11580}] [expr {$cb2x + 400}] [expr {$capy + 12400}]
 R m3 $cb2x $capy [expr {$cb2x + 400}] [expr {$capy + 12400}]
+# VTF up from MS1's source past the left end of the output row; VDD up an XM7 source finger,
+# across the OUT strap once
+V2 $vtfx $VTFS; R m3 [expr {$vtfx - 35}] $VTFS [expr {$vtfx + 35}] $apy
 V2 $vddx $VDDS; R m3 [expr {$vddx - 35}] $VDDS [expr {$vddx + 35}] $apy
+# RT 5k, VDD to VTF: above CB1, 16 um from its top plate and 6 um from CB2's behind the VDD
+# strip (its guard ring is on the substrate); down to CB1's plate, across to CB2's strip
+set rt_c [expr {round(5*100) - 16 + 215}]
+set rtx 6500; set rty [expr {$capy + 11990 - $rt_c}]
+res xrt res_high_po_0p35 5 $rtx $rty
+set y [expr {$rty - $rt_c}]
+V1 $rtx $y; V2 $rtx $y; R m3 [expr {$rtx - 35}] [expr {$capy + 6900}] [expr {$rtx + 35}] $y
+set y [expr {$rty + $rt_c}]
+V1 $rtx $y; V2 $rtx $y; R m3 $rtx [expr {$y - 35}] [expr {$cb1x + 400}] [expr {$y + 35}]
+# CT 10 pF: 8 x 25 x 25 above CB1 and CB2, its top plates (VTF) 8 um from CC's OUT plate,
+# its bus 2 um above CB2's VDD apron; bottom plate on a VSS column up the left edge
+set cty [expr {$capy + 13220}]
+set r [mimarray xct 25 25 4 2 [expr {$vssx - 50}] $cty 400]
+set ctt [lindex $r 1]
+set ctb [expr {$cty - 380}]
+R m4 [expr {[lindex $ctt 0] - 45}] [expr {$ctb - 40}] [expr {[lindex $ctt end] + 45}] [expr {$ctb + 40}]
+# CT's top plates from CB1's plate by one m3 strip
+set vtx [lindex $ctt 0]
+R m3 [expr {$vtx - 300}] [expr {$capy + 6900}] [expr {$vtx + 300}] $ctb; V3 $vtx $ctb
+V2 $vssx $VSS; R m3 [expr {$vssx - 50}] $VSS [expr {$vssx + 50}] [expr {$cty + 100}]
 # IB1: up past the left end to CB1's bus
 V2 $ib1x $IB12; R m3 [expr {$ib1x - 35}] $IB12 [expr {$ib1x + 35}] $tbc; V3 $ib1x $tbc
 # IB2: MB2's drain, the XM7 gates, then up to CB2's bus over the apron
@@ -273,7 +310,7 @@ V2 $rzx [expr {$rzy + $rz_c}]
 R m3 25000 $P2D 25070 $capy; V2 25035 $P2D
 
 # ---- channel tracks ----
-TRK $VSS 0 27700
+TRK $VSS [expr {$vssx - 50}] 27700
 TRK $N2 2600 26900
 TRK $N1 3000 [expr {$rzx + 60}]
 TRK $OUT1 1600 29460
@@ -286,7 +323,7 @@ TRK $PD2 300 28660
 TRK $PDB2 -740 14560
 TRK $IB12 [expr {$ib1x - 40}] 8000
 # OUT: one strap over both XM7 halves, on to the OUT column and Rf
-TRK $P2D 1300 [expr {$rfx + 60}]
+TRK $P2D 1365 [expr {$rfx + 60}]
 
 # ---- columns: m3 between channels; PDB up the left end, clear of the input pair's well ----
 DROP [dict get $bx OUT] $OUT1 $P2D

@@ -200,9 +200,75 @@ patch remade for the new line numbers) is caught: port MIC lacks 1 res_xhigh_po 
 **Open:** the tail's margin at ss_1v62_0c (0.097 V) and sf_1v62_0c (0.057 V) is under 0.1 V, as
 before; mismatch was not run on these rows; the ss_1v62_70c loop bench stops at the boosted point.
 
+## Fourth cut: the tail group on a filtered supply (VTF)
+
+**Why:** the tail source has 0.19 V at ss 1.62 V 0 C, so a large fast carrier on VDD drove it into
+triode at every trough, and the pair mixed the modulated tail current with the carrier that reaches
+MIC: a shift of OUT's mean. The schematic now feeds the tail group (MB1, MT, MS1 and CB1's plate)
+from VTF, behind RT (res_high_po_0p35, l 5, 5 kOhm) and CT (8 MIM units of 25 x 25 um, 10 pF),
+corner 3.2 MHz, 12 mV drop.
+
+**Commands:** `make -C layout sense_amp`; `signoff extract signoff/sense_amp.toml sense_amp`
+(couplings are the Cw lines of build/extracted/sense_amp.spice; the internal net is `vtf`);
+`signoff run signoff/sense_amp.toml`; `$PYTHON_EXE scripts/plot_layout.py
+build/layout/sense_amp.gds doc/plots/sense_amp_layout.png`. CT's share of VTF - VSS is from a Magic
+extraction (signoff's settings, flat) of the script with CT and its wiring left out.
+
+**Changes** (the input pair with its common centroid and dummies, the loads, the second stage, Rz,
+Rf, CC, CB2 and the ports as before): MS1, MB1 and MT keep their places in the bias row, each in
+its generator's n-well, joined by one n-well on VTF; their sources and ring ties go to a VTF strap
+of their own (m2) under the VDD strap. XM7 rose 1.5 um and its n-well is drawn down to 1.3 um from
+the VTF well (nwell spacing 1.27 um), so the two wells are apart with XM7's gate rows 2.2 um
+inside the VDD well; MB2 and MS2's well starts 1.5 um right of the VTF well; MI1 keeps its own.
+The OUT strap rose 1 um. VTF leaves by one m3 column at MS1's source, left of the OUT strap's end,
+to CB1's plate and the apron under CB1's bus (IB1 keeps its column at the left end). VDD reaches
+CB2's plate by one m3 column on an XM7 source finger, across the OUT strap once; the old VDD column
+at the left end is gone, and a VDD strip 1.5 um wide, 1.5 um from CB1's plate, stays at CB2's
+left edge. RT stands above CB1, from CB1's plate to that strip, 16 um from CB1's top plate and
+6 um from CB2's. CT is 4 x 2 units above CB1 and CB2 (unit gap 2 um), its top plates 8 um from CC's OUT plate, its
+m4 bus 2 um above CB2's VDD apron and fed from CB1's plate by one m3 strip; its bottom plate is on
+a VSS column up the left edge from the VSS track.
+
+**Layout:** 206.1 x 183.1 um, 37,727 um2 (`sense_amp.area_um2`, +19.4%, nearly all CT). Wiring
+capacitance 2,488 fF (`sense_amp.wiring_fF`).
+
+**VTF parasitics** (fF, extracted, tt): VTF - VDD 6.85 (0.65 of it at CT; against CT's
+10 pF, a floor of -63 dB for the supply past RT); VTF - VSS 545.9, of which 485 at CT (its
+top-plate metal and edges over its own bottom plate) and 61 elsewhere (CB1's plate, apron and
+strip, the column, the well). VTF - IB1 128.05 (CB1's fringe, was IB1 - VDD 128.89), VTF - tail
+2.32 (was VDD - tail 2.31), VTF - IB2 2.29, VTF - PDB 0.51, VTF - OUT 0.13, VTF - INN 0.01; MIC
+has no coupling to VTF or VDD (MIC - VSS 0.91, as before), INN none to VDD (was 0.01).
+
+**Other couplings** (fF, extracted, tt; third cut / fourth cut): IB2 - VSS 8.31 / 8.11; IB2 - OUT
+3.45 / 3.51; OUT - VDD 4.12 / 4.35 (the VDD column across the OUT strap); IB1 - VSS 8.84 / 9.18;
+IB1 - tail 4.78 / 4.78; PDB - tail 0.44 / 0.44; OUT - N1 11.06 / 11.06; VDD - VSS 257.94 / 216.41
+(CB1's plate now on VTF).
+
+**Attempt:** RT in the 3 um gap between CB1's and CB2's plates, XM7 up 0.5 um: it passed, but
+IB2 - VSS rose to 9.83 fF (CB2's plate edge saw RT's substrate ring, XM7's gate rows the substrate
+between the wells). Fix: the VDD strip back at CB2's edge and RT above CB1; XM7 up 1.5 um with its
+well drawn down, then the OUT strap up 1 um (OUT - VDD had reached 4.59 fF).
+
+**Sign-off:** `SIGNOFF PASS sense_amp: 6 passed; not applicable: lef, rebuilt, goals`. DRC zero in
+KLayout's deck and Magic's full rules; LVS: 27 devices and 9 ports match, port order as configured.
+The planted fault (Rf's lower via left out) is still caught: port MIC lacks 1 res_xhigh_po end. The
+patch was not remade: it applies to the new script at an offset of 12 lines. Row sense_pm on the
+extracted block:
+
+| Corner | Phase margin | f_u |
+|---|---|---|
+| tt_1v80_27c | 77.0 deg | 187 kHz |
+| ss_1v62_0c  | 82.4 deg | 177 kHz |
+| ff_1v98_70c | 70.7 deg | 194 kHz |
+
+**Open:** the macro's rows (gain, noise, psrr, psrr_26m, the rectification benches) have not been
+rerun with this extracted block, so the filter's effect on OUT's mean shift is not measured here;
+mismatch was not run; antenna and density rules are not run on this block; wire resistance is not
+extracted (parasitics "c"), so the straps' resistance in series with CT is not in the netlist.
+
 ## Picture
 
 doc/plots/sense_amp_layout.png is now drawn by
 `$PYTHON_EXE scripts/plot_layout.py build/layout/sense_amp.gds doc/plots/sense_amp_layout.png`
-(KLayout's default colours, 900 x 700 pixels), from the third cut's GDS.
+(KLayout's default colours, 900 x 700 pixels), from the fourth cut's GDS.
 
