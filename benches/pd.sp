@@ -35,11 +35,11 @@ XMICA  mica gate srca 0 jfet_mic
 CLA    outa 0 2p
 VGATE  gate 0 0.058
 
-* XAWAKE starts from the servo's own operating point, EN high with the sequencer done, so that
-* C_int holds VG where operation leaves it at each corner, with the charge that EN's fall injects;
-* its guesses are the small-signal benches', written by scripts/make_nodeset.py. VG set by .ic
-* with EN low would need a value of its own at each corner. The measurement gives no figure unless
-* OUT is at VREFQ and VG well below VDD before EN falls.
+* XAWAKE starts from the awake operating point, EN high with the sequencer done, so that C_int
+* holds VG where operation leaves it at each corner, with the charge that EN's fall injects. Its
+* guesses are the small-signal benches' solutions, with VG held there by .ic through the
+* operating point (both written by scripts/make_nodeset.py). The measurement gives no figure
+* unless OUT is at VREFQ and VG well below VDD before EN falls.
 * sequencer done: count 26, synchroniser and enable set, READY high, PRESET and BOOST low;
 * slave latches of build/wake_seq.spice (Q = a_1108_47#, its complement a_1283_21#; for the
 * set flop x_35_, Q = a_1032_413#, its complement a_1182_261#)

@@ -8,6 +8,10 @@ VDD    vdd vsq dc {vdd}
 VSQ    vsq vofs pulse(-0.02 0.02 5u 1n 1n 249n 500n)
 VOFS   vofs 0 pulse(0.02 0 5u 1n 1n 1 2)
 
+* the nominal microphone
+XMIC   micd gate src 0 jfet_mic
+VGATE  gate 0 0.058 ac 1
+
 .control
 set rect_step=5n
 .endc

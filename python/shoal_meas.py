@@ -467,9 +467,8 @@ def first_fall(t, v, level):
 # pd     pd_out.txt            en vdd i_vdd_idle i_vdd_awake vg_awake out_awake vrefq_awake
 #                              real, time: two macros, one idle, one powered down from
 #                              operation by EN (en, vdd and the last three are its own)
-# rect   rect_out.txt          v(out) v(vdd) v(outh)                   real, time: the macro with
-#                              the nominal microphone, the supply, the macro with a 40 uA one
-#        rect_ref.txt          gain_db, gain_hi_db, from each microphone's source at 1 kHz
+# rect   rect_out.txt          v(out) v(vdd)                           real, time
+#        rect_ref.txt          gain_db, from the microphone's source at 1 kHz
 
 F_TONE = 1e3
 THD_PERIODS = 5
@@ -493,9 +492,6 @@ PD_RISE = 0.05
 RANGE_CASES = ("lo", "hi")
 RECT_BASE = (1e-6, 5e-6)
 RECT_LATE = (25e-6, 45e-6)
-# the nominal 20 uA microphone, then the 40 uA one
-RECT_CASES = ("", "_hi")
-RECT_GAINS = ("gain_db", "gain_hi_db")
 WAKE_VECTORS = ("en", "ready", "out", "src", "vdd", "i_vdd", "i_mic", "vrefq")
 SUPPLY_SETTLED = 0.99
 
@@ -650,7 +646,7 @@ def _measure_psrr_range(run):
                    ("supply_gain_db", "supply_gain_inband_db", "supply_gain_1k_db"))
 
 
-def rect_figures(path, gains_db):
+def rect_figures(path, gain_db):
     """Shift of OUT's mean under a constant-envelope supply disturbance, and what it means at the
     microphone's source as a 1 kHz tone.
 
@@ -658,32 +654,28 @@ def rect_figures(path, gains_db):
     whose peak is twice the shift of OUT's mean under the constant carrier, so its rms is
     sqrt(2) times the shift; it is referred to the source by the corner's gain. The shift is the
     mean over RECT_LATE, whole periods of the disturbance, against the mean over RECT_BASE before
-    it starts; settle_uv is the second half of RECT_LATE against the first. The record holds
-    OUT, VDD, then each further macro's OUT; gains_db gives each OUT's gain in that order, and
-    the further macros' figures carry the suffixes of RECT_CASES.
+    it starts; settle_uv is the second half of RECT_LATE against the first.
     """
-    data = read_wrdata(path, 1 + len(gains_db))
-    time, vdd = data.scale, data.vectors[1]
-    outs = [data.vectors[0]] + list(data.vectors[2:])
+    data = read_wrdata(path, 2)
+    time, out, vdd = data.scale, data.vectors[0], data.vectors[1]
     if time[0] > RECT_BASE[0] or time[-1] < RECT_LATE[1]:
         raise ValueError(f"{path}: the record spans {time[0]:.3g} to {time[-1]:.3g} s, not "
                          f"{RECT_BASE[0]:.3g} to {RECT_LATE[1]:.3g} s")
     middle = 0.5 * (RECT_LATE[0] + RECT_LATE[1])
-    figures = {"vdd_shift_mv": 1e3 * (mean_current(time, vdd, *RECT_LATE)
-                                      - mean_current(time, vdd, *RECT_BASE))}
-    for suffix, out, gain_db in zip(RECT_CASES, outs, gains_db):
-        shift = mean_current(time, out, *RECT_LATE) - mean_current(time, out, *RECT_BASE)
-        figures[f"shift{suffix}_uv"] = 1e6 * shift
-        figures[f"settle{suffix}_uv"] = 1e6 * (mean_current(time, out, middle, RECT_LATE[1])
-                                               - mean_current(time, out, RECT_LATE[0], middle))
-        figures[f"vin{suffix}_uv"] = 1e6 * np.sqrt(2.0) * abs(shift) / 10.0 ** (gain_db / 20.0)
-    return figures
+    shift = mean_current(time, out, *RECT_LATE) - mean_current(time, out, *RECT_BASE)
+    return {
+        "shift_uv": 1e6 * shift,
+        "settle_uv": 1e6 * (mean_current(time, out, middle, RECT_LATE[1])
+                            - mean_current(time, out, RECT_LATE[0], middle)),
+        "vdd_shift_mv": 1e3 * (mean_current(time, vdd, *RECT_LATE)
+                               - mean_current(time, vdd, *RECT_BASE)),
+        "vin_uv": 1e6 * np.sqrt(2.0) * abs(shift) / 10.0 ** (gain_db / 20.0),
+    }
 
 
 def _measure_rect(run):
-    ref = read_figures(run / "rect_ref.txt", RECT_GAINS)
-    gains = [ref[name] for name in RECT_GAINS]
-    for name, value in rect_figures(run / "rect_out.txt", gains).items():
+    ref = read_figures(run / "rect_ref.txt", ("gain_db",))
+    for name, value in rect_figures(run / "rect_out.txt", ref["gain_db"]).items():
         _figure(name, value)
 
 

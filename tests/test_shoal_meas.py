@@ -968,31 +968,25 @@ def test_post_script_command_line(tmp_path):
 
 # ---- rectification ------------------------------------------------------------------------------
 
-def write_rect_run(run, shift, gain_db=12.0, drift=0.0, t_end=45e-6, carrier=26e6,
-                   shift_hi=0.0, gain_hi_db=12.0):
-    """Each OUT steps by its shift at 5 us and rides a carrier of 1 mV after it; VDD carries
-    150 mV. The nominal macro's OUT may also drift."""
+def write_rect_run(run, shift, gain_db=12.0, drift=0.0, t_end=45e-6, carrier=26e6):
+    """OUT steps by shift at 5 us and rides a carrier of 1 mV after it; VDD carries 150 mV."""
     time = 0.5e-9 * np.arange(int(round(t_end / 0.5e-9)) + 1)
     on = time >= 5e-6
-    ripple = 1e-3 * np.sin(2 * np.pi * carrier * (time - 5e-6))
-    out = 0.9 + on * (shift + drift * (time - 5e-6) / 40e-6 + ripple)
-    out_hi = 0.9 + on * (shift_hi + ripple)
+    out = 0.9 + on * (shift + drift * (time - 5e-6) / 40e-6
+                      + 1e-3 * np.sin(2 * np.pi * carrier * (time - 5e-6)))
     vdd = 1.8 + on * 0.15 * np.sin(2 * np.pi * carrier * (time - 5e-6))
-    write_wrdata(run / "rect_out.txt", time, [out, vdd, out_hi], ["v(out)", "v(vdd)", "v(outh)"])
-    (run / "rect_ref.txt").write_text(f"gain_db = {gain_db}\ngain_hi_db = {gain_hi_db}\n")
+    write_wrdata(run / "rect_out.txt", time, [out, vdd], ["v(out)", "v(vdd)"])
+    (run / "rect_ref.txt").write_text(f"gain_db = {gain_db}\n")
 
 
-@pytest.mark.parametrize("shift, shift_hi", [(-100e-6, 40e-6), (40e-6, -100e-6)])
-def test_main_rect_known_shift(tmp_path, capsys, shift, shift_hi):
-    write_rect_run(tmp_path, shift, gain_db=20 * np.log10(4.0), shift_hi=shift_hi,
-                   gain_hi_db=20 * np.log10(2.0))
+@pytest.mark.parametrize("shift, gain", [(-100e-6, 4.0), (40e-6, 2.0)])
+def test_main_rect_known_shift(tmp_path, capsys, shift, gain):
+    write_rect_run(tmp_path, shift, gain_db=20 * np.log10(gain))
     code, figures, _ = run_main("rect", tmp_path, capsys)
     assert code == 0
     assert figures["shift_uv"] == pytest.approx(1e6 * shift, abs=0.2)
-    assert figures["shift_hi_uv"] == pytest.approx(1e6 * shift_hi, abs=0.2)
-    # twice the shift as the 1 kHz peak, its rms over each macro's own gain
-    assert figures["vin_uv"] == pytest.approx(1e6 * np.sqrt(2) * abs(shift) / 4, rel=0.01)
-    assert figures["vin_hi_uv"] == pytest.approx(1e6 * np.sqrt(2) * abs(shift_hi) / 2, rel=0.01)
+    # twice the shift as the 1 kHz peak, its rms over the corner's gain
+    assert figures["vin_uv"] == pytest.approx(1e6 * np.sqrt(2) * abs(shift) / gain, rel=0.01)
     assert figures["settle_uv"] == pytest.approx(0.0, abs=0.2)
     assert figures["vdd_shift_mv"] == pytest.approx(0.0, abs=0.01)
 
@@ -1004,7 +998,6 @@ def test_main_rect_settle_sees_drift(tmp_path, capsys):
     # OUT rises 1 uV per us: the halves of 25 to 45 us are 10 us apart
     assert figures["settle_uv"] == pytest.approx(10.0, abs=0.3)
     assert figures["shift_uv"] == pytest.approx(30.0, abs=0.3)
-    assert figures["settle_hi_uv"] == pytest.approx(0.0, abs=0.2)
 
 
 def test_main_rect_short_or_missing_record_fails(tmp_path, capsys):
@@ -1018,11 +1011,6 @@ def test_main_rect_short_or_missing_record_fails(tmp_path, capsys):
     code, figures, error = run_main("rect", tmp_path, capsys)
     assert code == 1
     assert "rect_ref.txt" in error
-    write_rect_run(tmp_path, 1e-5)
-    (tmp_path / "rect_ref.txt").write_text("gain_db = 12.0\n")
-    code, figures, error = run_main("rect", tmp_path, capsys)
-    assert code == 1
-    assert "gain_hi_db" in error
     write_rect_run(tmp_path, 1e-5)
     (tmp_path / "rect_out.txt").write_text((CASES / "non_numeric.txt").read_text())
     code, figures, error = run_main("rect", tmp_path, capsys)
