@@ -6,7 +6,9 @@ Design review
 The plan was reviewed before any design work, by reading and hand computation. A second reading of
 the plan added two cases (R8 and R9), a review of the first cut's departures from the plan two more
 (R10 and R11), and a review of those two fixes, by a reviewer with no part in them, reading the
-netlists and computing by hand, four more (R12 to R15). The table below gives each failing case in the project's
+netlists and computing by hand, four more (R12 to R15). A review of the drawn core, by simulation
+at one corner and by hand, and of the plan for the pre-emphasis mode and the lock-up monitor, by
+hand computation only, added R16 to R21. The table below gives each failing case in the project's
 terms, its severity, the fix or the reason for none, and the bench or test that covers it.
 
 .. list-table::
@@ -152,15 +154,70 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
      - Not changed: the 4 um length buys the low-frequency rejection at ss with 40 uA. The
        psrr rows hold on the extracted blocks with 3 to 4 dB to spare.
      - ``psrr``, ``psrr_mismatch``, ``psrr_mismatch_ff``
+   * - R16
+     - Power-down after a period awake at ff 1.98 V 70 C: C_int holds VG near VDD - 0.7 V, so
+       M1's 1:16 copy stays on and its lvt drain switch leaks; 160 to 175 nA for seconds after
+       every EN fall. The pd bench started with EN low and read 15 nA.
+     - Breaks ``pd_current`` at ff after every power-down
+     - The copy is cut at its source by a standard-Vt PMOS; its drain goes straight to the
+       mirror, so the drain-side problem of R13 does not return.
+     - ``pd``, which also enters power-down from the awake operating point, at every corner;
+       the row holds the worse of its two cases
+   * - R17
+     - C_PE (about 5 nF) held at VREFQ while the arm is open: ref_buf's 1 uA takes 4.5 ms to
+       charge it, and the servo is released on a starved input pair.
+     - Breaks every wake row, in the flat mode too, once the mode exists
+     - C_PE gets a precharge follower of its own; it never hangs on VREFQ.
+     - With the pre-emphasis mode
+   * - R18
+     - With the T-network's arm closed the boosted servo crosses at 35 to 46 kHz with 28 to 36
+       degrees of margin.
+     - Breaks ``servo_boost_pm`` in that mode
+     - The arm closes only when PE and READY are high, and READY rises after the boost current
+       has decayed.
+     - With the pre-emphasis mode
+   * - R19
+     - In the pre-emphasis mode every current at MIC sees up to 12 dB more gain, so the
+       microphone source's in-band supply current (-36.3 dB flat at ss with 40 uA) needs 10 dB
+       more margin; the noise gain of the pair and ref_buf rises too.
+     - Breaks the supply and noise rows in that mode
+     - Flat part: M1's cascode gate is regulated (a booster from VDD, gated one lvt Vsg below
+       M1's drain), so M1's drain follows VDD; the flat in-band supply gain with 10 and 40 uA
+       microphones is held at -46 dB. The noise part comes with the mode.
+     - ``psrr_range`` (``psrr_inband_range``) at every corner; the mode's own rows with the
+       pre-emphasis mode
+   * - R20
+     - A lock-up monitor on M1's absolute current re-wakes a healthy channel with an open
+       microphone every 1.9 ms and misses a dead channel with M1 at 12 uA.
+     - Would defeat the recovery of R12 and add pulses at OUT
+     - The monitor watches the amplifier (virtual ground lost) for about 1 ms, with a retry
+       limit.
+     - With the lock-up monitor
+   * - R21
+     - The new whole-top transients would add about 220 CPU-minutes, CI 45 to 55 minutes
+       against 30.
+     - Breaks the CI time aim
+     - Every new bench gets its line in the CI time table (README, section 4) before it is
+       added; forced states by ``.ic``; long sweeps as records.
+     - The wall time of a clean-clone ``.ci/run``
+
+Minor findings of the same review: the VG and MIC routes between blocks now carry estimated wire
+loads in shoal_core; BOOST's rising edge no longer shares VB's 2 pF with IREF, since VB joins a
+diode of its own (bias_gen); the others concern the pre-emphasis mode and come with it.
 
 Changes since the review
 ------------------------
 
-The fixes of R10 and R11 were reviewed as R12 to R15. The following changes have not been through
-a review of their own.
+The fixes of R10 and R11 were reviewed as R12 to R15, and the plan for the pre-emphasis mode and
+the lock-up monitor as R16 to R21. The following changes have not been through a review of their
+own.
 
 - sense_amp and mic_source are drawn; their extracted netlists replace the schematics in every
   bench of the macro. mic_source's VG is fenced by VDD metal on every layer it uses.
 - The NMOS mirror loads of sense_amp and ref_buf, and sense_amp's second-stage NMOS, are lvt
   devices, for the input pairs' headroom at fs 1.98 V 70 C (a crossed corner); sense_amp's Rz is
   37 kOhm.
+- mic_source's cascode gate is regulated: an lvt diode from M1's drain, in an n-well on M1's drain,
+  gates an lvt booster from VDD that drives VPC, with 7.2 pF on VPC for the loop's margin; it
+  replaces the diode from VDD that made VPC (R19, flat part).
+- bias_gen's boost branch joins VB to a diode of its own, fed by a 50 nA copy, in place of IREF.

@@ -9,6 +9,27 @@ EN is tied high), and every bias gate is capacitively coupled to its own source.
 follows "An Ultra-Low Power Programmable Analog Bionic Ear Processor" (Sarpeshkar et al., section
 II, the microphone front end, and section V, current-and-voltage biasing).
 
+The blocks and their main signals are shown below; the bias currents from bias_gen to every block
+are not drawn (datasheet, section 2, lists each block's file).
+
+```
+   VDD ──┬──────────────────┬─────────────────────────────────────────────┐
+         │ C_int 80 pF      │ coupling capacitor on every bias gate       │
+         │ (VG between      │                                             │
+ EN ──┐  │  VDD plates)  ┌──┴───────┐                                     │
+ CLK ─┤  VG        VPC ◄─┤ bias_gen │◄── IREF (50 nA into the pin)        │
+┌─────┴──┐ ┌───────────┐ └──────────┘ currents to every block             │
+│wake_seq├►│mic_source │ M1 + cascode, its gate regulated from M1's drain;│
+│PRESET  │ └────┬──────┘ PRESET replica (drawn)                           │
+│BOOST   │      │ I_dc ≈ 20 µA (10 to 40 µA)      Rf 80 kΩ res_xhigh_po     │
+│READY   │      ▼                                ┌────/\/\/────┐         │
+└──┬─▲───┘ ┌──────────┐ MIC (held at VREFQ) ─────┤-            │         │
+   │ └ por │servo_ota │◄── OUT                   │  sense_amp  ├──┬── OUT ─► 2 pF
+   │ RST_N │ 5T, sub-Vt│◄── VREFQ             ┌──┤+  (drawn)   │  │
+   └──────►└──────────┘                       │  └─────────────┘  │
+ JFET microphone (bench): drain = MIC         └── VREFQ ◄── ref_buf ◄── VREF (0.9 V, 10 kΩ)
+```
+
 ## 1. Results
 
 The datasheet, `doc/datasheet.md`, describes the macro in full: its ports, operating conditions,
@@ -61,8 +82,8 @@ make test   # the unit tests and the whole sign-off of every configuration, as C
 `make test` is the test command that `.ci/run` calls. It needs the kit under `$PDK_ROOT`,
 ngspice, OpenVAF, Yosys, Icarus Verilog, OpenROAD with the flow in `$FLOW_HOME`, Magic, netgen,
 KLayout and `signoff` on PATH, and numpy, scipy, pytest and matplotlib for Python
-(`requirements.txt`). The wake-up benches take about 8 minutes each on one core; `make -j` runs the
-benches side by side. After a change to the analog core, `make nodeset` rewrites the
+(`requirements.txt`). The wake-up benches take 6 to 10 minutes each on one core (section 4);
+`make -j` runs the benches side by side. After a change to the analog core, `make nodeset` rewrites the
 operating-point guesses of the small-signal benches.
 
 Records too long for CI are make targets of their own; each writes a short file in `doc/records/`
@@ -71,6 +92,7 @@ that names the command and the commit that made it.
 | target | record | what it runs |
 |---|---|---|
 | `make r1-attempts` | `r1_centred.md`, `r1_width.md`, `r1_composite.md` | the ac bench with three alternatives for Rf (design review R1) |
+| `make -j3 rect-attempts` | `rect_tail_20p.md`, `rect_tail_10k_20p.md`, `rect_cascode_vdd_well.md` | the rectification benches with three alternatives against the 26 MHz carrier at ss |
 | `make crossed-corners` | `crossed_corners.md` | ac, loop, psrr, noise and pd at nine crossings of process, supply, temperature and passives |
 | `make mismatch-wake` | `mismatch_wake.md` | the wake-up at typical under fixed-seed mismatch (SAMPLES=10) |
 | `make dr-record` | `dynamic_range.md` | the model bench at three corners, then the model from 5 uV to 120 mV rms at 1 kHz |
@@ -82,7 +104,26 @@ to 12.23 dB over 8 samples, but the gain-tracking figure exceeds 0.3 dB in 3 of 
 Rf replica and sense_amp's Rf take independent mismatch draws, so that figure measures their
 mismatch too under `--samples`; the row is held at the corners, without mismatch, in CI.
 
-## 4. Notes on the benches
+## 4. CI time
+
+CI runs `bash .ci/run` on 8 cores and aims at 30 minutes; a bench gets its line below before it is
+added. The times are one run on one core, from runs of this design (typical and slow corners);
+signoff runs the benches side by side, the long wake-ups first.
+
+| bench | runs in CI | minutes a run | CPU-minutes |
+|---|---|---|---|
+| `wake`, `wake_por`, `range_10u`, `range_40u` | 4 benches x 3 corners | 6 to 10 | 80 to 120 |
+| `pd` (two macros, idle and from operation) | 3 corners | 4.5 to 5.5 | 15 |
+| `rect_26m` (two macros, 20 and 40 uA) | 3 corners | 3 to 3.6 | 10 |
+| `rect_2m` (two macros) | 3 corners | 0.6 | 2 |
+| `model` | 3 corners, and the fault on `model_f_low` | 0.6 to 1.5 | 6 |
+| `seq_flow` | once | 3 | 3 |
+| `ac`, `noise`, `thd`, `psrr`, `loop`, `psrr_range`, `noise_range` | 3 corners, and the fault on `psrr` | under 0.1 each | 3 |
+| mismatch (`ac`, `psrr`) | 30 samples each, three rows | under 0.1 | 8 |
+| `seq_bench`, `seq_reset` | once, and the fault on `seq_bench` | under 1 | 2 |
+| sense_amp and mic_source sign-offs | DRC, LVS, extraction, one row each, the layout fault | 3 to 5 | 10 |
+
+## 5. Notes on the benches
 
 - Every small-signal deck starts from a guess on the nets of the core (`benches/nodeset.inc`,
   written by `scripts/make_nodeset.py`), because the locked-up state of finding R3 is a DC solution
@@ -100,8 +141,21 @@ mismatch too under `--samples`; the row is held at the corners, without mismatch
   so that the source carries a clean sine at the wanted DC level.
 - Noise is taken from `.noise` on a circuit whose clocked logic is idle after wake-up; it is an
   estimate for a clocked circuit, since ngspice has no periodic noise analysis.
+- The pd bench runs two macros in one transient, each on a supply of its own: one has had EN low
+  since its operating point, the other starts awake (the servo's own operating point, the
+  sequencer's flops set done by `.ic`, guesses from `benches/nodeset_awake.inc`) and EN falls
+  at 5 us. The row takes the worse of the two means over the last three clock periods, and no
+  figure is given unless the second macro really was awake, or while a current still rises.
+- The rectification benches (`rect_26m`, `rect_2m`) take the 1 kHz tone that a disturbance on
+  VDD modulated 100% at 1 kHz would make, from a constant envelope: under square-law detection
+  its peak is twice the shift of OUT's mean, so its rms is sqrt(2) times the shift, referred to
+  the microphone's source by the corner's own gain. The shift is OUT's mean over 25 to 45 us
+  (whole periods) against its mean before the disturbance starts at 5 us. EN comes from the
+  host's quiet supply and the sequencer's outputs from the macro's VDD, through kit buffers. A
+  second macro on the same supply carries a 40 uA microphone; its figures (`_hi`) are printed
+  and judge nothing.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | folder | contents |
 |---|---|
