@@ -40,6 +40,17 @@ proc place {name x y {flip 0} {rot 0}} {
     select clear
 }
 
+# ---- one stacked MIM unit: cap_mim_m3_1 at x y, cap_mim_m3_2 above it turned a quarter ----
+# the upper unit 0.3 um west, so its plate keeps 1.34 um from the lower unit's pick-up strip
+proc mim_pair {lower upper w x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $lower w $w l $w
+    place $lower [expr {$x + 0.73}] $y
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 $upper w $w l $w
+    place $upper [expr {$x - 0.3}] [expr {$y + 1.4}] 0 270
+}
+
 # ---- one MOS, gate contacts on one side, body ring with m1 on the other ----
 # x: centre; yb: diffusion edge away from the gates (s = +1 gates up, -1 gates down).
 # Fills the global pins(name,S|D|G|B): S, D pads on each strip at mid-diffusion, strapped on m2
@@ -295,12 +306,7 @@ set XL [expr {$X0 + ($NX-1)*$PX}]; set YT [expr {$Y0 + ($NY-1)*$PY}]
 for {set i 0} {$i < $NX} {incr i} {
     for {set j 0} {$j < $NY} {incr j} {
         set X [expr {$X0 + $i*$PX}]; set Y [expr {$Y0 + $j*$PY}]
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xci1_$i$j w 24.86 l 24.86
-        place xci1_$i$j [expr {$X + 0.73}] $Y
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 xci2_$i$j w 24.86 l 24.86
-        place xci2_$i$j [expr {$X - 0.3}] [expr {$Y + 1.4}] 0 270
+        mim_pair xci1_$i$j xci2_$i$j 24.86 $X $Y
         # VG: sheet joined up the column and across the column gaps
         if {$j < $NY-1} { R m4 [expr {$X-13.13}] [expr {$Y+15.4}] [expr {$X+12.53}] [expr {$Y+17.3}] }
         if {$i < $NX-1} { R m4 [expr {$X+12.4}] [expr {$Y+14.6}] [expr {$X+$PX-13.0}] [expr {$Y+15.9}] }
@@ -356,12 +362,7 @@ R m3 [expr {$xVG-0.175}] $tVG5 [expr {$xVG+0.175}] [expr {$Y0-9.0}]
 set XPW 184.9; set XP 218.25; set YP0 12.76; set YP1 47.9
 foreach X [list $XPW $XP] c {w e} {
     foreach j {0 1} Y [list $YP0 $YP1] {
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpc1_$c$j w 30 l 30
-        place xcpc1_$c$j [expr {$X + 0.73}] $Y
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 xcpc2_$c$j w 30 l 30
-        place xcpc2_$c$j [expr {$X - 0.3}] [expr {$Y + 1.4}] 0 270
+        mim_pair xcpc1_$c$j xcpc2_$c$j 30 $X $Y
     }
     # VPC: m4 sheets joined across the gap; VDD: m3 plates joined and up to C_int's
     R m4 [expr {$X-15.7}] [expr {$YP0+17.97}] [expr {$X+15.1}] [expr {$YP0+19.87}]
