@@ -221,3 +221,6 @@ own.
   gates an lvt booster from VDD that drives VPC, with 7.2 pF on VPC for the loop's margin; it
   replaces the diode from VDD that made VPC (R19, flat part).
 - bias_gen's boost branch joins VB to a diode of its own, fed by a 50 nA copy, in place of IREF.
+- sense_amp's tail group (its diode, tail source, coupling capacitor and power-down switch) sits on
+  a supply of its own behind 5 kOhm and 10 pF, against the rectification of large fast supply
+  disturbances (``rect_26m``, ``rect_2m``).

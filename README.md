@@ -33,24 +33,28 @@ are not drawn (datasheet, section 2, lists each block's file).
 ## 1. Results
 
 The datasheet, `doc/datasheet.md`, describes the macro in full: its ports, operating conditions,
-every row at each corner with the run that made it, the wake-up sequence, power-down, the Verilog-A
-model and its dynamic range, the curves, the layout and the unmet rows. The main figures are given
-below, from one `signoff run signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of
-commit f8a70f7 on 2026-12-20 (SIGNOFF OPEN, 24 min 39 s on 8 cores).
+every row at each corner with the run that made it, supply rejection beside switching logic, the
+wake-up sequence, power-down, the Verilog-A model and its dynamic range, the curves, the layout and
+the unmet rows. The main figures are given below, from one `signoff run signoff/shoal_sense.toml`,
+made by `bash .ci/run` on a clean clone of commit 7748c22 on 2026-12-20 (SIGNOFF OPEN, 23 min 19 s
+on 8 cores).
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
-| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (unmet) | **10.61** (unmet) | transistors |
-| `f_high` | upper -3 dB point | >= 10000 | Hz | 272,343 | 230,435 | 355,283 | transistors |
-| `f_low` | lower -3 dB point | <= 150 | Hz | 9.44 | 9.53 | 8.81 | transistors |
-| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 4.00 | 3.72 | 4.49 | transistors |
-| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.7 | -65.3 | transistors |
-| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -41.9 | -42.5 | -38.6 | transistors |
-| `power` | active power, microphone excluded | <= 36 | uW | 25.0 |  |  | transistors |
-| `pd_current` | power-down supply current, reference excluded | <= 100 | nA | 8.82 | 6.78 | 15.2 | transistors |
-| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.869 | 0.895 | 0.846 | transistors |
+| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (out of reach) | **10.61** (out of reach) | transistors |
+| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,804 | 229,393 | 355,291 | transistors |
+| `f_low` | lower -3 dB point | <= 150 | Hz | 9.42 | 9.50 | 8.79 | transistors |
+| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.98 | 3.69 | 4.49 | transistors |
+| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.8 | -65.3 | transistors |
+| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -38.1 | -40.3 | -37.5 | transistors |
+| `psrr_inband_range` | supply gain, 100 Hz to 10 kHz, 10 and 40 uA microphones | <= -46 | dB | -51.2 | -46.8 | -53.5 | transistors |
+| `rect_26m` | 1 kHz tone at the source, 26 MHz carrier of 300 mVpp on VDD | <= 4 | uV | 0.68 | **12.6** (unmet) | 3.68 | transistors |
+| `rect_2m` | 1 kHz tone at the source, 2 MHz square of 40 mVpp on VDD | <= 4 | uV | 1.40 | 0.58 | 0.88 | transistors |
+| `power` | active power, microphone excluded | <= 36 | uW | 23.9 |  |  | transistors |
+| `pd_current` | power-down supply current, idle or after operation | <= 100 | nA | 8.20 | 6.70 | 24.2 | transistors |
+| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.879 | 0.910 | 0.853 | transistors |
 | `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.58 | 1.58 | 1.56 | transistors |
-| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.06 | **13.33** (unmet) | **10.69** (unmet) | transistors |
+| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.07 | **13.33** (out of reach) | **10.68** (out of reach) | transistors |
 | `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.012 | 0.010 | 0.019 | model |
 | `seq_bench` | sequencer bench failures | 0 |  | 0 |  |  | RTL, Icarus |
 | `seq_reset` | unknown outputs after reset | 0 |  | 0 |  |  | RTL and gates, Icarus |
@@ -59,7 +63,11 @@ commit f8a70f7 on 2026-12-20 (SIGNOFF OPEN, 24 min 39 s on 8 cores).
 | `seq_hold` | worst hold slack, slow and fast, 5% derate | >= 0 | ns | 0.158 |  |  | OpenROAD flow |
 
 The gain and the whole circuit's gain miss their window at ss and ff, as finding R1 of the design
-review foresaw; both stand on the pending list with their records (datasheet, section 11).
+review foresaw: they rest on Rf's absolute value, which the kit moves by about 15% at the
+resistor corners, and three recorded attempts show that the specified resistor misses at any
+length or width. Both rows are out of reach with the specified part and stay on the pending list
+with their best figures. The 26 MHz case misses at ss, where the microphone source has no
+headroom for the carrier; it stands pending with three recorded attempts (datasheet, section 11).
 
 ## 2. Sign-off
 
@@ -107,21 +115,24 @@ mismatch too under `--samples`; the row is held at the corners, without mismatch
 ## 4. CI time
 
 CI runs `bash .ci/run` on 8 cores and aims at 30 minutes; a bench gets its line below before it is
-added. The times are one run on one core, from runs of this design (typical and slow corners);
-signoff runs the benches side by side, the long wake-ups first.
+added. The times are of one run on one core, taken from the run folders of the clean-clone run of
+7748c22 (23 min 19 s in all), where signoff runs the benches side by side, the long wake-ups first.
 
 | bench | runs in CI | minutes a run | CPU-minutes |
 |---|---|---|---|
-| `wake`, `wake_por`, `range_10u`, `range_40u` | 4 benches x 3 corners | 6 to 10 | 80 to 120 |
-| `pd` (two macros, idle and from operation) | 3 corners | 4.5 to 5.5 | 15 |
-| `rect_26m` (two macros, 20 and 40 uA) | 3 corners | 3 to 3.6 | 10 |
-| `rect_2m` (two macros) | 3 corners | 0.6 | 2 |
-| `model` | 3 corners, and the fault on `model_f_low` | 0.6 to 1.5 | 6 |
+| `wake`, `wake_por`, `range_10u`, `range_40u` | 4 benches x 3 corners | 8.7 to 9.8 | 110 |
+| `pd` (two macros, idle and from operation) | 3 corners | 5.5 to 6.5 | 18 |
+| `rect_26m`, `rect_26m_hi` | 3 corners each | 4 | 24 |
+| `rect_2m`, `rect_2m_hi` | 3 corners each | 0.9 | 6 |
+| `model` | 3 corners, and the fault on `model_f_low` | 1 to 1.5 | 8 |
 | `seq_flow` | once | 3 | 3 |
-| `ac`, `noise`, `thd`, `psrr`, `loop`, `psrr_range`, `noise_range` | 3 corners, and the fault on `psrr` | under 0.1 each | 3 |
+| `ac`, `noise`, `thd`, `psrr`, `loop`, `psrr_range`, `noise_range` | 3 corners, and the fault on `psrr` | under 0.5 each | 3 |
 | mismatch (`ac`, `psrr`) | 30 samples each, three rows | under 0.1 | 8 |
 | `seq_bench`, `seq_reset` | once, and the fault on `seq_bench` | under 1 | 2 |
 | sense_amp and mic_source sign-offs | DRC, LVS, extraction, one row each, the layout fault | 3 to 5 | 10 |
+
+The 40 uA rectification benches (`rect_26m_hi`, `rect_2m_hi`) entered after that run, with their
+stretch rows; their line is from one run of each at three corners.
 
 ## 5. Notes on the benches
 

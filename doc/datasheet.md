@@ -14,9 +14,14 @@ Rf / 20 kOhm, 12 dB.
 The microphone's DC current does not pass through Rf. A PMOS source (M1 with a cascode) supplies it,
 and a subthreshold servo integrates OUT - VREFQ onto M1's gate (VG) through an 80 pF capacitor
 (C_int), so the DC current is subtracted below about 10 Hz. C_int is returned to VDD, so VG moves
-with the supply and M1's gate drive stays put. Every other bias gate is coupled to its own source
-by a capacitor in the same way, so supply noise reaches OUT at least 46 dB below the signal
-(section 5). The technique follows "An Ultra-Low Power Programmable Analog Bionic Ear Processor"
+with the supply and M1's gate drive stays put. M1's cascode gate is regulated so that M1's drain
+follows VDD too: an lvt diode drops one Vsg from M1's drain, and an lvt booster from VDD, gated
+there, drives the cascode's gate, so M1 keeps the same drain voltage over the microphone's range
+and every corner. Every other bias gate is coupled to its own source by a capacitor in the same
+way, and the input pair's tail sits behind an RC filter of its own, so that neither small supply
+noise nor a large fast disturbance reaches OUT: small-signal supply gain stays 46 dB below the
+signal in band, and the 1 kHz tone that a modulated carrier would demodulate stays below the
+noise floor (section 5). The technique follows "An Ultra-Low Power Programmable Analog Bionic Ear Processor"
 (Sarpeshkar et al.), section II (the microphone front end) and section V (current-and-voltage
 biasing).
 
@@ -36,7 +41,7 @@ block are not drawn.
  EN ──┐  │  VDD plates)  ┌──┴───────┐                                     │
  CLK ─┤  VG        VPC ◄─┤ bias_gen │◄── IREF (50 nA into the pin)        │
 ┌─────┴──┐ ┌───────────┐ └──────────┘ currents to every block             │
-│wake_seq├►│mic_source │ M1 + cascode; VPC from a 1:16 replica of M1;     │
+│wake_seq├►│mic_source │ M1 + cascode, its gate regulated from M1's drain;│
 │PRESET  │ └────┬──────┘ PRESET replica (drawn)                           │
 │BOOST   │      │ I_dc ≈ 20 µA (10 to 40 µA)      Rf 80 kΩ res_xhigh_po     │
 │READY   │      ▼                                ┌────/\/\/────┐         │
@@ -51,8 +56,8 @@ The blocks are listed below with the file that holds each.
 
 | block | file | function |
 |---|---|---|
-| sense_amp | `cells/sense_amp.spice`, `layout/sense_amp.tcl` | two-stage Miller OTA, PMOS input pair, Rf 80 kOhm, drawn |
-| mic_source | `cells/mic_source.spice`, `layout/mic_source.tcl` | M1, cascode, VPC replica, C_int, preset replica, drawn |
+| sense_amp | `cells/sense_amp.spice`, `layout/sense_amp.tcl` | two-stage Miller OTA, PMOS input pair with its tail on a filtered supply, Rf 80 kOhm, drawn |
+| mic_source | `cells/mic_source.spice`, `layout/mic_source.tcl` | M1, cascode with its gate regulated from M1's drain, C_int, preset replica, drawn |
 | servo_ota | `cells/servo_ota.spice` | subthreshold five-transistor OTA, normal and boost tails |
 | ref_buf | `cells/ref_buf.spice` | p-input five-transistor follower, VREF to VREFQ |
 | bias_gen | `cells/bias_gen.spice` | cascode mirrors from IREF, coupling capacitors, power-down |
@@ -96,8 +101,8 @@ and ff 1.98 V 70 C with resistors and capacitors low.
 ## 5. Electrical characteristics
 
 The rows of the specification are given below at each corner, from one `signoff run
-signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of commit f8a70f7 on 2026-12-20
-(SIGNOFF OPEN, 24 min 39 s on 8 cores). In the column "from", transistors means the whole macro in
+signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of commit 7748c22 on 2026-12-20
+(SIGNOFF OPEN, 23 min 19 s on 8 cores). In the column "from", transistors means the whole macro in
 ngspice with sense_amp and mic_source extracted from their layouts (capacitance only), bias_gen,
 ref_buf, servo_ota and the power-on reset as schematics with junction areas and estimated wire
 loads, and the sequencer as kit cells; signoff reports such rows as "on the schematic". Model rows
@@ -107,24 +112,24 @@ bold miss their limit (section 11).
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
-| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (unmet) | **10.61** (unmet) | transistors |
-| `f_high` | upper -3 dB point | >= 10000 | Hz | 272,343 | 230,435 | 355,283 | transistors |
-| `f_low` | lower -3 dB point | <= 150 | Hz | 9.44 | 9.53 | 8.81 | transistors |
-| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 4.00 | 3.72 | 4.49 | transistors |
-| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.7 | -65.3 | transistors |
-| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -41.9 | -42.5 | -38.6 | transistors |
-| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -41.3 |  |  | transistors |
-| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -52.2 | -48.9 | -55.3 | transistors |
-| `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -42.1 | -40.7 | -42.9 | transistors |
-| `power` | active power, microphone excluded | <= 36 | uW | 25.0 |  |  | transistors |
-| `pd_current` | power-down supply current, reference excluded | <= 100 | nA | 8.82 | 6.78 | 15.2 | transistors |
-| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.869 | 0.895 | 0.846 | transistors |
+| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (out of reach) | **10.61** (out of reach) | transistors |
+| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,804 | 229,393 | 355,291 | transistors |
+| `f_low` | lower -3 dB point | <= 150 | Hz | 9.42 | 9.50 | 8.79 | transistors |
+| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.98 | 3.69 | 4.49 | transistors |
+| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.8 | -65.3 | transistors |
+| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -38.1 | -40.3 | -37.5 | transistors |
+| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -37.8 |  |  | transistors |
+| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -55.8 | -52.8 | -58.4 | transistors |
+| `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -41.4 | -41.0 | -41.7 | transistors |
+| `power` | active power, microphone excluded | <= 36 | uW | 23.9 |  |  | transistors |
+| `pd_current` | power-down supply current, reference excluded, worse of idle and after operation | <= 100 | nA | 8.20 | 6.70 | 24.2 | transistors |
+| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.879 | 0.910 | 0.853 | transistors |
 | `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.58 | 1.58 | 1.56 | transistors |
-| `function_tt` | gain after wake-up, whole circuit, typical | 11 to 13 | dB | 12.06 |  |  | transistors |
-| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.06 | **13.33** (unmet) | **10.69** (unmet) | transistors |
-| `sense_pm` | sense loop phase margin | >= 45 | deg | 76.1 | 82.7 | 68.8 | transistors |
+| `function_tt` | gain after wake-up, whole circuit, typical | 11 to 13 | dB | 12.07 |  |  | transistors |
+| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.07 | **13.33** (out of reach) | **10.68** (out of reach) | transistors |
+| `sense_pm` | sense loop phase margin | >= 45 | deg | 76.3 | 82.9 | 68.9 | transistors |
 | `servo_pm` | servo loop phase margin, released | >= 45 | deg | 89.3 | 89.0 | 89.6 | transistors |
-| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 82.9 | 81.4 | 84.3 | transistors |
+| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 82.9 | 81.6 | 84.3 | transistors |
 | `buffer_pm` | drain-reference follower phase margin | >= 45 | deg | 75.5 | 76.8 | 74.3 | transistors |
 | `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.012 | 0.010 | 0.019 | model |
 | `seq_bench` | sequencer bench failures | 0 |  | 0 |  |  | RTL, Icarus |
@@ -135,31 +140,75 @@ bold miss their limit (section 11).
 
 The project's own rows follow. They hold the bias after wake-up to VREFQ and the gain to the
 corner's own Rf over the microphone's 20 kOhm, so that a latched or mis-biased wake-up cannot pass
-unnoticed, and carry the supply rejection and noise over the microphone's range (design review
-R3, R10 and R11).
+unnoticed, carry the supply rejection and noise over the microphone's range (design review R3,
+R10, R11 and R19), and hold the macro against large fast supply disturbances.
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
 | `ac_bias` | bias offset at the operating point | <= 50 | mV | 2.11 | 3.44 | 1.28 | transistors |
 | `ac_gain_track` | gain against the corner's Rf/20k, ac | <= 0.3 | dB | 0.017 | 0.015 | 0.024 | transistors |
-| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 2.82 | 4.50 | 1.40 | transistors |
-| `wake_gain_track` | gain against the corner's Rf/20k, after wake-up | <= 0.3 | dB | 0.019 | 0.073 | 0.052 | transistors |
-| `wake_por_bias_offset` | bias offset after wake-up, EN high through the ramp | <= 50 | mV | 2.45 | 4.07 | 1.63 | transistors |
-| `wake_por_gain_track` | gain tracking after wake-up, EN high through the ramp | <= 0.3 | dB | 0.025 | 0.063 | 0.020 | transistors |
-| `range_10u_bias` | bias offset after wake-up, 10 uA microphone | <= 50 | mV | 0.957 | 0.212 | 1.86 | transistors |
-| `range_10u_gain` | gain tracking, 10 uA microphone | <= 0.3 | dB | 0.004 | 0.037 | 0.016 | transistors |
-| `range_40u_bias` | bias offset after wake-up, 40 uA microphone | <= 50 | mV | 6.77 | 9.03 | 4.83 | transistors |
-| `range_40u_gain` | gain tracking, 40 uA microphone | <= 0.3 | dB | 0.033 | 0.107 | 0.091 | transistors |
-| `psrr_range` | supply gain, 10 and 40 uA microphones | <= -34 | dB | -40.3 | -36.3 | -37.8 | transistors |
-| `noise_range` | noise, 10 and 40 uA microphones | <= 6 | uV | 5.09 | 4.72 | 5.63 | transistors |
-| `ac_bias_mismatch` | bias offset, worst of 30 mismatch samples | <= 50 | mV | 12.7 |  |  | transistors |
-| `psrr_mismatch_ff` | supply gain at ff, worst of 30 mismatch samples | <= -34 | dB |  |  | -38.2 | transistors |
-| `model_f_low` | model lower -3 dB point | <= 150 | Hz | 9.56 | 9.71 | 8.88 | model |
+| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 2.80 | 4.46 | 1.46 | transistors |
+| `wake_gain_track` | gain against the corner's Rf/20k, after wake-up | <= 0.3 | dB | 0.024 | 0.073 | 0.048 | transistors |
+| `wake_por_bias_offset` | bias offset after wake-up, EN high through the ramp | <= 50 | mV | 2.41 | 4.03 | 1.66 | transistors |
+| `wake_por_gain_track` | gain tracking after wake-up, EN high through the ramp | <= 0.3 | dB | 0.033 | 0.063 | 0.018 | transistors |
+| `range_10u_bias` | bias offset after wake-up, 10 uA microphone | <= 50 | mV | 0.932 | 0.202 | 1.78 | transistors |
+| `range_10u_gain` | gain tracking, 10 uA microphone | <= 0.3 | dB | 0.006 | 0.037 | 0.014 | transistors |
+| `range_40u_bias` | bias offset after wake-up, 40 uA microphone | <= 50 | mV | 6.72 | 8.98 | 4.86 | transistors |
+| `range_40u_gain` | gain tracking, 40 uA microphone | <= 0.3 | dB | 0.039 | 0.107 | 0.087 | transistors |
+| `psrr_range` | supply gain, 10 and 40 uA microphones | <= -34 | dB | -37.9 | -37.8 | -37.5 | transistors |
+| `psrr_inband_range` | supply gain, 100 Hz to 10 kHz, 10 and 40 uA microphones | <= -46 | dB | -51.2 | -46.8 | -53.5 | transistors |
+| `noise_range` | noise, 10 and 40 uA microphones | <= 6 | uV | 5.13 | 4.80 | 5.67 | transistors |
+| `rect_26m` | 1 kHz tone at the source from a 26 MHz carrier of 300 mVpp, modulated 100% | <= 4 | uV | 0.68 | **12.6** (unmet) | 3.68 | transistors |
+| `rect_2m` | 1 kHz tone at the source from a 2 MHz square of 40 mVpp, modulated 100% | <= 4 | uV | 1.40 | 0.58 | 0.88 | transistors |
+| `ac_bias_mismatch` | bias offset, worst of 30 mismatch samples | <= 50 | mV | 11.0 |  |  | transistors |
+| `psrr_mismatch_ff` | supply gain at ff, worst of 30 mismatch samples | <= -34 | dB |  |  | -37.3 | transistors |
+| `model_f_low` | model lower -3 dB point | <= 150 | Hz | 9.54 | 9.68 | 8.86 | model |
 
 The gain tracks the corner's own Rf over 20 kOhm within 0.11 dB everywhere, so its spread is the
 resistor's. ngspice drops res_xhigh_po's temperature coefficient, so no figure here carries Rf's
 drift over 0 to 70 C. Noise is taken from `.noise` with the clocked logic idle after wake-up; for
 a clocked circuit it is an estimate, since ngspice has no periodic noise analysis.
+
+### Supply rejection beside switching logic
+
+Small-signal supply rejection is given by the `psrr` rows, from an AC source on VDD: the worst
+supply-to-output gain from 100 Hz to 1 MHz falls near 280 to 300 kHz, where the sense loop and the
+cascode's regulation run out of gain together. In band, 100 Hz to 10 kHz, the gain stays at or
+below -46 dB with 10 and 40 uA microphones (`psrr_inband_range`), the margin that the
+pre-emphasis mode's boost will use; it is least at ss with 40 uA, where M1 and its cascode share
+0.72 V. The cascode's gate is regulated so that M1's drain follows VDD (section 1); C_int holds
+M1's gate to VDD.
+
+Switching logic puts large, fast edges on VDD, whose envelope moves at audio rates. Two cases are
+run at every corner, each with EN from the host's quiet supply and the sequencer's outputs from
+VDD, through kit buffers:
+
+| case | disturbance on VDD |
+|---|---|
+| `rect_26m` | a 26 MHz carrier of 300 mVpp |
+| `rect_2m` | a 2 MHz square of 40 mVpp with 1 ns edges |
+
+The figure is the 1 kHz tone at OUT that the disturbance modulated 100% at 1 kHz would make,
+referred to the microphone's source by the corner's gain. It is taken from a constant envelope:
+under square-law detection the tone's peak is twice the shift of OUT's mean, so its rms is
+sqrt(2) times the shift. The shift is OUT's mean over 25 to 45 us against its mean before the
+disturbance starts. The limit, 4 uV rms, is the noise floor's own size. The rows hold the nominal
+20 uA microphone; the same benches with a 40 uA microphone (`rect_26m_hi`, `rect_2m_hi`) are
+stretch rows and gate nothing. Their figures are given below, from `signoff sim
+signoff/shoal_sense.toml rect_26m_hi rect_2m_hi` at the three corners on the clean clone of
+7748c22 that made the sign-off run.
+
+| case | microphone | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|---|
+| 26 MHz carrier (uV) | 20 uA | 0.68 | **12.6** | 3.68 |
+| 26 MHz carrier (uV) | 40 uA | **7.66** | **139** (not settled) | **5.50** |
+| 2 MHz square (uV) | 20 uA | 1.40 | 0.58 | 0.88 |
+| 2 MHz square (uV) | 40 uA | 0.93 | 0.19 | 0.68 |
+
+The input pair's tail sits behind its own RC filter, so the carrier no longer drives the tail
+source into triode at every trough. What is left at 26 MHz is the microphone source's: at ss M1
+and its cascode have no headroom for +-150 mV, and with the cascode's n-well on M1's drain that
+drain does not follow VDD closely enough to spare M1 (section 11).
 
 ## 6. Wake-up sequence
 
@@ -190,7 +239,7 @@ Verilog-A model"): the error over the first tone period after the release is 0.5
 1.6 mV rms the bias is within 1% from the release on. Above that it settles with the released
 servo, 3 to 12 ms after the release at 2 to 3 mV rms and more than 40 ms from about 10 mV rms,
 so `wake_bias` holds for tones below about 1.6 mV rms at the source. The wake bench's 1 mV rms
-tone gives -0.23, -0.35 and -0.14% on transistors at its one phase.
+tone gives -0.23, -0.35 and -0.15% on transistors at its one phase, in the run of section 5.
 
 ![Release error against tone level](plots/release.png)
 
@@ -208,7 +257,10 @@ With EN low the macro is in power-down. The states are listed below.
 | IREF | its NMOS diode stays biased by the external 50 nA |
 
 The power-down supply current (`pd_current`, section 5) excludes the 50 nA reference; the
-power-on reset takes 3 to 4.4 nA of it.
+power-on reset takes 3 to 4.4 nA of it. It holds both from a power-up with EN low and after a
+period awake: C_int then keeps VG where the servo left it, about 0.7 to 0.9 V below VDD, for
+seconds, so M1's 1:16 copy would stay on, and it is cut at its source by a standard-Vt switch.
+The row is the worse of the two cases.
 
 ## 8. Behavioural model
 
@@ -245,10 +297,10 @@ sequencer's counting or power-down.
 
 The input dynamic range is recorded with the model from 5 uV to 50 mV rms at 1 kHz, and on to
 120 mV rms (`make dr-record`, record "Input dynamic range from the Verilog-A model"). The model's
-input-referred noise is 3.97, 3.69 and 4.46 uV rms at tt, ss and ff, within 0.04 uV of the noise
+input-referred noise is 3.96, 3.67 and 4.46 uV rms at tt, ss and ff, within 0.03 uV of the noise
 bench's. Its THD is -60 to -63 dB at 50 mV rms and crosses -40 dB between 85 and 100 mV rms, where
-the output meets its swing limit. The dynamic range from the noise to 50 mV rms is 82.0, 82.6 and
-81.0 dB at tt, ss and ff, and 86.6, 87.2 and 85.6 dB up to the last level under -40 dB (85 mV
+the output meets its swing limit. The dynamic range from the noise to 50 mV rms is 82.0, 82.7 and
+81.0 dB at tt, ss and ff, and 86.6, 87.3 and 85.6 dB up to the last level under -40 dB (85 mV
 rms). The model's only nonlinearity is its output limit, so the THD row of the specification is
 judged on transistors.
 
@@ -257,7 +309,8 @@ judged on transistors.
 ## 9. Typical curves
 
 The curves below were drawn by `scripts/plot_curves.py` from the run of section 5 (commit
-f8a70f7). The wake-up and the release error are in section 6, and the dynamic range in section 8.
+7748c22) and the model's two records. The wake-up and the release error are in section 6, and the
+dynamic range in section 8.
 
 ![Gain from the microphone's source to OUT](plots/gain.png)
 ![Supply-to-output gain](plots/supply.png)
@@ -265,31 +318,41 @@ f8a70f7). The wake-up and the release error are in section 6, and the dynamic ra
 
 ## 10. Layout
 
-sense_amp (with Rf, Rz and Cc, and a common-centroid input pair with dummies) and mic_source (M1
-and its preset replica side by side, the cascode, the replica branch, and C_int with VG on the
-middle plates, fenced by VDD metal) are drawn by one Magic Tcl script each in `layout/`, from the
-kit's device generators. Their extracted netlists (capacitance only) replace the schematics in
+sense_amp (with Rf, Rz and Cc, a common-centroid input pair with dummies, and the tail group on
+an n-well of its own behind its 5 kOhm and 10 pF filter) and mic_source (M1 and its preset replica
+side by side, the cascode and its replica on n-wells of their own sources, the regulation's
+booster, level-shift diode and mirror, VPC's 14.4 pF, and C_int with VG on the middle plates,
+fenced by VDD metal) are drawn by one Magic Tcl script each in `layout/`, from the kit's device
+generators. Their extracted netlists (capacitance only) replace the schematics in
 every bench of the macro; the other blocks are simulated as schematics with estimated wire loads.
 Each drawn block has a sign-off of its own, with DRC, LVS and one row. Its results in the run of
 section 5 are given below; antenna and density rules are not run.
 
 | block | area (um2) | DRC, LVS | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|---|---|---|
-| sense_amp | 31,594 | clean, match | `sense_pm`, loop alone (deg) | >= 45 | 77.0 | 82.4 | 70.7 |
-| mic_source | 45,715 | clean, match | `mic_supply`, d I(MIC)/d VDD at 20 uA (nA/V) | <= 63 | 29.1 | 35.7 | 25.0 |
+| sense_amp | 37,727 | clean, match | `sense_pm`, loop alone (deg) | >= 45 | 77.0 | 82.4 | 70.7 |
+| mic_source | 46,603 | clean, match | `mic_supply`, d I(MIC)/d VDD at 20 uA (nA/V) | <= 63 | 17.5 | 19.0 | 16.1 |
 
 ![sense_amp layout](plots/sense_amp_layout.png)
 ![mic_source layout](plots/mic_source_layout.png)
 
 ## 11. Unmet rows and open items
 
-The rows and items below stand in the pending list with their reasons.
+The rows and items below stand in the pending list with their reasons. `gain` and `function` are
+out of reach with the specified part: the lock records them so, with the three attempts below,
+and they stay printed as unmet with their best figures.
 
 | item | reason | best figure |
 |---|---|---|
-| `gain` at ss and ff | Design review R1: the gain rests on Rf's absolute value, which the kit moves by about 15% at the resistor corners. Three attempts are recorded (`make r1-attempts`, records "R1 attempt: the specified part, its length centred for the corners' mean gain", "R1 attempt: every width of the specified part, each length set for 80 kOhm at typical" and "R1 attempt: res_xhigh_po and the kit's n-diffusion resistor in series in Rf's place"): the specified part misses at ss and ff whatever its length or width, and only a composite with the kit's n-diffusion resistor, which the specification does not name, meets the row. | 13.24 dB at ss, 10.61 dB at ff |
-| `function` at ss and ff | As for `gain`: the whole circuit's gain after wake-up is the same Rf over 20 kOhm. | 13.33 dB at ss, 10.69 dB at ff |
+| `gain` at ss and ff | Out of reach with the specified part (design review R1): the gain rests on Rf's absolute value, which the kit moves by about 15% at the resistor corners. Three attempts are recorded (`make r1-attempts`, records "R1 attempt: the specified part, its length centred for the corners' mean gain", "R1 attempt: every width of the specified part, each length set for 80 kOhm at typical" and "R1 attempt: res_xhigh_po and the kit's n-diffusion resistor in series in Rf's place"): the specified part misses at ss and ff whatever its length or width, and only a composite with the kit's n-diffusion resistor, which the specification does not name, meets the row. | 13.24 dB at ss, 10.61 dB at ff |
+| `function` at ss and ff | Out of reach, as for `gain`: the whole circuit's gain after wake-up is the same Rf over 20 kOhm. | 13.33 dB at ss, 10.68 dB at ff |
+| `rect_26m` at ss | The microphone source rectifies the 26 MHz carrier at ss, where M1 and its cascode share 0.72 V (section 5). Three attempts are recorded (`make -j3 rect-attempts`, records "Rectification attempt: twice the tail filter's capacitance, 5 kOhm and 20 pF", "... the tail filter at 10 kOhm and 20 pF" and "... the cascode and its replica back on the VDD well, without NC's well capacitance"): stronger tail filters reach 6.1 and 5.1 uV at ss, and the cascode back on the VDD well meets both rectification rows at every corner on its schematic, with the in-band supply gain at ss at -48.0 dB there; the extracted layouts have cost that row 3 to 4 dB against the schematics, so the drawn cascode keeps its own well, which meets the in-band row. | 12.6 uV at ss |
 | design review R12 | With EN tied high behind a supply ramp slower than about 3 ms (ff) to 6.5 ms (ss), the power-on reset releases the sequencer before the amplifiers have headroom. No bench ramps the supply that slowly, and the fix (a headroom detector or a lock-up monitor) is not built. | not measured |
+
+With a 40 uA microphone the 26 MHz case also misses at tt and ff (stretch row `rect_26m_hi`,
+section 5). The records of the R1 attempts, the crossed corners and the wake-up under mismatch were
+made before the cascode's regulation and the tail filter, and were not made again; the model's
+two records were.
 
 ## 12. Verification
 
@@ -301,9 +364,10 @@ and checks behind the rows are listed below.
 |---|---|---|
 | `ac`, `noise`, `psrr`, `loop` | small-signal decks on the whole core with the bench's JFET microphone | gain, corners, noise, supply rejection, phase margins |
 | `thd` | a 50 mV rms source tone at 1.62 V after a wake-up | `thd` |
-| `pd` | EN low, transient | `pd_current` |
+| `pd` | two macros in one transient: EN low from the start, and EN falling from the awake operating point | `pd_current` |
+| `rect_26m`, `rect_2m` | a constant 26 MHz carrier or 2 MHz square on VDD; the shift of OUT's mean, as the 1 kHz tone of a 100% modulated disturbance at the source; `_hi` benches with a 40 uA microphone | `rect_26m`, `rect_2m`, and the stretch rows `rect_26m_hi`, `rect_2m_hi` |
 | `wake`, `wake_por`, `range_10u`, `range_40u` | the whole macro with the sequencer as kit cells, from the supply ramp | wake-up, power, function, range rows |
-| `psrr_range`, `noise_range` | small-signal decks with 10 and 40 uA microphones | range rows |
+| `psrr_range`, `noise_range` | small-signal decks with 10 and 40 uA microphones | range rows, `psrr_inband_range` |
 | `model` | block runs, the model and the core on transistors | `model_gain`, `model_f_low` |
 | `seq_bench` | self-checking bench of wake_seq in Icarus (three parameter sets) | `seq_bench` |
 | `seq_reset` | reset test in Icarus on the RTL and on the gate-level netlist with the kit's cell models | `seq_reset` |
