@@ -424,21 +424,24 @@ def mean_current(t, i, t_from, t_to):
 
 def first_rise(t, v, level):
     """Time at which v first rises through level, interpolated."""
-    t, v = _check_record(t, v, "logic record")
-    rising = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    if rising.size == 0:
-        raise ValueError(f"signal never rises through {level:.3g}")
-    k = rising[0]
-    return float(t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k]))
+    return _first_crossing(t, v, level, "rise")
 
 
 def first_fall(t, v, level):
     """Time at which v first falls through level, interpolated."""
+    return _first_crossing(t, v, level, "fall")
+
+
+def _first_crossing(t, v, level, way):
     t, v = _check_record(t, v, "logic record")
-    falling = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    if falling.size == 0:
-        raise ValueError(f"signal never falls through {level:.3g}")
-    k = falling[0]
+    if way == "rise":
+        crossing = (v[:-1] < level) & (v[1:] >= level)
+    else:
+        crossing = (v[:-1] > level) & (v[1:] <= level)
+    indices = np.nonzero(crossing)[0]
+    if indices.size == 0:
+        raise ValueError(f"signal never {way}s through {level:.3g}")
+    k = indices[0]
     return float(t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k]))
 
 

@@ -528,6 +528,17 @@ def test_first_rise():
         sm.first_rise(t, 1.8 - v, 2.0)
 
 
+def test_first_fall():
+    t = np.linspace(0, 1e-3, 101)
+    v = np.where(t < 0.3e-3, 1.8, 0.0)
+    # a dip at 50 to 90 us: its edge is the first fall; after it, the fall at 0.3 ms
+    v[5:10] = 0.0
+    assert sm.first_fall(t, v, 0.9) == pytest.approx(0.045e-3)
+    assert sm.first_fall(t[12:], v[12:], 0.9) == pytest.approx(0.295e-3)
+    with pytest.raises(ValueError, match="never falls"):
+        sm.first_fall(t, 1.8 - v, -1.0)
+
+
 # ---- Post-script --------------------------------------------------------------------------------
 
 def write_ac_run(run, gain_rf_db=12.5, op_out_err_mv=-7.0):
