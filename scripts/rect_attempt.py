@@ -22,6 +22,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "shoal_sense.toml"
 LIMITS = ROOT / "signoff" / "shoal_sense.limits.toml"
 
+# the row the attempts are at; its bench has the same name, its limit is the configuration's
+ROW = "rect_26m"
+
 # the figures tabulated for each bench, with their headings
 COLUMNS = {
     "rect_26m": [("vin_uv", "26 MHz carrier (uV)")],
@@ -78,6 +81,8 @@ def main(argv=None):
     if not source.is_file():
         sys.exit(f"rect_attempt: no cell {source}")
     corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+    limit = float(rows[ROW]["max"])
 
     work = ROOT / "build" / "attempts" / f"rect_{args.name}"
     work.mkdir(parents=True, exist_ok=True)
@@ -106,15 +111,17 @@ def main(argv=None):
                    "--samples", "0", "-j", str(len(benches)), "--out", str(work / corner)]
         print("rect_attempt: " + " ".join(command), file=sys.stderr)
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        found = {bench: figures(run.stdout, bench, corner) for bench in benches}
         cells = []
         for bench in benches:
-            found = figures(run.stdout, bench, corner)
             for key, _ in COLUMNS[bench]:
-                cells.append(found.get(key, "no figure"))
-                status |= key not in found
-        carrier = figures(run.stdout, "rect_26m", corner).get("vin_uv")
-        verdict = ("no figure" if carrier is None else
-                   "met" if float(carrier) <= 4.0 else "missed") if "rect_26m" in benches else ""
+                cells.append(found[bench].get(key, "no figure"))
+                status |= key not in found[bench]
+        verdict = ""
+        if ROW in found:
+            carrier = found[ROW].get("vin_uv")
+            verdict = ("no figure" if carrier is None else
+                       "met" if float(carrier) <= limit else "missed")
         record.append(f"| {corner} | " + " | ".join(cells) + f" | {verdict} |")
     path = ROOT / "doc" / "records" / f"rect_{args.name}.md"
     path.write_text("\n".join(record) + "\n")
