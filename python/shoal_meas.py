@@ -113,6 +113,14 @@ def read_wrdata(path, n_vectors=None, complex_=False):
     return Wrdata(data[:, 0].copy(), vectors, names)
 
 
+def read_vectors(path, names):
+    """read_wrdata of a record that holds the vectors names, in that order where it names them."""
+    data = read_wrdata(path, len(names))
+    if data.names is not None and tuple(data.names) != tuple(names):
+        raise ValueError(f"{path}: vectors {data.names}, expected {tuple(names)}")
+    return data
+
+
 def _is_number(token):
     try:
         float(token)
@@ -710,9 +718,7 @@ def wake_figures(path, gain_rf_db, start="enable"):
     then the supply ramp seen through the host's driver, and no wake-up can start before the
     supply is up.
     """
-    data = read_wrdata(path, len(WAKE_VECTORS))
-    if data.names is not None and tuple(data.names) != WAKE_VECTORS:
-        raise ValueError(f"{path}: vectors {data.names}, expected {WAKE_VECTORS}")
+    data = read_vectors(path, WAKE_VECTORS)
     time = data.scale
     enable, ready, out, source, vdd, i_vdd, i_mic, vrefq = data.vectors
     half = 0.5 * float(np.max(vdd))
@@ -770,9 +776,7 @@ def pd_figures(path):
     No figure is given unless the awake macro really was awake before EN fell, both windows lie
     after the fall, and neither current rises by more than PD_RISE from one window to the next.
     """
-    data = read_wrdata(path, len(PD_VECTORS))
-    if data.names is not None and tuple(data.names) != PD_VECTORS:
-        raise ValueError(f"{path}: vectors {data.names}, expected {PD_VECTORS}")
+    data = read_vectors(path, PD_VECTORS)
     time = data.scale
     enable, vdd, i_idle, i_awake, vg, out, vrefq = data.vectors
     t_fall = first_fall(time, enable, 0.5 * float(np.max(vdd)))
