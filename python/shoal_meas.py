@@ -469,6 +469,8 @@ def _first_crossing(t, v, level, way):
 # psrr   psrr_out.txt          v(out)/v(vdd)                           complex, frequency
 # loop   loop_NAME.txt         T, the return ratio of loop NAME        complex, frequency
 # sense_loop  loop_sense.txt alone, from sense_amp's own bench
+# vpc_loop  loop_vpc_10u.txt, loop_vpc_40u.txt, loop_vpc_50u.txt: mic_source's cascode-gate loop
+#           at each microphone current
 # wake   wake_out.txt          en ready out src vdd i_vdd i_mic vrefq  real, time
 #        wake_ref.txt          gain_rf_db
 # por    por_out.txt, por_ref.txt, as for wake, with EN tied high through the supply ramp
@@ -488,6 +490,7 @@ SIGNAL_BAND = (100.0, 10e3)
 NOISE_BAND = SIGNAL_BAND
 PSRR_BAND = (100.0, 1e6)
 LOOPS = ("sense", "servo", "servo_boost", "buffer")
+VPC_LOOPS = ("vpc_10u", "vpc_40u", "vpc_50u")
 # three periods of the bench's 32.768 kHz clock, so that each window holds the same clock edges
 PD_WINDOW = 3 / 32768.0
 PD_VECTORS = ("en", "vdd", "i_vdd_idle", "i_vdd_awake", "vg_awake", "out_awake", "vrefq_awake")
@@ -691,6 +694,8 @@ def _measure_rect(run):
 
 
 def _measure_loops(run, loops):
+    """Prints NAME_pm_deg and NAME_fu_hz of each loop; returns the margins by name."""
+    margins = {}
     for loop in loops:
         path = run / f"loop_{loop}.txt"
         data = read_wrdata(path, 1, complex_=True)
@@ -700,6 +705,8 @@ def _measure_loops(run, loops):
                   "downward crossing is reported", file=sys.stderr)
         _figure(f"{loop}_pm_deg", margin)
         _figure(f"{loop}_fu_hz", f_unity)
+        margins[loop] = margin
+    return margins
 
 
 def _measure_loop(run):
@@ -708,6 +715,11 @@ def _measure_loop(run):
 
 def _measure_sense_loop(run):
     _measure_loops(run, ("sense",))
+
+
+def _measure_vpc_loop(run):
+    margins = _measure_loops(run, VPC_LOOPS)
+    _figure("vpc_loop_pm_deg", min(margins.values()))
 
 
 def wake_figures(path, gain_rf_db, start="enable"):
@@ -825,6 +837,7 @@ MEASUREMENTS = {
     "psrr": _measure_psrr,
     "loop": _measure_loop,
     "sense_loop": _measure_sense_loop,
+    "vpc_loop": _measure_vpc_loop,
     "wake": _measure_wake,
     "por": _measure_por,
     "noise_range": _measure_noise_range,

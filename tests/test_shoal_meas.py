@@ -691,6 +691,30 @@ def test_main_sense_loop_missing_record_fails(tmp_path, capsys):
     assert "loop_sense.txt" in error
 
 
+@pytest.mark.parametrize("order", [(30e3, 90e3, 300e3), (300e3, 90e3, 30e3)])
+def test_main_vpc_loop_takes_the_worst_current(tmp_path, capsys, order):
+    freq = log_grid(0.1, 1e9, 10)
+    for loop, corner in zip(("vpc_10u", "vpc_40u", "vpc_50u"), order):
+        write_wrdata(tmp_path / f"loop_{loop}.txt", freq, [poles(freq, 1e3, 100.0, corner)],
+                     ["t"], "frequency")
+    code, figures, _ = run_main("vpc_loop", tmp_path, capsys)
+    assert code == 0
+    worst = exact_margin(1e3, 100.0, 30e3)[1]
+    assert worst < exact_margin(1e3, 100.0, 300e3)[1] - 10
+    assert figures["vpc_loop_pm_deg"] == pytest.approx(worst, abs=0.5)
+
+
+def test_main_vpc_loop_missing_current_fails(tmp_path, capsys):
+    freq = log_grid(0.1, 1e9, 10)
+    for loop in ("vpc_10u", "vpc_50u"):
+        write_wrdata(tmp_path / f"loop_{loop}.txt", freq, [poles(freq, 1e3, 100.0, 1e5)],
+                     ["t"], "frequency")
+    code, figures, error = run_main("vpc_loop", tmp_path, capsys)
+    assert code == 1
+    assert "vpc_loop_pm_deg" not in figures
+    assert "loop_vpc_40u.txt" in error
+
+
 def test_main_thd(tmp_path, capsys):
     t = jittered_time(8e-3, 150)
     write_wrdata(tmp_path / "thd_out.txt", t, [distorted(t, {2: 0.01})], ["out"])
