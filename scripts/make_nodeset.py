@@ -24,14 +24,16 @@ import tomllib
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias_gen", "mic_source", "ref_buf", "sense_amp", "servo_ota", "shoal_core"]
+CELLS = ["bias_gen", "mic_source", "pre_emphasis", "ref_buf", "sense_amp", "servo_ota", "shoal_core"]
 BENCH = ROOT / "benches" / "ac.sp"
 LIMITS = ROOT / "signoff" / "shoal_sense.limits.toml"
 VDD_TYPICAL = 1.80
 
-# bench sources, the Rf replica, and the boost path are not guessed
-SKIP = {"vdd", "en", "boost", "preset", "preset_b", "gate", "vrefs", "rfr"}
-SKIP_PREFIX = ("xrfr.",)
+# bench sources, the feedback replicas, and the boost path are not guessed
+SKIP = {"vdd", "en", "boost", "preset", "preset_b", "pe", "ready", "gate", "vrefs", "rfr", "rft",
+        "rf1m", "rf2m"}
+# the feedback strip's inner nodes between its units
+SKIP_PREFIX = ("xrfr", "xdut.xsense.rf")
 DEFAULT_GUESSES = ".nodeset v(vg)={vdd - 0.9} v(out)=0.9 v(mic)=0.9 v(vrefq)=0.9 v(src)=0.4"
 BOOST_PATH = {"xdut.ibb", "xdut.xbias.vb", "xdut.xbias.vbm", "xdut.xbias.sb", "xdut.xservo.nb"}
 

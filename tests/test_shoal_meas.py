@@ -628,7 +628,7 @@ def write_noise_run(run, names, psds, total=None):
 def test_main_noise_groups_blocks_and_removes_microphone(tmp_path, capsys):
     servo, sense, microphone = 1e-16, 3e-16, 9e-16
     # a device's parts (.id, _thermal) come beside its total and are not added again
-    write_noise_run(tmp_path, [SERVO_DEVICE, SERVO_DEVICE + ".id", SENSE_DEVICE, "onoise_rrfn",
+    write_noise_run(tmp_path, [SERVO_DEVICE, SERVO_DEVICE + ".id", SENSE_DEVICE, "onoise_rr1n",
                                MIC_DEVICE, MIC_DEVICE + "_thermal"],
                     [servo, servo, sense / 2, sense / 2, microphone, microphone],
                     total=servo + sense + microphone)
@@ -752,6 +752,82 @@ def test_main_wake(tmp_path, capsys):
     assert figures["p_active_uw"] == pytest.approx(18.0, rel=1e-6)
     assert figures["gain_track_db"] == pytest.approx(12.3 - 12.041, abs=0.01)
     assert figures["bias_offset_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def write_pe_wake_run(run, t_flat=3.5e-3, t_mode=5.6e-3, names=sm.PE_WAKE_VECTORS, pe_at_start=True,
+                      steps=(0.05, 0.5, -0.3), taus=(0.5e-3, 0.2e-3, 0.15e-3)):
+    """PE high through a wake-up at 0.2 ms, then low at t_flat and high again at t_mode, each
+    step of the bias decaying with its own time constant; the tone grows tenfold at 3.3 ms."""
+    t = jittered_time(7.7e-3, 100)
+    t_enable, t_ready, t_step = 0.2e-3, 1.3e-3, 3.3e-3
+    bias = np.full_like(t, 0.9)
+    for t0, step, tau in zip((t_enable, t_flat, t_mode), steps, taus):
+        bias -= np.where(t >= t0, step * np.exp(-np.clip(t - t0, 0, None) / tau), 0.0)
+    amplitude = np.where(t < t_step, 1e-3, 10e-3) * np.sqrt(2)
+    source = amplitude * np.sin(2 * np.pi * F_TONE * t)
+    gain = np.where((t >= t_flat) & (t < t_mode), 4.0, 5.0)
+    out = bias + gain * source
+    mode = np.where((t >= t_flat) & (t < t_mode), 0.0, 1.8) if pe_at_start else \
+        np.where(t >= t_mode, 1.8, 0.0)
+    vectors = {"en": np.where(t < t_enable, 0.0, 1.8), "pe": mode,
+               "ready": np.where(t < t_ready, 0.0, 1.8), "out": out, "src": source,
+               "vdd": np.full_like(t, 1.8), "i_vdd": np.full_like(t, 10e-6),
+               "i_mic": np.full_like(t, 0.0), "vrefq": np.full_like(t, 0.89)}
+    write_wrdata(run / "pe_wake_out.txt", t, [vectors[name] for name in names], list(names))
+    (run / "pe_wake_ref.txt").write_text(f"t_tone_step = {t_step}\n")
+
+
+def settle_expected(step, tau):
+    return tau * np.log(abs(step) * window_factor(tau) / 0.009)
+
+
+def test_main_pe_wake(tmp_path, capsys):
+    write_pe_wake_run(tmp_path)
+    code, figures, _ = run_main("pe_wake", tmp_path, capsys)
+    assert code == 0
+    assert figures["t_bias_ms"] == pytest.approx(1e3 * settle_expected(0.05, 0.5e-3), rel=0.03)
+    assert figures["t_bias_flat_ms"] == pytest.approx(1e3 * settle_expected(0.5, 0.2e-3),
+                                                      rel=0.03)
+    assert figures["t_bias_mode_ms"] == pytest.approx(1e3 * settle_expected(0.3, 0.15e-3),
+                                                      rel=0.03)
+    assert figures["t_ready_ms"] == pytest.approx(1.1, rel=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(5.0), abs=0.01)
+    # the wake-up's tail, 0.3 mV, is still in its final period
+    assert figures["bias_offset_mv"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_main_pe_wake_toggles_in_either_order_of_size(tmp_path, capsys):
+    # the larger step after the rise this time: each toggle keeps its own figure
+    write_pe_wake_run(tmp_path, steps=(0.05, -0.3, 0.5), taus=(0.5e-3, 0.15e-3, 0.2e-3))
+    code, figures, _ = run_main("pe_wake", tmp_path, capsys)
+    assert code == 0
+    assert figures["t_bias_flat_ms"] == pytest.approx(1e3 * settle_expected(0.3, 0.15e-3),
+                                                      rel=0.03)
+    assert figures["t_bias_mode_ms"] == pytest.approx(1e3 * settle_expected(0.5, 0.2e-3),
+                                                      rel=0.03)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"pe_at_start": False}, "PE is low when EN rises"),
+    ({"t_flat": 3.0e-3}, "before the tone's step"),
+    ({"t_mode": 7.0e-3}, "fewer than 1 tone periods after PE rises again"),
+    ({"names": ("en", "ready", "pe", "out", "src", "vdd", "i_vdd", "i_mic", "vrefq")},
+     "expected"),
+])
+def test_main_pe_wake_refuses(tmp_path, capsys, change, message):
+    write_pe_wake_run(tmp_path, **change)
+    code, figures, error = run_main("pe_wake", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert message in error
+
+
+def test_main_pe_wake_missing_reference_fails(tmp_path, capsys):
+    write_pe_wake_run(tmp_path)
+    (tmp_path / "pe_wake_ref.txt").unlink()
+    code, figures, error = run_main("pe_wake", tmp_path, capsys)
+    assert code == 1
+    assert "pe_wake_ref.txt" in error
 
 
 def write_por_run(run, en_rise=None, supply_ramp=50e-6, names=sm.WAKE_VECTORS):
@@ -1051,3 +1127,105 @@ def test_main_rect_short_or_missing_record_fails(tmp_path, capsys):
     code, figures, error = run_main("rect", tmp_path, capsys)
     assert code == 1
     assert "non-numeric" in error
+
+
+# ---- Pre-emphasis response -----------------------------------------------------------------------
+
+def pre_emphasis(freq, f_zero, f_pole):
+    s = 1j * freq
+    return (1 + s / f_zero) / (1 + s / f_pole)
+
+
+def write_pe_ac_run(run, freq, h_flat, h_pe, gain_rf_db=12.0, bias_mv=-3.0):
+    write_wrdata(run / "ac_flat.txt", freq, [h_flat], ["h"], "frequency")
+    write_wrdata(run / "ac_pe.txt", freq, [h_pe], ["h"], "frequency")
+    (run / "pe_ac_ref.txt").write_text(f"gain_rf_db = {gain_rf_db}\nop_out_err_mv = {bias_mv}\n")
+
+
+def peaking(freq, f0, q):
+    s = 1j * freq / f0
+    return 1 / (1 + s / q + s * s)
+
+
+def test_pre_emphasis_zero_pole_known():
+    freq = log_grid(1, 1e8, 40)
+    flat = band_pass(freq, 10.0, 200e3, 4.0)
+    f_zero, f_pole = sm.pre_emphasis_zero_pole(freq, flat, flat * pre_emphasis(freq, 1.2e3, 4.8e3),
+                                               100.0, 2e3)
+    assert f_zero == pytest.approx(1.2e3, rel=1e-3)
+    assert f_pole == pytest.approx(4.8e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("f_zero", [0.9e3, 1.6e3])
+def test_pre_emphasis_zero_beside_a_slow_peaking_loop(f_zero):
+    # the mode's sense loop: a second-order corner at 30 kHz with 1.25 dB of peaking, which pulls
+    # the fitted zero a few percent low
+    freq = log_grid(1, 1e8, 40)
+    flat = band_pass(freq, 10.0, 200e3, 4.0)
+    mode = flat * pre_emphasis(freq, f_zero, 4 * f_zero) * peaking(freq, 30e3, 1.0)
+    zero, _ = sm.pre_emphasis_zero_pole(freq, flat, mode, 100.0, 2e3)
+    assert zero == pytest.approx(f_zero, rel=0.05)
+
+
+def test_pre_emphasis_without_zero_fails():
+    # the arm never closed: both responses alike
+    freq = log_grid(1, 1e8, 40)
+    flat = band_pass(freq, 10.0, 200e3, 4.0)
+    with pytest.raises(ValueError, match="no zero below a pole"):
+        sm.pre_emphasis_zero_pole(freq, flat, flat, 100.0, 2e3)
+
+
+def test_pre_emphasis_cut_fails():
+    # zero and pole swapped: a cut, not a boost
+    freq = log_grid(1, 1e8, 40)
+    flat = band_pass(freq, 10.0, 200e3, 4.0)
+    with pytest.raises(ValueError, match="no zero below a pole"):
+        sm.pre_emphasis_zero_pole(freq, flat, flat * pre_emphasis(freq, 4.8e3, 1.2e3), 100.0, 2e3)
+
+
+def test_pre_emphasis_second_order_fails():
+    freq = log_grid(1, 1e8, 40)
+    flat = band_pass(freq, 10.0, 200e3, 4.0)
+    mode = flat * pre_emphasis(freq, 1.2e3, 4.8e3) ** 2
+    with pytest.raises(ValueError, match="departs|no zero below a pole"):
+        sm.pre_emphasis_zero_pole(freq, flat, mode, 100.0, 2e3)
+
+
+def test_main_pe_ac(tmp_path, capsys):
+    freq = log_grid(1, 1e8, 40)
+    flat = band_pass(freq, 10.0, 200e3, 4.0)
+    # the sense loop slows in the mode: its own corner at 40 kHz
+    mode = band_pass(freq, 10.0, 40e3, 4.0) * pre_emphasis(freq, 1.2e3, 4.8e3)
+    write_pe_ac_run(tmp_path, freq, flat, mode, gain_rf_db=20 * np.log10(4.2))
+    code, figures, _ = run_main("pe_ac", tmp_path, capsys)
+    assert code == 0
+    assert figures["zero_hz"] == pytest.approx(1.2e3, rel=0.02)
+    assert "pole_hz" not in figures
+    exact = abs(mode[np.argmin(abs(freq - 10e3))]) / abs(mode[np.argmin(abs(freq - 200.0))])
+    assert figures["boost_db"] == pytest.approx(20 * np.log10(exact), abs=0.05)
+    assert 10.0 < figures["boost_db"] < 12.0
+    assert figures["gain_track_db"] == pytest.approx(20 * np.log10(4.2 / 4.0), abs=0.1)
+    assert figures["bias_offset_mv"] == pytest.approx(3.0)
+    # the peak sits near 20 kHz; the corner above it lies near the sense loop's 40 kHz
+    assert 30e3 < figures["f_high_hz"] < 60e3
+
+
+def test_main_pe_ac_swapped_files_fail(tmp_path, capsys):
+    # flat and mode records exchanged: the mode cuts against the flat response
+    freq = log_grid(1, 1e8, 40)
+    flat = band_pass(freq, 10.0, 200e3, 4.0)
+    write_pe_ac_run(tmp_path, freq, flat * pre_emphasis(freq, 1.2e3, 4.8e3), flat)
+    code, figures, error = run_main("pe_ac", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "no zero below a pole" in error
+
+
+def test_main_pe_ac_missing_reference_fails(tmp_path, capsys):
+    freq = log_grid(1, 1e8, 40)
+    flat = band_pass(freq, 10.0, 200e3, 4.0)
+    write_pe_ac_run(tmp_path, freq, flat, flat * pre_emphasis(freq, 1.2e3, 4.8e3))
+    (tmp_path / "pe_ac_ref.txt").unlink()
+    code, figures, error = run_main("pe_ac", tmp_path, capsys)
+    assert code == 1
+    assert "pe_ac_ref.txt" in error

@@ -6,7 +6,7 @@ VREFQ  vrefq 0 0.9
 IIREF  0 iref 50n
 VEN    en 0 {vdd}
 VLOW   low 0 0
-XBIAS  iref en low low en pd ib1 ib2 vdd vdd vdd vdd vdd vdd 0 bias_gen
+XBIAS  iref en low low en pd ib1 ib2 vdd vdd vdd vdd vdd vdd vdd 0 bias_gen
 
 * closed loop: current into MIC, the microphone's 2 pF and the 2 pF load
 XSC    micc micc vrefq outc ib1 ib2 pd vdd 0 sense_amp
@@ -17,7 +17,7 @@ CLC    outc 0 2p
 
 * open loop: INN broken from MIC by a large inductor, driven through a large capacitor
 IIREFO 0 irefo 50n
-XBIASO irefo en low low en pdo ib1o ib2o vdd vdd vdd vdd vdd vdd 0 bias_gen
+XBIASO irefo en low low en pdo ib1o ib2o vdd vdd vdd vdd vdd vdd vdd 0 bias_gen
 XSO    mico inno vrefq outo ib1o ib2o pdo vdd 0 sense_amp
 LBRK   mico inno 1g
 CBRK   inno drive 1
