@@ -9,7 +9,7 @@ VPR    preset 0 0
 VPRB   preset_b 0 {vdd}
 
 * block; IPR open, as bias_gen leaves it when PRESET is low
-XDUT   mic vg vpc preset preset_b ipr pd vdd 0 mic_source
+XDUT   mic vg vpc nf nf preset preset_b ipr pd vdd 0 mic_source
 
 * bench stand-in for the servo: sets VDD - VG for 20 uA (10 mV per nA of error) through a
 * transconductance behind a 1e9 s low-pass, so at 1 kHz VG is held by C_int and its parasitics only

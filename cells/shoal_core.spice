@@ -12,7 +12,7 @@ XREF   VREF VREFQ_FB VREFQ IBR PD VDD VSS ref_buf
 XSENSE MIC MIC_IN VREFQ OUT IB1 IB2 PD VDD VSS sense_amp
 
 * bias subtraction
-XSRC   MIC VG VPC PRESET PRESET_B IPR PD VDD VSS mic_source
+XSRC   MIC VG VPC NF NF PRESET PRESET_B IPR PD VDD VSS mic_source
 XSERVO OUT VREFQ VG_DRV IBS IBB PD VDD VSS servo_ota
 
 * wire loads (estimated)

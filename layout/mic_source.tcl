@@ -4,10 +4,11 @@
 # copy XMQ side by side, one orientation.
 # m1 inside devices, m2 straps and channel tracks (horizontal), m3 drops (vertical).
 # C_int: 32 cap_mim_m3_1 units under 32 cap_mim_m3_2 units; m3 and m5 on VDD, VG on the m4 between.
-# XCPC1/XCPC2 the same, 4 + 4 units of 30 um in two columns, VPC on the m4 between.
+# XCPC1/XCPC2 the same, one stack of 30 um units under C_int's corner, VPC on the m4 between.
 # The cascode and XMX in n-wells on NC, the replica cascode XMRC in one on RS, apart from VDD's.
 # VG's shapes fenced by VDD on their own metal (C_int's sheet, tracks, bus, M1's gate straps).
-# NF, the loop's fast node, kept in one short m2 strap along the booster's gates, off VDD's plates.
+# NF, the loop's fast node, one short m2 strap from XMX to the sink's drain, under the booster,
+# off VDD's plates; the booster's gate NFB a pin of its own above it (joined one level up).
 
 snap internal
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "../build/layout"}]
@@ -124,28 +125,27 @@ mos xm1b pfet_01v8_lvt 128 8 16 $xA $yb2 1 4
 mos xmrb pfet_01v8_lvt 5.12 8 1 [expr {$xB + 8.29}] $yb2
 mos xmqb pfet_01v8_lvt 8 8 1 [expr {$xC + 8.29}] $yb2
 
-# ---- row P3: cascode XMC under M1, replica cascode XMRC ----
-mos xmc pfet_01v8_lvt 160 4 16 35.155 $yb3 1 6
-mos xmrc pfet_01v8_lvt 6.4 4 1 [expr {$xB + 8.29 + 6.29}] $yb3
+# ---- row P3: cascode XMC under M1 (its last source strip over XMX's source), replica cascode XMRC ----
+mos xmc pfet_01v8_lvt 240 2 24 41.995 $yb3 1 6
+mos xmrc pfet_01v8_lvt 9.6 2 2 [expr {$xB + 8.29 + 6.29}] $yb3
 
-# ---- row P4: booster XMBA..XMBD (abutted, gates down on the NF strap), PD switch XSQ (standard Vt) ----
-# rings shared between neighbours: pitch = 2 x (half width - 0.18) - 0.17
-set xb0 85.0
-foreach n {xmba xmbb xmbc xmbd} { mos $n pfet_01v8_lvt 6 8 1 $xb0 $yb4t -1; set xb0 [expr {$xb0 + 9.43}] }
-R m1 [px xmba B] [expr {[py xmba B]-0.115}] [px xmbd B] [expr {[py xmba B]+0.115}]
+# ---- row P4: booster XMB (gates down, over the NF strap), PD switch XSQ (standard Vt) ----
+mos xmb pfet_01v8_lvt 1.35 8 1 85.0 $yb4t -1
 mos xsq pfet_01v8 8 0.5 2 125.0 $yb4
 # level shift XMX in an n-well of its own (NC), left of the booster, 4.9 um off VDD's well; its
 # source under the last source strip of the cascode, its gate on the NF strap
 set xX 71.62
 mos xmx pfet_01v8_lvt 2 4 1 $xX [expr {$tNF + 2.32}] -1
 
-# ---- row N: level shift's sink XMNXD..XMNXA (abutted, XMNXA beside the mirror), NMOS mirror ----
+# ---- row N: level shift's sink XMNXD..XMNXA (abutted, XMNXA beside the mirror), NMOS mirror,
+# the booster's load XMNOB, XMNOA abutted on the mirror (rings shared: pitch 9.43) ----
 # rings of unequal heights not shared (their contacts would not line up): 0.43 um apart
 set xn0 56.71
 foreach n {xmnxd xmnxc xmnxb xmnxa} { mos $n nfet_01v8 1 8 1 $xn0 $ybN; set xn0 [expr {$xn0 + 9.43}] }
 mos xmnd nfet_01v8 8 8 1 95.0 $ybN
-mos xmno nfet_01v8 4 8 1 105.0 $ybN
-R m1 [px xmnxd B] [expr {[py xmnd B]-0.115}] [px xmno B] [expr {[py xmnd B]+0.115}]
+mos xmnob nfet_01v8 8 8 1 104.43 $ybN
+mos xmnoa nfet_01v8 8 8 1 113.86 $ybN
+R m1 [px xmnxd B] [expr {[py xmnd B]-0.115}] [px xmnoa B] [expr {[py xmnd B]+0.115}]
 
 # ---- M1's gate straps (VG) fenced by m1 on the ring beside them (VDD), for their fringe field ----
 foreach n {xm1a xm1b} {
@@ -159,8 +159,8 @@ foreach n {xm1a xm1b} {
 # generators' wells, on their own sources, at least 1.3 um (nwell.2a: 1.27) from VDD's: below
 # the cascodes from the booster on, around XMRC, and above XMC from 38.4 um
 R nwell 79.5 [expr {$tNF - 0.78}] 171.7 23.9
-R nwell 79.5 23.9 151.5 38.4
-R nwell 160.2 23.9 171.7 38.4
+R nwell 79.5 23.9 151.35 38.4
+R nwell 160.35 23.9 171.7 38.4
 R nwell -4.6 38.4 71.7 [expr {$tIPR5 + 0.6}]
 R nwell 71.7 [expr {$yb3 + 11.1}] 163.19 [expr {$tIPR5 + 0.6}]
 
@@ -179,19 +179,20 @@ DROP $xVDD $tVDD2 [py xm1a S]
 R m3 [expr {$xVDD-0.175}] [py xm1a S] [expr {$xVDD+0.175}] $yplate
 HM2 [py xm1a S] [px xm1a S 8] [px xmra S]
 R m2 [expr {[px xmra S]-0.16}] [py xm1a S] [expr {[px xmra S]+0.16}] [py xmra S]
-DROP [px xmba S] [py xmba S] $tVDD2
-TRK $tVDD2 [expr {[px xmba S] - 0.3}] [expr {$xVDD + 0.3}]
+DROP [px xmb S] [py xmb S] $tVDD2
+TRK $tVDD2 [expr {[px xmb S] - 0.3}] [expr {$xVDD + 0.3}]
 
 # N1: M1A drains down to M1B sources; NC: M1B drains down to XMC sources
 foreach k {4 5 6 7} { DROP [px xm1a D $k] [py xm1a D] [py xm1b S] }
-foreach k {0 1 2 3} { DROP [px xm1b D $k] [py xm1b D] [py xmc S] }
+foreach k {1 2 3} { DROP [px xm1b D $k] [py xm1b D] [py xmc S] }
 # RS1, NQ1, RS: each replica's drain down to the next one's source
 DROP [px xmra D] [py xmra D] [py xmrb S]
 DROP [px xmqa D] [py xmqa D] [py xmqb S]
 DROP [px xmrb D] [py xmrb D] [py xmrc S]
 # XMRC's well on RS: its ring up to its source
-V1 [px xmrc S] [py xmrc B]; V2 [px xmrc S] [py xmrc B]
-R m3 [expr {[px xmrc S]-0.175}] [py xmrc B] [expr {[px xmrc S]+0.175}] [py xmrc S]
+# (at the x of RS's drop from XMRB, which lands on XMRC's source strap)
+V1 [px xmrb D] [py xmrc B]; V2 [px xmrb D] [py xmrc B]
+R m3 [expr {[px xmrb D]-0.175}] [py xmrc B] [expr {[px xmrb D]+0.175}] [py xmrc S]
 
 # VG: C_int's exit on the left, bus down to C5 and C4, gates of M1A, XMQA, M1B, XMQB, preset drains
 set xVG -3.0
@@ -234,25 +235,26 @@ DROP [px xsn G] [py xsn G] $tPR
 TRK $tPRB [expr {[px xsp G] - 0.3}] 168.6
 TRK $tPR  [expr {[px xsn G] - 0.3}] 168.6
 
-# VPC: cascode gates (C3), the booster's bottom (C2), XMNO's drain (C1); bus on the right, beside
+# VPC: cascode gates (C3), the booster's drain (C2), XMNOA's drain (C1); bus on the right, beside
 # XMQB's drain, up to XCPC
 set xVPC 166.7
 DROP [px xmc G] [py xmc G] $tVPC3
 DROP [px xmrc G] [py xmrc G] $tVPC3
 TRK $tVPC3 [expr {[px xmc G] - 0.3}] [expr {$xVPC + 0.3}]
-DROP [px xmbd D] [py xmbd D] $tVPC2
-TRK $tVPC2 [expr {[px xmbd D] - 0.3}] [expr {$xVPC + 0.3}]
-DROP [px xmno D] [py xmno D] $tVPC1
-TRK $tVPC1 [expr {[px xmno D] - 0.3}] [expr {$xVPC + 0.3}]
+DROP [px xmb D] [py xmb D] $tVPC2
+TRK $tVPC2 [expr {[px xmb D] - 0.3}] [expr {$xVPC + 0.3}]
+DROP [px xmnoa D] [py xmnoa D] $tVPC1
+TRK $tVPC1 [expr {[px xmnoa D] - 0.3}] [expr {$xVPC + 0.3}]
 DROP $xVPC $tVPC1 $tVPC3
 V2 $xVPC $tVPC2
 
-# NB1..NB3: booster drains to the next sources, m2 across the abutment
-foreach {a b} {xmba xmbb xmbb xmbc xmbc xmbd} { HM2 [py $a D] [px $a D] [px $b S] }
+# NO1: XMNOB's drain to XMNOA's source, m2 across the abutment
+HM2 [py xmnob D] [px xmnob D] [px xmnoa S]
 
-# NF: one m2 strap along the booster's gates to XMX's gate, XMX's drain on it, XMNXA's drain
-# up to it on m3 (crossing only the ND track)
-HM2 $tNF [px xmx G] [px xmbd G]
+# NF: one m2 strap from XMX's gate to XMNXA's drain, which comes up to it on m3 (crossing only
+# the ND track), XMX's drain on it; NFB: the booster's gate, an m2 pad 4.3 um above the strap
+HM2 $tNF [px xmx G] [px xmnxa D]
+HM2 [py xmb G] [expr {[px xmb G] - 1.0}] [expr {[px xmb G] + 1.0}]
 R m2 [expr {[px xmx D]-0.16}] $tNF [expr {[px xmx D]+0.16}] [py xmx D]
 DROP [px xmnxa D] [py xmnxa D] $tNF
 # NC: XMX's source and its well's ring up to the cascode's last source strip, picking up the
@@ -278,24 +280,26 @@ HM2 [py xmqa S] [px xmqa S] $xn
 # PD: XSQ's gate out to the right
 DROP [px xsq G] [py xsq G] $tPD1
 TRK $tPD1 [expr {[px xsq G] - 0.3}] 168.6
-# ND: XMQB's drain, XMND's drain and gate, XMNO's gate (C1)
+# ND: XMQB's drain, XMND's drain and gate, the gates of XMNOA, XMNOB and the sink (C1)
 DROP [px xmqb D] [py xmqb D] $tND1
 DROP [px xmnd D] [py xmnd D] $tND1
 DROP [px xmnd G] [py xmnd G] $tND1
-DROP [px xmno G] [py xmno G] $tND1
+DROP [px xmnob G] [py xmnob G] $tND1
+DROP [px xmnoa G] [py xmnoa G] $tND1
 foreach n {xmnxa xmnxb xmnxc xmnxd} { DROP [px $n G] [py $n G] $tND1 }
 
 # MIC: XMC's drains down to C2
-foreach k {1 3 5 7} { DROP [px xmc D $k] [py xmc D] $tMIC }
-TRK $tMIC -4.0 [expr {[px xmc D 7] + 0.3}]
+# (clear of NC's drops from M1B at its drain strips 1 to 3)
+foreach k {0 3 5 8 11} { DROP [px xmc D $k] [py xmc D] $tMIC }
+TRK $tMIC -4.0 [expr {[px xmc D 11] + 0.3}]
 
 # VSS: mirror and sink sources and rings down to C0
-foreach n {xmnd xmno xmnxd} {
+foreach n {xmnd xmnob xmnxd} {
     DROP [px $n S] [py $n S] $tVSS
     V1 [px $n S] [py $n B]
     R m2 [expr {[px $n S]-0.16}] $tVSS [expr {[px $n S]+0.16}] [py $n B]
 }
-TRK $tVSS 38.7 [expr {[px xmno S] + 0.3}]
+TRK $tVSS 38.7 [expr {[px xmnob S] + 0.3}]
 
 # ---- C_int: 8 x 4 stacks; unit capm centres X, Y ----
 # cap_mim_m3_1 (VG top on m4, VDD bottom on m3, its m3-m4 pick-up strip east);
@@ -352,34 +356,19 @@ R m4 [expr {$xVG-0.5}] [expr {$Y0-10.0}] [expr {$X0-13.0}] [expr {$Y0-8.0}]
 V3 $xVG [expr {$Y0-9.0}]
 R m3 [expr {$xVG-0.175}] $tVG5 [expr {$xVG+0.175}] [expr {$Y0-9.0}]
 
-# ---- XCPC1 / XCPC2: four C_int-like stacks of 30 um units, 2 x 2, under C_int's corner ----
+# ---- XCPC1 / XCPC2: one C_int-like stack of 30 um units under C_int's corner ----
 # cap_mim_m3_1 (VPC top on m4, VDD bottom on m3, pick-up strip east), cap_mim_m3_2 above it turned
-# a quarter (VPC bottom on m4, its m5 pick-up strip north), VDD m5 band over each row; C_int's
-# offsets, 2.57 um more at the outer edges for 30 um units. The upper stacks 0.3 um below C_int's
-# m4 fence.
-# West column's plate 1.2 um from the preset gate's drops (capm.2b), east column's capm2 1.4 um
-# from the west column's pick-up strip (cap2m.11); only the east column's strips go up to m5.
-set XPW 184.9; set XP 218.25; set YP0 12.76; set YP1 47.9
-foreach X [list $XPW $XP] c {w e} {
-    foreach j {0 1} Y [list $YP0 $YP1] {
-        mim_pair xcpc1_$c$j xcpc2_$c$j 30 $X $Y
-    }
-    # VPC: m4 sheets joined across the gap; VDD: m3 plates joined and up to C_int's
-    R m4 [expr {$X-15.7}] [expr {$YP0+17.97}] [expr {$X+15.1}] [expr {$YP0+19.87}]
-    R m3 [expr {$X-10.0}] [expr {$YP0+15.0}] [expr {$X+10.0}] [expr {$YP1-15.0}]
-    R m3 [expr {$X-10.0}] [expr {$YP1+15.0}] [expr {$X+10.0}] [expr {$Y0-12.0}]
-}
-foreach Y [list $YP0 $YP1] {
-    R m5 [expr {$XPW-15.22}] [expr {$Y-14.92}] [expr {$XP+19.07}] [expr {$Y+14.92}]
-    R m4 [expr {$XP+16.16}] [expr {$Y-3.0}] [expr {$XP+18.97}] [expr {$Y+3.0}]
-    V4 [expr {$XP+17.97}] $Y
-}
-# VPC: the columns' m4 joined between the west column's pick-up strips; VDD: m3 plates joined
-# across the columns, m5 bands joined east
-R m4 [expr {$XPW+14.0}] [expr {$YP0+16.44}] [expr {$XP-14.0}] [expr {$YP0+18.44}]
-R m3 [expr {$XPW+16.0}] [expr {$YP0-15.2}] [expr {$XP-14.5}] [expr {$YP1+15.2}]
-R m5 [expr {$XP+17.07}] [expr {$YP0-14.92}] [expr {$XP+19.07}] [expr {$YP1+14.92}]
-# VPC bus up to the west column's upper stack
+# a quarter (VPC bottom on m4, its m5 pick-up strip north), VDD m5 band over it; C_int's
+# offsets, 2.57 um more at the outer edges for 30 um units; 0.3 um below C_int's m4 fence, the
+# plate 1.2 um from the preset gate's drops (capm.2b).
+set XPW 184.9; set YP1 47.9
+mim_pair xcpc1 xcpc2 30 $XPW $YP1
+# VDD: the m3 plate up to C_int's; the m5 band down to the pick-up strip east on m4
+R m3 [expr {$XPW-10.0}] [expr {$YP1+15.0}] [expr {$XPW+10.0}] [expr {$Y0-12.0}]
+R m5 [expr {$XPW-15.22}] [expr {$YP1-14.92}] [expr {$XPW+19.07}] [expr {$YP1+14.92}]
+R m4 [expr {$XPW+16.16}] [expr {$YP1-3.0}] [expr {$XPW+18.97}] [expr {$YP1+3.0}]
+V4 [expr {$XPW+17.97}] $YP1
+# VPC bus up to the stack
 R m4 [expr {$xVPC-0.25}] 44.0 [expr {$XPW-15.0}] 46.0
 V3 $xVPC 45.0
 R m3 [expr {$xVPC-0.175}] $tVPC3 [expr {$xVPC+0.175}] 45.0
@@ -403,6 +392,8 @@ proc pin {name layer x y} {
 pin MIC      m2 -3.5 $tMIC
 pin VG       m3 $xVG 60.0
 pin VPC      m3 $xVPC 30.0
+pin NF       m2 80.0 $tNF
+pin NFB      m2 [px xmb G] [py xmb G]
 pin PRESET   m2 168.3 $tPR
 pin PRESET_B m2 168.3 $tPRB
 pin IPR      m2 169.0 $tIPR5

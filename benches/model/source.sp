@@ -13,7 +13,7 @@ VBB    vdd ibb 0
 VBR    vdd ibr 0
 
 * MIC held at the sense loop's 0.9 V, VG set from VDD by the bench
-XSRC   mic vg vpc low en ipr pd vdd 0 mic_source
+XSRC   mic vg vpc nf nf low en ipr pd vdd 0 mic_source
 VMIC   mic 0 0.9
 VSG    vdd vg 0.7 ac 1
 

@@ -256,3 +256,153 @@ layout were not extracted for comparison (it no longer matches the schematic, so
 written); power-down leakage and mismatch not simulated; the macro's supply rejection not rerun
 with this layout. The run was in a working tree holding uncommitted changes to other blocks; the
 supply bench reads only cells/mic_source.spice and the extracted block.
+
+## Wider cascode-gate loop, its break point brought out, a 240/2 um cascode
+
+The regulation loop is now about four times wider and the cascode shorter, so that M1's drain
+follows the supply, and the cascode's channel charge moves less current into MIC, up to 50 kHz
+(design review R23); the loop's break point is brought out for its stability bench (R25).
+Schematic:
+- two ports after VPC: NF (XMX's gate and drain, the sink XMNXA's drain) and NFB (the booster's
+  gate), joined one level up (`XSRC MIC VG VPC NF NF ...` in the analog core, the supply bench
+  and the model's source bench); port list `MIC VG VPC NF NFB PRESET PRESET_B IPR PD VDD VSS`;
+- the booster XMBA..XMBD (four lvt 6/8 um in series, 192 um2 of gate) became one lvt 1.35/8 um
+  device XMB: its gate, with XMX's 1/gm, was the loop's second pole near 100 kHz;
+- XCPC1/XCPC2 from 4 + 4 to 1 + 1 units of 30 um: 3.6 pF on VPC (was 14.4 pF);
+- the cascode XMC from lvt 160/4 um (16 fingers) to 240/2 um (24 fingers of 10 um), and its
+  replica XMRC from 6.4/4 um to 9.6/2 um in two fingers (1:25 of it, as before);
+- the booster's load XMNO (4/8 um) became XMNOA and XMNOB, two 8/8 um in series (same ratio,
+  four times the gate area): its flicker noise is the regulation's largest part.
+
+In layout/mic_source.tcl:
+- row P3: XMC redrawn at 41.995 um so that its last source strip stays over XMX's source
+  (69.475 um); NC comes down from M1B's drain strips 1 to 3 (strip 0 is now left of the
+  cascode), MIC goes down from the cascode's drain strips 0, 3, 5, 8 and 11, clear of them;
+  XMRC in two fingers at the same place, its ring riser at the x of RS's drop; the VDD n-well's
+  gap around XMRC 0.3 um wider (151.35 to 160.35 um);
+- row P4: XMB at XMBA's old place, gates down; the NB straps and the booster's ring join gone;
+  NF is one m2 strap from XMX's gate to XMNXA's drain (17.5 um, was 42 um), passing under XMB;
+  NFB is an m2 pad on XMB's gate contact, 4.65 um above the strap; pins NF (m2, 80.0, 12.98)
+  and NFB (m2, 85.0, 17.63);
+- row N: XMNOB and XMNOA abutted on XMND (rings shared, pitch 9.43 um), NO1 on m2 across the
+  abutment, VPC up from XMNOA's drain on the C1 track, VSS from XMNOB's source;
+- XCPC: one stack (cap_mim_m3_1 under a quarter-turned cap_mim_m3_2) at the west column's upper
+  place (184.9, 47.9 um), VPC's bus on m4 as before, VDD's m3 plate up to C_int's and its m5
+  band down to the east pick-up strip on m4; the other three stacks and their joins gone.
+M1, C_int, the VDD fences around VG, XMX, the sink XMNXA..D, XMND, XMQ, XSQ, the preset replica
+and gate are as they were.
+
+    make -C layout mic_source
+    signoff extract signoff/mic_source.toml mic_source
+    signoff run signoff/mic_source.toml
+    signoff sim signoff/mic_source.toml BENCH --schematic -j 1 --out build/runs/sch_BENCH
+    $PYTHON_EXE scripts/plot_layout.py build/layout/mic_source.gds doc/plots/mic_source_layout.png
+
+The bench vpc_loop (benches/vpc_loop.sp) opens the loop between NF and NFB and injects there by
+Tian's double injection; supply_hf (benches/mic_source_supply_hf.sp) gives the worst
+|d I(MIC) / d VDD| from 10 to 50 kHz at 40 uA, VG held by C_int only. The figures "before" are
+the committed layout's extraction (the netlist of `signoff sim signoff/mic_source.toml supply`
+before any change) with the booster's four gates, their 12.0 fF to VDD and their 1.1 fF to each
+of NB1..NB3 on a separate NFB port (a scratch copy of the netlist), run through the same decks
+with the same kit header at each corner (scratch decks in build/, not a sign-off).
+
+| check | wider loop, 240/2 um cascode | schematic | before (previous layout) |
+|---|---|---|---|
+| verdict | SIGNOFF PASS | | |
+| DRC, KLayout (sky130A_mr) and Magic (full) | 0 errors | | |
+| LVS (netgen) | match, 36 devices, 22 nets, 11 ports | | |
+| area | 45,715 um2 (238.1 x 192.0 um) | | 46,603 um2 |
+| mic_supply tt_1v80_27c, max 63 nA/V | 15.46 | 4.78 | 17.49 |
+| mic_supply ss_1v62_0c | 15.57 | 4.78 | 18.97 |
+| mic_supply ff_1v98_70c | 15.16 | 4.85 | 16.11 |
+| mic_supply_hf tt_1v80_27c, max 45 nA/V | 25.76 | 12.92 | 36.36 |
+| mic_supply_hf ss_1v62_0c | 29.44 | 25.85 | 106.5 |
+| mic_supply_hf ff_1v98_70c | 25.81 | 12.14 | 30.24 |
+| vpc_loop_pm tt_1v80_27c, min 45 deg | 82.76 | 83.21 | 67.56 |
+| vpc_loop_pm ss_1v62_0c | 82.58 | 83.07 | 67.92 |
+| vpc_loop_pm ff_1v98_70c | 82.94 | 83.32 | 67.13 |
+
+The area fell by 888 um2: the three XCPC stacks that reached past C_int's right edge and below
+row N are gone; the bounding box is the first cut's again.
+
+The loop at each current (extracted block; margin in deg, crossover in kHz):
+
+| corner | 10 uA | 40 uA | 50 uA | before: 10 uA | 40 uA | 50 uA |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | 82.8, 82.8 | 84.2, 186.7 | 84.4, 212.5 | 67.6, 19.8 | 68.7, 47.5 | 69.3, 54.2 |
+| ss_1v62_0c | 82.6, 80.2 | 84.6, 172.6 | 85.2, 187.2 | 67.9, 19.0 | 70.3, 44.2 | 72.4, 47.6 |
+| ff_1v98_70c | 82.9, 83.2 | 83.9, 191.3 | 84.1, 219.8 | 67.1, 20.1 | 67.7, 48.5 | 68.1, 55.9 |
+
+The supply current with 40 uA at ss (extracted, |d I(MIC) / d VDD| in nA/V, same scratch sweep
+before and after): 36.2 / 25.1 at 1 kHz, 46.6 / 25.5 at 13.5 kHz, 118.2 / 30.7 at 55 kHz,
+155.5 / 40.8 at 110 kHz, 218.5 / 63.5 at 450 kHz, 362.8 / 60.4 at 900 kHz, 8620 / 3533 at
+15 MHz; with 10 uA 11.2 / 9.6 at 1 kHz and 351 / 190 at 900 kHz: lower at every frequency and
+both currents. On the schematic alone, the 10 uA case rose by up to 1.8 dB from 90 kHz to
+1.5 MHz (the 2 um cascode's lower gain once the loop has run out); the extracted block does not
+show it.
+
+Operating points on the schematic (scratch `.op` with the bench servo, `show` of BSIM's vdsat),
+volts over Vdsat; M1 is the saturated lower device M1B of its stack:
+
+| corner, current | M1B | XMC | XMNOA | XMNXA | XMND |
+|---|---|---|---|---|---|
+| tt 10 uA / 40 uA | 0.142 / 0.151 | 0.466 / 0.244 | 0.878 / 0.562 | 0.955 / 0.667 | 0.501 / 0.531 |
+| ss 10 uA / 40 uA | 0.148 / 0.161 | 0.314 / 0.110 | 0.589 / 0.295 | 0.673 / 0.404 | 0.540 / 0.569 |
+| ff 10 uA / 40 uA | 0.136 / 0.140 | 0.606 / 0.357 | 1.183 / 0.833 | 1.254 / 0.936 | 0.449 / 0.479 |
+
+The previous schematic gave the cascode 0.079 V at ss with 40 uA (M1B 0.136 V).
+
+Noise into MIC from 100 Hz to 10 kHz at ff 70 C with 40 uA (scratch `.noise` of I(MIC), bench
+servo): 183.7 pA on the extracted block against 185.8 pA before; on the schematics, the part of
+every device but M1 60.0 pA against 64.2 pA (XMNOA 26.6, XMND 23.4, XMNXA 21.3, XMX 21.2, XMB
+13.3 pA).
+
+Extracted parasitics (build/extracted/mic_source.spice, Cw lines):
+
+| node | to | fF | before |
+|---|---|---|---|
+| VG | VSS and substrate | 6.67 | 6.57 |
+| NF | VSS and substrate, NC, ND, VDD | 2.02, 1.97, 0.93, 0.44 | 4.07, 1.97, 1.43, 0.85 |
+| NFB | VDD, VPC | 3.50, 0.20 | 12.0 (booster's gates) |
+| NF | NFB | 0.04 | |
+| NC | VSS and substrate | 75.7 | 97.1 |
+| NC | VPC, VG, MIC, VDD | 38.9, 20.4, 17.7, 7.3 | 42.0, 21.1, 10.9, 7.7 |
+| MIC | VPC, VSS | 24.3, 7.3 | 20.8, 7.0 |
+| VPC | VDD besides XCPC1/XCPC2 | 176 | 673 |
+
+NC's capacitance to the substrate fell by 21 fF with the smaller cascode well.
+
+The macro's benches with this block (extracted mic_source and sense_amp, the other blocks'
+schematics), `signoff sim signoff/shoal_sense.toml BENCH --corner C --out build/runs/BENCH_C`,
+run from a copy of this tree under build/ whose benches/nodeset.inc and nodeset_awake.inc were
+written again by `python3 scripts/make_nodeset.py` (the committed guesses name xdut.xsrc.nf and
+xdut.xsrc.nb1..nb3, which no longer exist, and ngspice stops on them):
+
+| figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | before |
+|---|---|---|---|---|
+| psrr_range, dB | -40.17 | -42.21 | -39.27 | -37.9, -37.8, -37.5 |
+| psrr_inband_range, dB | -52.29 | -50.05 | -53.86 | -51.2, -46.8, -53.5 |
+| noise_range, uV | 5.04 | 4.65 | 5.64 | worst 5.67 at ff |
+| psrr (20 uA), dB | -40.16 | -42.95 | -39.35 | -38.06, -40.30, -37.52 |
+| psrr_1k, dB | -56.62 | -54.06 | -58.92 | -55.76, -52.83, -58.44 |
+| psrr_mismatch (30 samples), dB | -39.89 | -42.44 | -39.07 | -37.76, -39.77, -37.25 |
+| rect_26m, uV | 0.35 | 10.64 | 1.84 | 0.68, 12.6, 3.68 |
+
+The supply gain with 40 uA at ss (psrr_range's psrr_hi.txt): -50.05, -49.67 and -48.48 dB at
+10, 20 and 50 kHz, against -46.80, -44.75 and -39.77 dB before (the same bench run on the
+committed tree); its worst up to 1 MHz -47.2 dB at 141 kHz (-37.76 dB at 94 kHz before). The
+"before" psrr rows are the same command on the committed tree.
+
+Failed attempts (see the failure notes on the regulated cascode gate's bandwidth, the loop
+bench's low-frequency point and this layout's first cuts):
+- first extraction: LVS failed, NC in three pieces; the cascode's last source strip was not over
+  XMX's source. Fix: the cascode at 41.995 um.
+- first `signoff run`: DRC failed, one m3 sliver (m3.1, met3.1) where XMRC's ring riser and RS's
+  drop from XMRB overlapped 0.145 um apart. Fix: the riser at the drop's x.
+
+Not done: the wake-up, power-down and lock-up benches of the macro were not run with this block
+(the preset replica's cascode was rescaled with the cascode; VPC's capacitor is a quarter of
+what it was, and bias_gen still pulls it to VDD in power-down); power-down leakage of the
+extracted block and mismatch of the loop not simulated; the pre-emphasis mode does not exist
+yet, so its supply row was not run; rect_26m at ss still misses its 4 uV (see the note on
+rectification in the microphone source).
