@@ -15,7 +15,7 @@ XSENSE MIC MIC_IN VREFQ OUT TAP IB1 IB2 PD VDD VSS sense_amp
 XPE    TAP VREFQ PE READY BOOST PD IBP VDD VSS pre_emphasis
 
 * bias subtraction
-XSRC   MIC VG VPC PRESET PRESET_B IPR PD VDD VSS mic_source
+XSRC   MIC VG VPC NF NF PRESET PRESET_B IPR PD VDD VSS mic_source
 XSERVO OUT VREFQ VG_DRV IBS IBB PD VDD VSS servo_ota
 
 * wire loads (estimated)
