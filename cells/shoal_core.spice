@@ -9,7 +9,7 @@ XBIAS  IREF EN BOOST PRESET PRESET_B PD IB1 IB2 IBS IBB IBR IPR VPC VDD VSS bias
 
 * signal path
 XREF   VREF VREFQ_FB VREFQ IBR PD VDD VSS ref_buf
-XSENSE MIC MIC_IN VREFQ OUT IB1 IB2 PD VDD VSS sense_amp
+XSENSE MIC MIC_IN VREFQ OUT TAP IB1 IB2 PD VDD VSS sense_amp
 
 * bias subtraction
 XSRC   MIC VG VPC PRESET PRESET_B IPR PD VDD VSS mic_source

@@ -9,6 +9,8 @@
 # below the VDD strap; one column up at the left to CB1's plate; RT above CB1, to CB2's VDD
 # strip; CT above CB1 and CB2, its top plates from CB1's plate, its bottom plate on a VSS column
 # up the left edge.
+# Rf: four equal strips and two dummies in one generator array at the right edge, on the OUT
+# strap's line; TAP and MIC leave by m2 to the right edge, away from every VDD-moving net.
 
 snap internal
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "../build/layout"}]
@@ -202,13 +204,13 @@ R nwell 200 8724 26660 9024
 R nwell 12900 6900 26700 7600
 R nwell 13200 9024 13660 9592
 
-# ---- resistors: Rz from N1 (C1) up to the CC top-plate bus, Rf from OUT (C3) down to MIC ----
-proc res {name type l cx cy} {
+# ---- resistors: Rz from N1 (C1) up to the CC top-plate bus; Rf below CC (after the caps) ----
+proc res {name type l cx cy {nx 1}} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name l $l
+    magic::gencell sky130::sky130_fd_pr__$type $name l $l nx $nx
     place $name $cx $cy 0
 }
-set rzx 30000; set rfx 31000
+set rzx 30000
 # contact centres: body half-length + 215
 set rzl 36.5
 set rz_c [expr {round($rzl*100) - 16 + 215}]
@@ -216,13 +218,6 @@ set rzy [expr {$N1 + $rz_c}]
 res xrz res_high_po_0p35 $rzl $rzx $rzy
 V1 $rzx $N1
 V1 $rzx [expr {$rzy + $rz_c}]
-set rf_c [expr {round(10.88*100) - 16 + 215}]
-set rfy [expr {$P2D - $rf_c}]
-res xrf res_xhigh_po_0p35 10.88 $rfx $rfy
-V1 $rfx $P2D
-V1 $rfx [expr {$rfy - $rf_c}]
-set micy [expr {$rfy - $rf_c}]
-TRK $micy $rfx [expr {$rfx + 600}]
 
 # ---- MIM caps: units from the generator, bottom plates joined on m3, top plates on m4 ----
 # units on a grid: name, unit w and l (um), columns, rows, lower-left corner
@@ -309,6 +304,39 @@ V3 $rzx $tbc;  R m3 [expr {$rzx-35}] [expr {$rzy + $rz_c}] [expr {$rzx+35}] $tbc
 V2 $rzx [expr {$rzy + $rz_c}]
 R m3 25000 $P2D 25070 $capy; V2 25035 $P2D
 
+# ---- Rf: six 2.74 um strips in one array, pitch 0.83 um, top contacts on the OUT strap's line ----
+# D R1A R2 R1B R1C D: R2 inside the group, R1's centroid 0.55 um from it; D, dummies with both
+# contacts on the ring (substrate, VSS). Chain OUT - R2 - TAP - R1A - RFA - R1B - RFB - R1C - MIC.
+set rfl 2.74
+set rf_c [expr {round($rfl*100) - 16 + 215}]
+set rfx [expr {$ccx - 800}]
+set rfy [expr {$P2D - $rf_c}]
+set rfb [expr {$rfy - $rf_c}]
+res xrf res_xhigh_po_0p35 $rfl $rfx $rfy 6
+for {set k 0} {$k < 6} {incr k} { set sx($k) [expr {$rfx + round(($k - 2.5)*166)}] }
+# OUT: the strap ends on R2's top contact
+V1 $sx(2) $P2D
+# RFA: R1A's and R1B's top contacts joined on m1 over R2's, inside the ring
+set yj [expr {$P2D + 247}]
+R m1 [expr {$sx(1)-25}] [expr {$P2D + 150}] [expr {$sx(1)+25}] [expr {$yj + 40}]
+R m1 [expr {$sx(3)-25}] [expr {$P2D + 150}] [expr {$sx(3)+25}] [expr {$yj + 40}]
+R m1 [expr {$sx(1)-25}] $yj [expr {$sx(3)+25}] [expr {$yj + 40}]
+# MIC: R1C's top contact up to the MIC strap, out to the right edge
+V1 $sx(4) $P2D
+TRK $P2D [expr {$sx(4) - 32}] $ccx
+# RFB: R1B's and R1C's bottom contacts on m1, low on the contacts
+R m1 [expr {$sx(3)-25}] [expr {$rfb - 160}] [expr {$sx(4)+25}] [expr {$rfb - 96}]
+# TAP: R1A's and R2's bottom contacts on m1, high on the contacts; one m2 track to the right edge
+set ytap [expr {$rfb + 120}]
+set xtap [expr {($sx(1) + $sx(2))/2}]
+R m1 [expr {$sx(1)-25}] [expr {$ytap - 32}] [expr {$sx(2)+25}] [expr {$ytap + 32}]
+V1 $xtap $ytap
+TRK $ytap [expr {$xtap - 32}] $ccx
+# dummies: both contacts to the ring on li
+foreach {k xr} [list 0 [expr {$rfx - 570}] 5 [expr {$rfx + 570}]] {
+    foreach y [list $P2D $rfb] { R li $xr [expr {$y - 30}] $sx($k) [expr {$y + 30}] }
+}
+
 # ---- channel tracks ----
 TRK $VSS [expr {$vssx - 50}] 27700
 TRK $N2 2600 26900
@@ -322,8 +350,8 @@ TRK $TAIL2 3000 9300
 TRK $PD2 300 28660
 TRK $PDB2 -740 14560
 TRK $IB12 [expr {$ib1x - 40}] 8000
-# OUT: one strap over both XM7 halves, on to the OUT column and Rf
-TRK $P2D 1365 [expr {$rfx + 60}]
+# OUT: one strap over both XM7 halves, on to the OUT column and Rf's R2
+TRK $P2D 1365 [expr {$sx(2) + 32}]
 
 # ---- columns: m3 between channels; PDB up the left end, clear of the input pair's well ----
 DROP [dict get $bx OUT] $OUT1 $P2D
@@ -336,7 +364,8 @@ proc pin {name x y} {
     label $name c m2
     port make
 }
-pin MIC   [expr {$rfx + 500}] $micy
+pin MIC   [expr {$ccx - 20}] $P2D
+pin TAP   [expr {$ccx - 20}] $ytap
 pin INN   2500 $INN
 pin VREFQ 2500 $VREFQ
 pin OUT   28000 $P2D

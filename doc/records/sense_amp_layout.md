@@ -266,9 +266,96 @@ rerun with this extracted block, so the filter's effect on OUT's mean shift is n
 mismatch was not run; antenna and density rules are not run on this block; wire resistance is not
 extracted (parasitics "c"), so the straps' resistance in series with CT is not in the netlist.
 
+## Fifth cut: Rf tapped for the pre-emphasis T-network (TAP)
+
+**Why:** the pre-emphasis mode (plan, section "Pre-emphasis mode") hangs its shunt arm from a tap in
+Rf: R2 = 20 kOhm on the OUT side, R1 = 60 kOhm on the MIC side at tt, R1 + R2 = today's Rf. With
+nothing on TAP the block is the flat block.
+
+**Commands:** `make -C layout sense_amp`; `signoff extract signoff/sense_amp.toml sense_amp`
+(couplings are the Cw lines of build/extracted/sense_amp.spice); `signoff run signoff/sense_amp.toml`;
+`$PYTHON_EXE scripts/plot_layout.py build/layout/sense_amp.gds doc/plots/sense_amp_layout.png`. The
+resistances are ngspice `op` runs (one thread, 0.1 uA into the network, MIC end at 0.9 V, body at 0 V)
+on signoff's own model header for each corner (corners, res high at ss and res low at ff, as written
+by `signoff sim`), of the four res_xhigh_po lines of the extracted netlist beside one
+`sky130_fd_pr__res_xhigh_po_0p35 l=10.88` strip (today's XRF); scratch decks, not benches. The macro's
+rows: `signoff sim signoff/shoal_sense.toml BENCH --corner CORNER --out build/runs/BENCH_CORNER` for
+ac, psrr and noise (extracted sense_amp and mic_source; bias_gen, ref_buf and servo_ota on their
+schematics), 30 mismatch samples each as configured.
+
+**Schematic:** port TAP after OUT (`sense_amp MIC INN VREFQ OUT TAP IB1 IB2 PD VDD VSS`). XRF
+(l 10.88) became four equal units of `sky130_fd_pr__res_xhigh_po_0p35 l=2.74`, separate instances:
+XRF2 (OUT to TAP, R2) and XRF1A, XRF1B, XRF1C (TAP to MIC, R1). Equal units make R1/R2 = 3 at every
+corner; the model adds two heads of about 112 Ohm per unit, so the units' length is computed, not
+10.88/4 = 2.72 (that gives -0.80% at every corner); 2.74 is the nearest 5 nm step (2.745 gives
++0.11 to +0.12%).
+
+**Rf at three corners** (extracted units; the schematic's are the same four l = 2.74 devices):
+
+| Corner | R2 (kOhm) | R1 (kOhm) | R1 + R2 (kOhm) | XRF l 10.88 (kOhm) | R1 + R2 vs XRF | R1/R2 |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | 19.988 | 59.963 | 79.951 | 79.999 | -0.061% | 3.0000 |
+| ss_1v62_0c  | 22.981 | 68.943 | 91.924 | 91.995 | -0.076% | 3.0000 |
+| ff_1v98_70c | 16.986 | 50.959 | 67.945 | 67.996 | -0.075% | 3.0000 |
+
+**Layout:** Rf is one generator array of six 2.74 um strips (pitch 0.83 um) in one guard ring, at
+the right edge below CC, its top contacts on the OUT strap's line: D R1A R2 R1B R1C D. R2 sits inside
+the group so that R1's centroid is 0.55 um from it; the two dummies D keep every unit's neighbours
+alike, both their contacts on the ring by li (substrate, VSS; LVS drops them). RFA joins R1A's and
+R1B's top contacts on m1 over R2's, inside the ring; RFB and TAP join bottom contacts on m1. The OUT
+strap ends on R2's top contact; MIC (R1C's top contact) and TAP (R1A's and R2's bottom contacts) each
+leave by one m2 track to the block's right edge (x 200.77 um), the edge beside which a cell would
+sit nearest them: TAP at y 47.87 um, MIC at y 52.0 um. TAP's route is 0.8 um of m1 and 4.8 um of m2;
+the nearest VDD-moving metal (the VDD strap's end) is 61 um away. Everything else
+(the input pair's common centroid with its dummies, the loads, the bias and output rows, the tail
+filter, CB1, CB2, CC, CT, Rz) is as in the fourth cut. Area 206.1 x 183.1 um, 37,727 um2
+(`sense_amp.area_um2`, unchanged: the array lies inside CC's extent); wiring capacitance 2,495 fF
+(`sense_amp.wiring_fF`, +7 fF).
+
+**TAP's extracted capacitances** (fF, tt): TAP - VSS 1.09; TAP - RFB 0.43; TAP - MIC 0.04; TAP - OUT
+0.02; TAP - RFA 0.01; TAP - VDD, VTF, IB1, IB2, PDB, TAIL and every other net: none extracted. The
+kit's model adds about 0.15 fF of poly to substrate (VSS) at TAP (0.075 fF at each of R2's and
+R1A's ends).
+
+**Other couplings** (fF, extracted, tt; fourth cut / fifth cut): OUT - VSS 145.51 / 148.47 (the OUT
+strap 38 um longer); MIC - VSS 0.91 / 0.74; MIC - OUT 0 / 0.01; MIC, OUT, TAP and the inner nodes
+RFA, RFB have no coupling to VDD or any VDD-moving net. Every other pair is unchanged (within 0.005 fF).
+
+**Sign-off:** `SIGNOFF PASS sense_amp: 6 passed; not applicable: lef, rebuilt, goals`. DRC zero in
+KLayout's deck and Magic's full rules; LVS: 30 devices and 10 ports match, port order as configured.
+The planted fault, remade for the new script (`diff -u`, R1C's via to the MIC strap left out), is
+caught: port MIC lacks 1 res_xhigh_po end. Row sense_pm on the extracted block:
+
+| Corner | Phase margin | f_u |
+|---|---|---|
+| tt_1v80_27c | 77.0 deg | 187 kHz |
+| ss_1v62_0c  | 82.4 deg | 177 kHz |
+| ff_1v98_70c | 70.7 deg | 194 kHz |
+
+**Whole macro, flat mode** (extracted sense_amp; fourth cut, as integrated, to two decimals / fifth cut):
+
+| Row | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|
+| gain (dB) | 12.03 / 12.023 | 13.24 / 13.237 (missed, R1) | 10.61 / 10.602 (missed, R1) |
+| ac_gain_track (dB, max 0.3) | / 0.022 | / 0.022 | / 0.031 |
+| psrr (dB, max -34) | -38.1 / -38.06 | -40.3 / -40.31 | -37.5 / -37.52 |
+| psrr_1k (dB, stretch -48) | / -55.77 | / -52.84 | / -58.45 |
+| psrr_26m (dB, stretch -28) | / -41.44 | / -41.04 | / -41.77 |
+| noise (uV, max 6) | 3.98 / 3.985 | 3.69 / 3.689 | 4.49 / 4.491 |
+| vn_sense_amp_uv | / 1.536 | / 1.296 | / 1.916 |
+
+The gain moves by the -0.06 to -0.08% of R1 + R2 (-0.006 dB).
+
+**Failed attempts:** none at this cut.
+
+**Not done:** the pre-emphasis rows (nothing hangs on TAP yet); mismatch of R1/R2 was not simulated
+(by the kit's mismatch formula a 2.74 um unit's body has 4.7% sigma, so R1/R2 about 5.5% and
+R1 || R2 about 3.6%, against 2.4% for R1 + R2, as for the single strip); the rows other than ac, psrr and noise with this block; antenna
+and density rules; wire resistance (parasitics "c").
+
 ## Picture
 
 doc/plots/sense_amp_layout.png is now drawn by
 `$PYTHON_EXE scripts/plot_layout.py build/layout/sense_amp.gds doc/plots/sense_amp_layout.png`
-(KLayout's default colours, 900 x 700 pixels), from the fourth cut's GDS.
+(KLayout's default colours, 900 x 700 pixels), from the fifth cut's GDS.
 
