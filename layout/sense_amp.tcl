@@ -10,7 +10,8 @@
 # strip; CT above CB1 and CB2, its top plates from CB1's plate, its bottom plate on a VSS column
 # up the left edge.
 # Rf: four equal strips and two dummies in one generator array at the right edge, on the OUT
-# strap's line; TAP and MIC leave by m2 to the right edge, away from every VDD-moving net.
+# strap's line, R2 and R1 in common centroid; TAP and MIC leave by m2 to the right edge, away
+# from every VDD-moving net.
 
 snap internal
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "../build/layout"}]
@@ -305,8 +306,9 @@ V2 $rzx [expr {$rzy + $rz_c}]
 R m3 25000 $P2D 25070 $capy; V2 25035 $P2D
 
 # ---- Rf: six 2.74 um strips in one array, pitch 0.83 um, top contacts on the OUT strap's line ----
-# D R1A R2 R1B R1C D: R2 inside the group, R1's centroid 0.55 um from it; D, dummies with both
-# contacts on the ring (substrate, VSS). Chain OUT - R2 - TAP - R1A - RFA - R1B - RFB - R1C - MIC.
+# D R2A R1B R1A R2B D: R1 and R2 share their centroid; D, dummies with both contacts on the ring
+# (substrate, VSS). Chain OUT - R2A - RF2M - R2B - TAP - R1A - RF1M - R1B - MIC: OUT, MIC and TAP
+# each on one contact, RF2M and RF1M cross from bottom to top on m1 between the strips.
 set rfl 2.74
 set rf_c [expr {round($rfl*100) - 16 + 215}]
 set rfx [expr {$ccx - 800}]
@@ -314,22 +316,27 @@ set rfy [expr {$P2D - $rf_c}]
 set rfb [expr {$rfy - $rf_c}]
 res xrf res_xhigh_po_0p35 $rfl $rfx $rfy 6
 for {set k 0} {$k < 6} {incr k} { set sx($k) [expr {$rfx + round(($k - 2.5)*166)}] }
-# OUT: the strap ends on R2's top contact
+# OUT: the strap ends on R2A's top contact
+V1 $sx(1) $P2D
+# MIC: R1B's top contact up to the MIC strap, out to the right edge over R1A's and R2B's
 V1 $sx(2) $P2D
-# RFA: R1A's and R1B's top contacts joined on m1 over R2's, inside the ring
+TRK $P2D [expr {$sx(2) - 32}] $ccx
+# RF2M: R2A's bottom contact, up the gap beside it, over the top contacts to R2B's top contact
+set gx [expr {$sx(1) + 83}]
 set yj [expr {$P2D + 247}]
-R m1 [expr {$sx(1)-25}] [expr {$P2D + 150}] [expr {$sx(1)+25}] [expr {$yj + 40}]
-R m1 [expr {$sx(3)-25}] [expr {$P2D + 150}] [expr {$sx(3)+25}] [expr {$yj + 40}]
-R m1 [expr {$sx(1)-25}] $yj [expr {$sx(3)+25}] [expr {$yj + 40}]
-# MIC: R1C's top contact up to the MIC strap, out to the right edge
-V1 $sx(4) $P2D
-TRK $P2D [expr {$sx(4) - 32}] $ccx
-# RFB: R1B's and R1C's bottom contacts on m1, low on the contacts
-R m1 [expr {$sx(3)-25}] [expr {$rfb - 160}] [expr {$sx(4)+25}] [expr {$rfb - 96}]
-# TAP: R1A's and R2's bottom contacts on m1, high on the contacts; one m2 track to the right edge
+R m1 [expr {$sx(1)-25}] [expr {$rfb - 160}] [expr {$gx+20}] [expr {$rfb - 96}]
+R m1 [expr {$gx-20}] [expr {$rfb - 160}] [expr {$gx+20}] [expr {$yj + 40}]
+R m1 [expr {$gx-20}] $yj [expr {$sx(4)+25}] [expr {$yj + 40}]
+R m1 [expr {$sx(4)-25}] [expr {$P2D + 150}] [expr {$sx(4)+25}] [expr {$yj + 40}]
+# RF1M: R1A's top contact, down the gap between R1B and R1A to R1B's bottom contact, low on both
+set gx [expr {$sx(2) + 83}]
+R m1 [expr {$gx-20}] [expr {$P2D - 160}] [expr {$sx(3)+25}] [expr {$P2D - 96}]
+R m1 [expr {$gx-20}] [expr {$rfb - 160}] [expr {$gx+20}] [expr {$P2D - 96}]
+R m1 [expr {$sx(2)-25}] [expr {$rfb - 160}] [expr {$gx+20}] [expr {$rfb - 96}]
+# TAP: R1A's and R2B's bottom contacts on m1, high on the contacts; one m2 track to the right edge
 set ytap [expr {$rfb + 120}]
-set xtap [expr {($sx(1) + $sx(2))/2}]
-R m1 [expr {$sx(1)-25}] [expr {$ytap - 32}] [expr {$sx(2)+25}] [expr {$ytap + 32}]
+set xtap [expr {($sx(3) + $sx(4))/2}]
+R m1 [expr {$sx(3)-25}] [expr {$ytap - 32}] [expr {$sx(4)+25}] [expr {$ytap + 32}]
 V1 $xtap $ytap
 TRK $ytap [expr {$xtap - 32}] $ccx
 # dummies: both contacts to the ring on li
@@ -350,8 +357,8 @@ TRK $TAIL2 3000 9300
 TRK $PD2 300 28660
 TRK $PDB2 -740 14560
 TRK $IB12 [expr {$ib1x - 40}] 8000
-# OUT: one strap over both XM7 halves, on to the OUT column and Rf's R2
-TRK $P2D 1365 [expr {$sx(2) + 32}]
+# OUT: one strap over both XM7 halves, on to the OUT column and Rf's R2A
+TRK $P2D 1365 [expr {$sx(1) + 32}]
 
 # ---- columns: m3 between channels; PDB up the left end, clear of the input pair's well ----
 DROP [dict get $bx OUT] $OUT1 $P2D

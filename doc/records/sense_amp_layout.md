@@ -266,65 +266,77 @@ rerun with this extracted block, so the filter's effect on OUT's mean shift is n
 mismatch was not run; antenna and density rules are not run on this block; wire resistance is not
 extracted (parasitics "c"), so the straps' resistance in series with CT is not in the netlist.
 
-## Fifth cut: Rf tapped for the pre-emphasis T-network (TAP)
+## Fifth cut: Rf tapped for the pre-emphasis T-network (TAP), even split
 
 **Why:** the pre-emphasis mode (plan, section "Pre-emphasis mode") hangs its shunt arm from a tap in
-Rf: R2 = 20 kOhm on the OUT side, R1 = 60 kOhm on the MIC side at tt, R1 + R2 = today's Rf. With
-nothing on TAP the block is the flat block.
+Rf, R1 + R2 = today's Rf, and is sized for an even split (R3 about 6.7 kOhm, C_PE about 5 nF). With
+R2 one unit (20 kOhm) the mode asks OUT for more than the output stage's 6 uA bias at full scale
+(about 8 uA at 1 kHz for 200 mV rms); with R2 = R1 = 40 kOhm at tt, about 5 uA. These currents are
+the mode's design figures, not simulated in this record. With nothing on TAP the block is the flat
+block.
 
 **Commands:** `make -C layout sense_amp`; `signoff extract signoff/sense_amp.toml sense_amp`
-(couplings are the Cw lines of build/extracted/sense_amp.spice); `signoff run signoff/sense_amp.toml`;
-`$PYTHON_EXE scripts/plot_layout.py build/layout/sense_amp.gds doc/plots/sense_amp_layout.png`. The
-resistances are ngspice `op` runs (one thread, 0.1 uA into the network, MIC end at 0.9 V, body at 0 V)
-on signoff's own model header for each corner (corners, res high at ss and res low at ff, as written
-by `signoff sim`), of the four res_xhigh_po lines of the extracted netlist beside one
-`sky130_fd_pr__res_xhigh_po_0p35 l=10.88` strip (today's XRF); scratch decks, not benches. The macro's
-rows: `signoff sim signoff/shoal_sense.toml BENCH --corner CORNER --out build/runs/BENCH_CORNER` for
-ac, psrr and noise (extracted sense_amp and mic_source; bias_gen, ref_buf and servo_ota on their
-schematics), 30 mismatch samples each as configured.
+(couplings are the Cw lines of build/extracted/sense_amp.spice); `signoff run signoff/sense_amp.toml
+-j 2`; `$PYTHON_EXE scripts/plot_layout.py build/layout/sense_amp.gds doc/plots/sense_amp_layout.png`.
+The resistances are ngspice `op` runs (one thread, signoff's `.spiceinit`, 0.1 uA into each network,
+MIC end at 0.9 V, body at 0 V) on signoff's own model header for each corner (corners, res high at
+ss and res low at ff, as written by `signoff sim`), of the four res_xhigh_po lines of the extracted
+netlist, beside those of the one-unit R2 cut's extraction and one
+`sky130_fd_pr__res_xhigh_po_0p35 l=10.88` strip (the single Rf); scratch decks, not benches. The
+macro's gain: `signoff sim signoff/shoal_sense.toml ac --corner tt_1v80_27c --samples 0 -j 1 --out
+build/runs/ac_even`.
 
-**Schematic:** port TAP after OUT (`sense_amp MIC INN VREFQ OUT TAP IB1 IB2 PD VDD VSS`). XRF
-(l 10.88) became four equal units of `sky130_fd_pr__res_xhigh_po_0p35 l=2.74`, separate instances:
-XRF2 (OUT to TAP, R2) and XRF1A, XRF1B, XRF1C (TAP to MIC, R1). Equal units make R1/R2 = 3 at every
-corner; the model adds two heads of about 112 Ohm per unit, so the units' length is computed, not
-10.88/4 = 2.72 (that gives -0.80% at every corner); 2.74 is the nearest 5 nm step (2.745 gives
-+0.11 to +0.12%).
+**Schematic:** ports unchanged (`sense_amp MIC INN VREFQ OUT TAP IB1 IB2 PD VDD VSS`). The same four
+equal units of `sky130_fd_pr__res_xhigh_po_0p35 l=2.74`, separate instances, now two a side: XRF2A
+(OUT to RF2M) and XRF2B (RF2M to TAP) are R2, XRF1A (TAP to RF1M) and XRF1B (RF1M to MIC) are R1.
+Equal units make R1/R2 = 1 at every corner; the unit's length stays computed for the heads (2.74 um;
+four of 10.88/4 = 2.72 um give -0.80% at tt and -0.81% at ss and ff against the single strip, in the
+same scratch decks).
 
 **Rf at three corners** (extracted units; the schematic's are the same four l = 2.74 devices):
 
-| Corner | R2 (kOhm) | R1 (kOhm) | R1 + R2 (kOhm) | XRF l 10.88 (kOhm) | R1 + R2 vs XRF | R1/R2 |
+| Corner | R2 (kOhm) | R1 (kOhm) | R1/R2 | R1 + R2 (kOhm) | vs one-unit R2 cut | vs XRF l 10.88 (kOhm) |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 19.988 | 59.963 | 79.951 | 79.999 | -0.061% | 3.0000 |
-| ss_1v62_0c  | 22.981 | 68.943 | 91.924 | 91.995 | -0.076% | 3.0000 |
-| ff_1v98_70c | 16.986 | 50.959 | 67.945 | 67.996 | -0.075% | 3.0000 |
+| tt_1v80_27c | 39.975 | 39.975 | 1.0000 | 79.951 | 0.000% | 79.999, -0.061% |
+| ss_1v62_0c  | 45.962 | 45.962 | 1.0000 | 91.924 | 0.000% | 91.995, -0.076% |
+| ff_1v98_70c | 33.973 | 33.973 | 1.0000 | 67.945 | 0.000% | 67.996, -0.075% |
 
-**Layout:** Rf is one generator array of six 2.74 um strips (pitch 0.83 um) in one guard ring, at
-the right edge below CC, its top contacts on the OUT strap's line: D R1A R2 R1B R1C D. R2 sits inside
-the group so that R1's centroid is 0.55 um from it; the two dummies D keep every unit's neighbours
-alike, both their contacts on the ring by li (substrate, VSS; LVS drops them). RFA joins R1A's and
-R1B's top contacts on m1 over R2's, inside the ring; RFB and TAP join bottom contacts on m1. The OUT
-strap ends on R2's top contact; MIC (R1C's top contact) and TAP (R1A's and R2's bottom contacts) each
-leave by one m2 track to the block's right edge (x 200.77 um), the edge beside which a cell would
-sit nearest them: TAP at y 47.87 um, MIC at y 52.0 um. TAP's route is 0.8 um of m1 and 4.8 um of m2;
-the nearest VDD-moving metal (the VDD strap's end) is 61 um away. Everything else
-(the input pair's common centroid with its dummies, the loads, the bias and output rows, the tail
-filter, CB1, CB2, CC, CT, Rz) is as in the fourth cut. Area 206.1 x 183.1 um, 37,727 um2
-(`sense_amp.area_um2`, unchanged: the array lies inside CC's extent); wiring capacitance 2,495 fF
-(`sense_amp.wiring_fF`, +7 fF).
+R1/R2 - 1 is 1e-6 at every corner (0.0001%).
 
-**TAP's extracted capacitances** (fF, tt): TAP - VSS 1.09; TAP - RFB 0.43; TAP - MIC 0.04; TAP - OUT
-0.02; TAP - RFA 0.01; TAP - VDD, VTF, IB1, IB2, PDB, TAIL and every other net: none extracted. The
-kit's model adds about 0.15 fF of poly to substrate (VSS) at TAP (0.075 fF at each of R2's and
-R1A's ends).
+**Layout:** Rf is the same generator array of six 2.74 um strips (pitch 0.83 um) in one guard ring,
+at the right edge below CC, its top contacts on the OUT strap's line, now D R2A R1B R1A R2B D: R2 on
+the outer pair and R1 on the inner pair share their centroid, and the two dummies D keep every
+unit's neighbours alike, both their contacts on the ring by li (substrate, VSS; LVS drops them).
+With two units a side, OUT, TAP and MIC would all fall on the top contacts; TAP stays on the bottom
+ones, where its pin is, because RF2M and RF1M each cross from a bottom contact to a top one on m1,
+in the 0.58 um gaps between the contacts: RF2M from R2A's bottom contact up the gap beside it and
+over the top contacts (0.18 um above them) to R2B's top contact; RF1M from R1A's top contact down
+the gap between R1B and R1A to R1B's bottom contact. The OUT strap ends on R2A's top contact; MIC
+(R1B's top contact) leaves by one m2 track over R1A's and R2B's top contacts to the block's right
+edge (x 200.77 um, y 52.0 um), 0.51 um past the OUT strap's end; TAP (R1A's and R2B's bottom
+contacts on m1, high on the contacts) leaves by one m2 track to the same edge at y 47.87 um. Both
+pins are where they were. TAP's route is 0.8 um of m1 and 3.2 um of m2; the nearest VDD-moving
+metal (the VDD strap's end) is 63 um away. Everything else is as in the fourth cut. Area 206.1 x
+183.1 um, 37,727 um2 (`sense_amp.area_um2`, unchanged: the array lies inside CC's extent); wiring
+capacitance 2,497 fF (`sense_amp.wiring_fF`, +1 fF on the one-unit R2 cut, +9 fF on the fourth cut).
 
-**Other couplings** (fF, extracted, tt; fourth cut / fifth cut): OUT - VSS 145.51 / 148.47 (the OUT
-strap 38 um longer); MIC - VSS 0.91 / 0.74; MIC - OUT 0 / 0.01; MIC, OUT, TAP and the inner nodes
-RFA, RFB have no coupling to VDD or any VDD-moving net. Every other pair is unchanged (within 0.005 fF).
+**TAP's extracted capacitances** (fF, tt): TAP - VSS 0.97; TAP - RF1M 0.41; TAP - MIC 0.04; TAP -
+RF2M 0.01; TAP - OUT, VDD, VTF, IB1, IB2, PDB, TAIL and every other net: none extracted. The kit's
+model adds about 0.15 fF of poly to substrate (VSS) at TAP (0.075 fF at each of R2B's and R1A's
+ends).
+
+**Other couplings** (fF, extracted, tt; one-unit R2 cut / this cut): OUT - VSS 148.47 / 148.73;
+MIC - VSS 0.74 / 0.52; MIC - OUT 0.01 / 0.20 (R2A's and R1B's top contacts side by side, the straps'
+ends 0.51 um apart; across Rf, a pole near 10 GHz); MIC - RF1M 0.43 and MIC - RF2M 0.36 (the MIC strap over R1A's and R2B's top
+contacts); RF2M - RF1M 0.87; RF2M - VSS 1.34; RF1M - VSS 0.51; OUT - RF2M 0.25. MIC, OUT, TAP, RF2M
+and RF1M have no coupling to VDD or any VDD-moving net. Every other pair is unchanged (within
+0.005 fF).
 
 **Sign-off:** `SIGNOFF PASS sense_amp: 6 passed; not applicable: lef, rebuilt, goals`. DRC zero in
 KLayout's deck and Magic's full rules; LVS: 30 devices and 10 ports match, port order as configured.
-The planted fault, remade for the new script (`diff -u`, R1C's via to the MIC strap left out), is
-caught: port MIC lacks 1 res_xhigh_po end. Row sense_pm on the extracted block:
+The planted fault, remade for the new script (`diff -u`, the via from R1B's top contact to the MIC
+strap left out), is caught by lvs: port MIC lacks 1 res_xhigh_po end. Row sense_pm on the extracted
+block (figures of the same run):
 
 | Corner | Phase margin | f_u |
 |---|---|---|
@@ -332,26 +344,17 @@ caught: port MIC lacks 1 res_xhigh_po end. Row sense_pm on the extracted block:
 | ss_1v62_0c  | 82.4 deg | 177 kHz |
 | ff_1v98_70c | 70.7 deg | 194 kHz |
 
-**Whole macro, flat mode** (extracted sense_amp; fourth cut, as integrated, to two decimals / fifth cut):
-
-| Row | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
-|---|---|---|---|
-| gain (dB) | 12.03 / 12.023 | 13.24 / 13.237 (missed, R1) | 10.61 / 10.602 (missed, R1) |
-| ac_gain_track (dB, max 0.3) | / 0.022 | / 0.022 | / 0.031 |
-| psrr (dB, max -34) | -38.1 / -38.06 | -40.3 / -40.31 | -37.5 / -37.52 |
-| psrr_1k (dB, stretch -48) | / -55.77 | / -52.84 | / -58.45 |
-| psrr_26m (dB, stretch -28) | / -41.44 | / -41.04 | / -41.77 |
-| noise (uV, max 6) | 3.98 / 3.985 | 3.69 / 3.689 | 4.49 / 4.491 |
-| vn_sense_amp_uv | / 1.536 | / 1.296 | / 1.916 |
-
-The gain moves by the -0.06 to -0.08% of R1 + R2 (-0.006 dB).
+**Whole macro, flat mode** (extracted sense_amp and mic_source; bias_gen, ref_buf and servo_ota on
+their schematics), tt_1v80_27c only, nominal: gain 12.023 dB (12.023 dB with R2 one unit);
+ac_gain_track 0.022 dB (max 0.3); f_high 272 kHz; f_low 9.41 Hz; ac_bias 2.11 mV.
 
 **Failed attempts:** none at this cut.
 
-**Not done:** the pre-emphasis rows (nothing hangs on TAP yet); mismatch of R1/R2 was not simulated
-(by the kit's mismatch formula a 2.74 um unit's body has 4.7% sigma, so R1/R2 about 5.5% and
-R1 || R2 about 3.6%, against 2.4% for R1 + R2, as for the single strip); the rows other than ac, psrr and noise with this block; antenna
-and density rules; wire resistance (parasitics "c").
+**Not done:** the pre-emphasis rows (nothing hangs on TAP yet); the macro's rows at ss and ff, and
+psrr and noise, with this cut (R1 + R2 is the one-unit R2 cut's at every corner, so they are
+expected unchanged, but they were not rerun); mismatch of R1/R2 was not simulated (by the kit's
+mismatch formula a 2.74 um unit's body has 4.7% sigma, so R1/R2 about 4.7% and R1 || R2 about 2.4%,
+as R1 + R2); antenna and density rules; wire resistance (parasitics "c").
 
 ## Picture
 
