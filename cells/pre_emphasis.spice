@@ -1,0 +1,109 @@
+* ---- pre_emphasis.spice : shunt arm of the pre-emphasis T-network, with C_PE's precharge --------
+
+* Arm TAP - R3 - switch - PL - C_PE - VSS, closed when PE and READY are high and PD is low.
+* R3 = 5.0k with the switch, C_PE = 6.6 nF: with R1 = 60k and R2 = 20k, f_z 1.2 kHz, f_p 4.8 kHz,
+* boost 4. A p-input follower of VREFQ drives PL while the arm is open: 16 uA of tail while
+* BOOST is high (with 10 uA, 0.1 ms or less of the 0.73 ms pulse was left to settle), 0.5 uA
+* after; off with the arm closed and in power-down.
+.subckt pre_emphasis TAP VREFQ PE READY BOOST PD IBP VDD VSS
+
+* ---- R3 ----
+* four strips of R2's length in parallel, so that R3 tracks R1 || R2 head for head over the
+* corners; separate instances, since m on the kit's fixed-width wrappers reaches no device
+XR3A  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1                                              $ 20k, R2's strip
+XR3B  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1                                              $ 20k, R2's strip
+XR3C  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1                                              $ 20k, R2's strip
+XR3D  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1                                              $ 20k, R2's strip
+
+* ---- switch ----
+* CMOS pair on C_PE's side of R3, where C_PE shunts what its gates couple. TAP swings 0.73 to
+* 1.07 V at full scale at 1 kHz, and the NMOS alone (gate at 1.62 V at ss 0 C, body at VSS) rose
+* from 10 ohm to 11 kOhm over that range; the PMOS takes the upper half. NMOS body at VSS; the
+* PMOS in an n-well of its own on N3, so no junction on the arm sees VDD, and its well diode
+* conducts only when C_PE is above TAP (in power-down), never into C_PE while it is precharged
+XSWN  N3    SW    PL    VSS   sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58   as=60.9 pd=411.6  ps=432.18 m=1 $ switch NMOS, 8 ohm at tt
+XSWP  N3    SWP   PL    N3    sky130_fd_pr__pfet_01v8     w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 m=1 $ switch PMOS
+
+* ---- C_PE, 6.6 nF: varactor under two MIM layers ----
+* PL on the varactor's gate and on the MIM stack's middle plates; the varactor's n-well and the
+* outer plates at VSS. Drawn: 1767 varactor fingers of 30 x 10 um (12.6 x 32 um each) under 632
+* MIM tiles of 30 x 30 um a layer (34.9 x 32 um each), 0.71 mm2 either way
+XCV   PL    VSS   VSS         sky130_fd_pr__cap_var_lvt w=30 l=10 m=1767                                                 $ 4.30 nF, accumulation at 0.9 V
+XCM1  PL    VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=632                                                          $ 1.15 nF
+XCM2  VSS   PL    sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=632                                                          $ 1.15 nF
+
+* ---- logic: SW = PE & READY & !PD ----
+* 0.5 um long gates for low leakage at ff 70 C
+XI1P  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ PD inverter
+XI1N  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ PD inverter
+XN1PA SWB   PE    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND3
+XN1PB SWB   READY VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND3
+XN1PC SWB   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND3
+XN1NA SWB   PE    NA1   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND3
+XN1NB NA1   READY NA2   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND3
+XN1NC NA2   PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND3
+* slow edges on the switch's gate: with a 0.5 um driver its overlap put a 190 mV, 15 ns spike on TAP
+XI2P  SW    SWB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver
+XI2N  SW    SWB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver
+XI5P  SWP   SW    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver, PMOS
+XI5N  SWP   SW    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver, PMOS
+
+* ---- logic: follower enables ----
+* HE: follower on (awake, arm open), HB its complement; BE: boost on (HE and BOOST), BB its complement
+XN2PA HB    PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND2
+XN2PB HB    SWB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND2
+XN2NA HB    PDB   NB1   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND2
+XN2NB NB1   SWB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND2
+XI3P  HE    HB    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ inverter
+XI3N  HE    HB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ inverter
+XN3PA BB    HE    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND2
+XN3PB BB    BOOST VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND2
+XN3NA BB    HE    NC1   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND2
+XN3NB NC1   BOOST VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ NAND2
+XI4P  BE    BB    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ inverter
+XI4N  BE    BB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ inverter
+
+* ---- bias: IBP's 250 nA into a PMOS diode ----
+XMB   IBP   IBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2   l=2    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=1  $ unit diode, 250n
+XCB   IBP   VDD   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1                                                            $ 1.8 pF, gate to source
+XMS1  IBP   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ tails off in power-down
+
+* ---- precharge follower of VREFQ: p-input 5T, output PL ----
+* tails switched at their drains, so that their gates stay on IBP and share no charge with it
+XMTH  TH    IBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2   l=2    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=2  $ x2 hold tail, 0.5u
+XSTH  TAIL  HB    TH    VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold tail switch
+XMTB  TB    IBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2   l=2    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=62 $ x62 boost tail, 15.5u: 0 V to 2 mV in 0.54 to 0.59 ms
+XSTB  TAIL  BB    TB    VDD   sky130_fd_pr__pfet_01v8     w=8   l=0.5  nf=2 ad=1.16   as=2.32   pd=8.58 ps=17.16 m=1 $ boost tail switch, 25 mV at ss
+* lvt pair, W/L 40, in its own n-well on TAIL: at ss 1.62 V its Vsg leaves the boost tail in
+* triode (14.6 of 15.5 uA); 4 um keeps its drain-voltage offset near 1 mV at ff
+XM1   N2    VREFQ TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt w=160 l=4    nf=16 ad=23.2 as=26.1   pd=164.64 ps=185.22 m=1 $ pair
+XM2   D2    PL    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt w=160 l=4    nf=16 ad=23.2 as=26.1   pd=164.64 ps=185.22 m=1 $ pair
+* mirror load in two parts, each scaled to its tail (W/L 1/40 for 0.5 uA, 31/40 for 15.5 uA), so
+* that N2 sits near PL in hold and boost alike: with one W/L 1 mirror N2 fell to 0.55 V in hold,
+* and the pair's drain-voltage mismatch put PL 5 mV below VREFQ
+XM3HA N2    N2    N3H1  VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part, five 8 um in series
+XM3HB N3H1  N2    N3H2  VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part
+XM3HC N3H2  N2    N3H3  VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part
+XM3HD N3H3  N2    N3H4  VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part
+XM3HE N3H4  N2    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part
+XM4HA PL    N2    N4H1  VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part, five 8 um in series
+XM4HB N4H1  N2    N4H2  VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part
+XM4HC N4H2  N2    N4H3  VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part
+XM4HD N4H3  N2    N4H4  VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part
+XM4HE N4H4  N2    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1   l=8    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold part
+XM3B  N2    N2    S3B   VSS   sky130_fd_pr__nfet_01v8     w=6.2 l=8    nf=1 ad=1.798  as=1.798  pd=12.98 ps=12.98 m=1 $ boost part
+XM4B  PL    N2    S4B   VSS   sky130_fd_pr__nfet_01v8     w=6.2 l=8    nf=1 ad=1.798  as=1.798  pd=12.98 ps=12.98 m=1 $ boost part
+XS3B  S3B   BE    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 m=1  $ boost part switch
+XS4B  S4B   BE    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 m=1  $ boost part switch
+* off with the arm closed: the lvt pair leaks tens of nA at Vsg = 0 at ff 70 C, so M2's drain is
+* cut from PL and the mirror's gate grounded; the output switch sits inside the loop, its drop unseen
+XSF   D2    HE    PL    VSS   sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 nf=4  ad=5.8  as=8.7    pd=41.16 ps=61.74 m=1  $ output switch, 1.7k at ss
+XSN2  N2    HB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ mirror off
+
+* wire loads (estimated)
+CW1   TAP   VSS   20f
+CW2   VREFQ VSS   10f
+CW3   IBP   VSS   15f
+CW4   SW    VSS   10f
+CW5   SWP   VSS   10f
+.ends pre_emphasis
