@@ -16,12 +16,15 @@ VPD    pd 0 0
 VTAP   tap 0 dc 0.9 ac 1
 XDUT   tap vrefq pe ready boost pd ibp vdd 0 pre_emphasis
 
-* replicas of the T's strips, R1 = 60k and R2 = 20k at tt, 1 uA each, their far ends at 0.9 V
+* replicas of the T's strips, R1 = R2 = 40k at tt, each two 20k units in series, 1 uA each,
+* their far ends at 0.9 V
 VRB    rb 0 0.9
 IR1    0 r1 1u
-XR1    r1 rb 0 sky130_fd_pr__res_xhigh_po_0p35 l=8.165 m=1
+XR1A   r1 r1m 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1
+XR1B   r1m rb 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1
 IR2    0 r2 1u
-XR2    r2 rb 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1
+XR2A   r2 r2m 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1
+XR2B   r2m rb 0 sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1
 
 * a replica of one C_PE varactor unit, alone, for its own C-V
 VCV    cv 0 dc 0.9 ac 1

@@ -2,8 +2,8 @@ pre_emphasis block: C_PE's precharge from 0 V, its hold, the step at TAP when th
 .include $ROOT/cells/pre_emphasis.spice
 
 * timeline: power-down from the operating point with C_PE at 0 V; at 20 us PD falls, IBP comes on
-* and BOOST rises for 0.73 ms; hold with the arm open to 3.8 ms (3 time constants of the hold
-* loop); PE rises at 3.76 ms and READY at 3.8 ms, closing the arm; PD rises at 4.0 ms
+* and BOOST rises for 0.73 ms; hold with the arm open to 3.8 ms, 3 ms after BOOST falls; PE
+* rises at 3.76 ms and READY at 3.8 ms, closing the arm; PD rises at 4.0 ms
 VDD    vdd 0 {vdd}
 VREFQ  vrefq 0 0.9
 
@@ -16,9 +16,9 @@ VBST   boost 0 pwl(0 0 20u 0 20.001u {vdd} 750u {vdd} 750.001u 0)
 VPE    pe 0 pwl(0 0 3.76m 0 3.760001m {vdd})
 VRDY   ready 0 pwl(0 0 3.8m 0 3.800001m {vdd})
 
-* TAP behind R1 || R2 = 15k, as the tap sees it
+* TAP behind R1 || R2 = 20k at tt, as the tap sees it
 VTS    ts 0 0.9
-RTAP   ts tap 15k
+RTAP   ts tap 20k
 
 XDUT   tap vrefq pe ready boost pd ibp vdd 0 pre_emphasis
 

@@ -1,36 +1,37 @@
 * ---- pre_emphasis.spice : shunt arm of the pre-emphasis T-network, with C_PE's precharge --------
 
 * Arm TAP - R3 - switch - PL - C_PE - VSS, closed when PE and READY are high and PD is low.
-* R3 = 5.0k with the switch, C_PE = 6.6 nF: with R1 = 60k and R2 = 20k, f_z 1.2 kHz, f_p 4.8 kHz,
+* R3 = 6.7k with the switch, C_PE = 5.0 nF: with R1 = R2 = 40k, f_z 1.2 kHz, f_p 4.8 kHz,
 * boost 4. A p-input follower of VREFQ drives PL while the arm is open: 16 uA of tail while
-* BOOST is high (with 10 uA, 0.1 ms or less of the 0.73 ms pulse was left to settle), 0.5 uA
-* after; off with the arm closed and in power-down.
+* BOOST is high (5 nF from 0 V to within 2 mV of VREFQ in 0.41 to 0.45 ms of the 0.73 ms pulse),
+* 0.5 uA after; off with the arm closed and in power-down.
 .subckt pre_emphasis TAP VREFQ PE READY BOOST PD IBP VDD VSS
 
 * ---- R3 ----
-* four strips of R2's length in parallel, so that R3 tracks R1 || R2 head for head over the
-* corners; separate instances, since m on the kit's fixed-width wrappers reaches no device
-XR3A  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1                                              $ 20k, R2's strip
-XR3B  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1                                              $ 20k, R2's strip
-XR3C  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1                                              $ 20k, R2's strip
-XR3D  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.741 m=1                                              $ 20k, R2's strip
+* three strips of one feedback unit's length in parallel, so that R3 tracks R1 || R2 head for
+* head over the corners; separate instances, since m on the kit's fixed-width wrappers reaches no
+* device
+XR3A  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ 20k, one feedback unit
+XR3B  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ 20k, one feedback unit
+XR3C  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ 20k, one feedback unit
 
 * ---- switch ----
-* CMOS pair on C_PE's side of R3, where C_PE shunts what its gates couple. TAP swings 0.73 to
-* 1.07 V at full scale at 1 kHz, and the NMOS alone (gate at 1.62 V at ss 0 C, body at VSS) rose
-* from 10 ohm to 11 kOhm over that range; the PMOS takes the upper half. NMOS body at VSS; the
-* PMOS in an n-well of its own on N3, so no junction on the arm sees VDD, and its well diode
-* conducts only when C_PE is above TAP (in power-down), never into C_PE while it is precharged
+* CMOS pair on C_PE's side of R3, where C_PE shunts what its gates couple. TAP swings about 0.79
+* to 1.01 V at full scale at 1 kHz (R1 = 40k), and the NMOS alone (gate at 1.62 V at ss 0 C, body
+* at VSS) rose from 10 ohm at 0.75 V to 2.4 kOhm at 1.0 V and 11 kOhm at 1.05 V; the PMOS takes
+* the upper half. NMOS body at VSS; the PMOS in an n-well of its own on N3, so no junction on
+* the arm sees VDD, and its well diode conducts only when C_PE is above TAP (in power-down),
+* never into C_PE while it is precharged
 XSWN  N3    SW    PL    VSS   sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58   as=60.9 pd=411.6  ps=432.18 m=1 $ switch NMOS, 8 ohm at tt
 XSWP  N3    SWP   PL    N3    sky130_fd_pr__pfet_01v8     w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 m=1 $ switch PMOS
 
-* ---- C_PE, 6.6 nF: varactor under two MIM layers ----
+* ---- C_PE, 5.0 nF: varactor under two MIM layers ----
 * PL on the varactor's gate and on the MIM stack's middle plates; the varactor's n-well and the
-* outer plates at VSS. Drawn: 1767 varactor fingers of 30 x 10 um (12.6 x 32 um each) under 632
-* MIM tiles of 30 x 30 um a layer (34.9 x 32 um each), 0.71 mm2 either way
-XCV   PL    VSS   VSS         sky130_fd_pr__cap_var_lvt w=30 l=10 m=1767                                                 $ 4.30 nF, accumulation at 0.9 V
-XCM1  PL    VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=632                                                          $ 1.15 nF
-XCM2  VSS   PL    sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=632                                                          $ 1.15 nF
+* outer plates at VSS. Drawn: 1332 varactor fingers of 30 x 10 um (12.6 x 32.2 um each) under 476
+* MIM tiles of 30 x 30 um a layer (35.4 x 32.0 um each), 0.54 mm2 either way
+XCV   PL    VSS   VSS         sky130_fd_pr__cap_var_lvt w=30 l=10 m=1332                                                 $ 3.24 nF, accumulation at 0.9 V
+XCM1  PL    VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=476                                                          $ 0.87 nF
+XCM2  VSS   PL    sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=476                                                          $ 0.87 nF
 
 * ---- logic: SW = PE & READY & !PD ----
 * 0.5 um long gates for low leakage at ff 70 C
@@ -72,10 +73,10 @@ XMS1  IBP   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0
 * tails switched at their drains, so that their gates stay on IBP and share no charge with it
 XMTH  TH    IBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2   l=2    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=2  $ x2 hold tail, 0.5u
 XSTH  TAIL  HB    TH    VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1  $ hold tail switch
-XMTB  TB    IBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2   l=2    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=62 $ x62 boost tail, 15.5u: 0 V to 2 mV in 0.54 to 0.59 ms
+XMTB  TB    IBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2   l=2    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=62 $ x62 boost tail, 15.5u: 0 V to 2 mV in 0.41 to 0.45 ms
 XSTB  TAIL  BB    TB    VDD   sky130_fd_pr__pfet_01v8     w=8   l=0.5  nf=2 ad=1.16   as=2.32   pd=8.58 ps=17.16 m=1 $ boost tail switch, 25 mV at ss
 * lvt pair, W/L 40, in its own n-well on TAIL: at ss 1.62 V its Vsg leaves the boost tail in
-* triode (14.6 of 15.5 uA); 4 um keeps its drain-voltage offset near 1 mV at ff
+* triode (14.0 of 16.1 uA drawn with boost at tt); 4 um keeps its drain-voltage offset near 1 mV at ff
 XM1   N2    VREFQ TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt w=160 l=4    nf=16 ad=23.2 as=26.1   pd=164.64 ps=185.22 m=1 $ pair
 XM2   D2    PL    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt w=160 l=4    nf=16 ad=23.2 as=26.1   pd=164.64 ps=185.22 m=1 $ pair
 * mirror load in two parts, each scaled to its tail (W/L 1/40 for 0.5 uA, 31/40 for 15.5 uA), so
