@@ -13,6 +13,6 @@ RR3N   r3n 0 6.7k
 VR3N   r3n 0 0
 FR3N   xdut.tap xdut.xpe.n3 VR3N 1
 
-* R3's strip, one of its three in parallel, fed 1 uA
-XR3R   r3r 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=2.741
+* R3's strip, one of its six in parallel, fed 1 uA
+XR3R   r3r 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=5.48
 IR3R   0 r3r 1u

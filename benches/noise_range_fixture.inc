@@ -42,7 +42,7 @@ op
 * the noise copies take the replicas' values at this corner
 let r1_ohm = v(rft)/1u
 let r2_ohm = (v(rfr) - v(rft))/1u
-let r3_ohm = v(r3r)/1u/3
+let r3_ohm = v(r3r)/1u/6
 alter @RR1N[resistance] = $&r1_ohm
 alter @RR2N[resistance] = $&r2_ohm
 alter @RR3N[resistance] = $&r3_ohm

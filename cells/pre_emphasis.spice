@@ -8,12 +8,16 @@
 .subckt pre_emphasis TAP VREFQ PE READY BOOST PD IBP VDD VSS
 
 * ---- R3 ----
-* three strips of one feedback unit's length in parallel, so that R3 tracks R1 || R2 head for
-* head over the corners; separate instances, since m on the kit's fixed-width wrappers reaches no
-* device
-XR3A  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ 20k, one feedback unit
-XR3B  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ 20k, one feedback unit
-XR3C  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ 20k, one feedback unit
+* six strips of two feedback units' length (40k each) in parallel, in the feedback strip's
+* material and width, so that R3 tracks R1 || R2 over the corners; separate instances, since m
+* on the kit's fixed-width wrappers reaches no device. Units of one feedback unit's length ran
+* away in start-up transients (their body resistance turns negative at about 19 V)
+XR3A  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
+XR3B  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
+XR3C  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
+XR3D  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
+XR3E  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
+XR3F  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
 
 * ---- switch ----
 * CMOS pair on C_PE's side of R3, where C_PE shunts what its gates couple. TAP swings about 0.79
@@ -25,11 +29,14 @@ XR3C  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1        
 XSWN  N3    SW    PL    VSS   sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58   as=60.9 pd=411.6  ps=432.18 m=1 $ switch NMOS, 8 ohm at tt
 XSWP  N3    SWP   PL    N3    sky130_fd_pr__pfet_01v8     w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 m=1 $ switch PMOS
 
-* ---- C_PE, 5.0 nF: varactor under two MIM layers ----
-* PL on the varactor's gate and on the MIM stack's middle plates; the varactor's n-well and the
-* outer plates at VSS. Drawn: 1332 varactor fingers of 30 x 10 um (12.6 x 32.2 um each) under 476
-* MIM tiles of 30 x 30 um a layer (35.4 x 32.0 um each), 0.54 mm2 either way
-XCV   PL    VSS   VSS         sky130_fd_pr__cap_var_lvt w=30 l=10 m=1332                                                 $ 3.24 nF, accumulation at 0.9 V
+* ---- C_PE, 5.0 nF: MOS capacitors under two MIM layers ----
+* PL on the PMOS gates and on the MIM stack's middle plates; the PMOS n-well, sources and drains
+* and the outer plates at VSS, so the gates sit in accumulation at 0.9 V (within 4.3% over 0.75
+* to 1.05 V at tt and ss, 2.8% with the MIM). The kit's varactor (cap_var_lvt) gave the same
+* density and a flatter curve, but its model overflowed in the macro's operating points. 1356
+* gates of 30 x 10 um under 476 MIM tiles of 30 x 30 um a layer; the varactor array of the same
+* gate area measured 0.54 mm2 as drawn
+XCV   VSS   PL    VSS   VSS   sky130_fd_pr__pfet_01v8     w=30  l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1356     $ 3.24 nF
 XCM1  PL    VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=476                                                          $ 0.87 nF
 XCM2  VSS   PL    sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=476                                                          $ 0.87 nF
 
@@ -46,7 +53,13 @@ XN1NC NA2   PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 nf=1 ad=0
 * slow edges on the switch's gate: with a 0.5 um driver its overlap put a 190 mV, 15 ns spike on TAP
 XI2P  SW    SWB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver
 XI2N  SW    SWB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver
-XI5P  SWP   SW    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver, PMOS
+* the open switch PMOS's gate overlaps N3 by about 40 fF, and N3 reaches TAP through R3 alone:
+* its driver sits on a filtered supply (80k, 43 pF, corner 46 kHz), so that VDD does not reach
+* TAP through the gate in the flat mode; the linear poly model, since a res_xhigh_po strip here
+* ran away in a start-up transient
+XRQ   VDD   VQ    VSS         sky130_fd_pr__res_high_po_0p35  l=80 m=1                                                 $ 80k, linear model
+XCQ   VQ    VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=24                                                          $ 43 pF
+XI5P  SWP   SW    VQ    VQ    sky130_fd_pr__pfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver, PMOS
 XI5N  SWP   SW    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ switch driver, PMOS
 
 * ---- logic: follower enables ----

@@ -109,8 +109,8 @@ C_PE 6.6 nF (1767 fingers under 632 tiles a layer, 0.71 mm2 from single-unit box
 15 kOhm. It met the same targets (f_z 1043 to 1424 Hz, 10.8 to 11.1 dB, the plate within 0.95 mV).
 The split changed because with R2 = 20 kOhm the sense amplifier's output stage had to source about
 8 uA at 1 kHz for 200 mV rms at OUT (6 uA of bias), and the mode's THD at 1.62 V was -17 dB; with
-R1 = R2 = 40 kOhm it is -40 to -49 dB over the corners (the mode's thd bench on the whole top;
-not run for this record, which has no command for those figures). The even split takes 0.17 mm2 less of C_PE
+R1 = R2 = 40 kOhm the mode's THD bench on the whole top (`pe_thd`, in the macro's sign-off)
+gives -46.7 to -50.1 dB over the corners. The even split takes 0.17 mm2 less of C_PE
 and precharges it 0.13 ms sooner with the same follower.
 
 ## Not run
@@ -122,3 +122,14 @@ TAP through the PMOS switch's well diode); the mode's rows (ac, loop, psrr, nois
 rectification); the flat mode's supply rejection with the open switch's PMOS gate at VDD (about
 40 fF of overlap on N3, behind R3); ref_buf's loop with the follower's input on VREFQ (M1,
 160 x 4 um lvt, up to about 5 pF when the follower is off); layout and extraction.
+
+## Changed in the cell since these runs
+
+The figures above are of the cell with the kit's varactor in C_PE, R3 as three strips of one
+feedback unit's length, and the switch PMOS's gate driver on VDD. Once the cell sat in the macro
+three things changed (failure notes varactor_operating_point, t_network_short_units and
+pre_emphasis_gate_supply): C_PE's varactor became PMOS gates in accumulation of the same gate area
+(its curve over 0.75 to 1.05 V moves 2.8% with the MIM), R3 became six strips of two units' length
+(the same 6.67 kOhm), and the PMOS's gate driver sits behind 80 kOhm and 43 pF. The block benches
+were not run again for the changed cell; its figures in the macro are the sign-off's pe_* rows.
+
