@@ -61,6 +61,9 @@ VGATE  gate 0 0.058
 .ic v(xawake.xseq.x_53_.a_1108_47#)={vdd} v(xawake.xseq.x_53_.a_1283_21#)=0
 * the core's operating-point guesses, named for XAWAKE
 .include $ROOT/benches/nodeset_awake.inc
+* XIDLE's feedback nets, low in power-down: the kit's res_xhigh_po body turns negative at tens of
+* volts, and without a guess the operating point at ff found TAP at 1.7e15 V
+.nodeset v(xidle.xcore.tap)=0 v(xidle.xcore.xpe.n3)=0 v(xidle.xcore.xpe.pl)=0
 
 * the vectors that the measurement reads, so the record stays small
 .save i(VDDI) i(VDDA) v(ena) v(vdda) v(xawake.vg) v(outa) v(xawake.vrefq)

@@ -11,7 +11,8 @@
 * six strips of two feedback units' length (40k each) in parallel, in the feedback strip's
 * material and width, so that R3 tracks R1 || R2 over the corners; separate instances, since m
 * on the kit's fixed-width wrappers reaches no device. Units of one feedback unit's length ran
-* away in start-up transients (their body resistance turns negative at about 19 V)
+* away in start-up transients (the kit's body resistance turns negative at about 48 V across a
+* 2.74 um unit, 81 V across a 5.48 um strip)
 XR3A  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
 XR3B  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
 XR3C  TAP   N3    VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.48 m=1                                               $ 40k
@@ -39,6 +40,10 @@ XSWP  N3    SWP   PL    N3    sky130_fd_pr__pfet_01v8     w=160 l=0.15 nf=16 ad=
 XCV   VSS   PL    VSS   VSS   sky130_fd_pr__pfet_01v8     w=30  l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1356     $ 3.24 nF
 XCM1  PL    VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=476                                                          $ 0.87 nF
 XCM2  VSS   PL    sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=476                                                          $ 0.87 nF
+
+* C_PE is emptied in power-down, so that the arm has a defined state there and every wake-up
+* precharges it from 0 V; 0.42/1 um, tens of uA at first, nothing once PL is at VSS
+XPDC  PL    PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ C_PE to VSS in power-down
 
 * ---- logic: SW = PE & READY & !PD ----
 * 0.5 um long gates for low leakage at ff 70 C

@@ -41,14 +41,14 @@ XRZ   N1    NZ    VSS         sky130_fd_pr__res_high_po_0p35  l=36.5 m=1        
 XCC   NZ    OUT   sky130_fd_pr__cap_mim_m3_1 w=28.33 l=28.34 m=9                                                   $ 14.5 pF, f_t 200k; 9 units, 7225.9 um2 for 85 x 85
 
 * ---- feedback: Rf = R2 + R1, tapped at TAP for the pre-emphasis arm (nothing on TAP: flat mode) ----
-* Four equal units, so R1/R2 = 1 whatever the corner; each unit's two heads make 4 x 2.74 um the
-* single 10.88 um strip's value (-0.06% tt, -0.08% ss, -0.07% ff). Separate instances: own mismatch draws.
+* Two equal strips, so R1/R2 = 1 whatever the corner; 5.45 um by the kit's model, two heads a strip,
+* is the four 2.74 um units' 80k (-0.02% tt, -0.01% ss and ff). Not shorter: the body's voltage
+* coefficient turned a 2.74 um unit negative under one large Newton step. Separate instances: own
+* mismatch draws.
 * R2 = R1, the pre-emphasis plan's even split: in that mode OUT sources about 5 uA for 200 mV rms at
-* 1 kHz, under XM7's 6 uA (about 8 uA with R2 one unit).
-XRF2A OUT   RF2M  VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ R2 40k at tt, unit 1 of 2
-XRF2B RF2M  TAP   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ R2, unit 2 of 2
-XRF1A TAP   RF1M  VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ R1 40k at tt, unit 1 of 2
-XRF1B RF1M  MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=2.74 m=1                                               $ R1, unit 2 of 2
+* 1 kHz, under XM7's 6 uA.
+XRF2  OUT   TAP   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.45 m=1                                               $ R2 40k at tt, one strip
+XRF1  TAP   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.45 m=1                                               $ R1 40k at tt, one strip
 
 * ---- power-down ----
 XMI1  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1   $ PD inverter

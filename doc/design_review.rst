@@ -263,10 +263,11 @@ changes have not been through a review of their own.
 - sense_amp's tail group (its diode, tail source, coupling capacitor and power-down switch) sits on
   a supply of its own behind 5 kOhm and 10 pF, against the rectification of large fast supply
   disturbances (``rect_26m``, ``rect_2m``).
-- The pre-emphasis mode as built: the even T-network (R1 = R2 = 40 kOhm, the plan's uneven split
-  overloaded the output stage), R3 as six strips of two feedback units' length, C_PE of PMOS gates
-  in accumulation under MIM in place of the kit's varactor, a CMOS switch whose PMOS gate driver
-  sits on a filtered supply, and ref_buf's tail at 4 uA.
+- The pre-emphasis mode as built: the even T-network (R1 = R2 = 40 kOhm, one res_xhigh_po strip
+  each; the plan's uneven split overloaded the output stage), R3 as six strips of the same length,
+  C_PE of PMOS gates in accumulation under MIM in place of the kit's varactor, emptied in
+  power-down, a CMOS switch whose PMOS gate driver sits on a filtered supply, and ref_buf's tail
+  at 4 uA.
 
 - mic_source's regulation loop widened for R23: one lvt booster, 3.6 pF on VPC and a 2 um cascode;
   the loop is broken at the level shift's output for its stability bench (R25).

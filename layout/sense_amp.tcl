@@ -9,9 +9,8 @@
 # below the VDD strap; one column up at the left to CB1's plate; RT above CB1, to CB2's VDD
 # strip; CT above CB1 and CB2, its top plates from CB1's plate, its bottom plate on a VSS column
 # up the left edge.
-# Rf: four equal strips and two dummies in one generator array at the right edge, on the OUT
-# strap's line, R2 and R1 in common centroid; TAP and MIC leave by m2 to the right edge, away
-# from every VDD-moving net.
+# Rf: two equal strips (R2, R1) and two dummies in one generator array at the right edge, on the
+# OUT strap's line; TAP and MIC leave by m2 to the right edge, away from every VDD-moving net.
 
 snap internal
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "../build/layout"}]
@@ -305,42 +304,33 @@ V3 $rzx $tbc;  R m3 [expr {$rzx-35}] [expr {$rzy + $rz_c}] [expr {$rzx+35}] $tbc
 V2 $rzx [expr {$rzy + $rz_c}]
 R m3 25000 $P2D 25070 $capy; V2 25035 $P2D
 
-# ---- Rf: six 2.74 um strips in one array, pitch 0.83 um, top contacts on the OUT strap's line ----
-# D R2A R1B R1A R2B D: R1 and R2 share their centroid; D, dummies with both contacts on the ring
-# (substrate, VSS). Chain OUT - R2A - RF2M - R2B - TAP - R1A - RF1M - R1B - MIC: OUT, MIC and TAP
-# each on one contact, RF2M and RF1M cross from bottom to top on m1 between the strips.
-set rfl 2.74
+# ---- Rf: two 5.45 um strips and two dummies in one array, pitch 0.83 um, top contacts on the ----
+# OUT strap's line. D R2 R1 D: R2 and R1 side by side, mirror images about the array's centre, each
+# with a dummy outside; D, dummies with both contacts on the ring (substrate, VSS). OUT on R2's top
+# contact, MIC on R1's, TAP joins the bottom contacts.
+set rfl 5.45
 set rf_c [expr {round($rfl*100) - 16 + 215}]
 set rfx [expr {$ccx - 800}]
 set rfy [expr {$P2D - $rf_c}]
 set rfb [expr {$rfy - $rf_c}]
-res xrf res_xhigh_po_0p35 $rfl $rfx $rfy 6
-for {set k 0} {$k < 6} {incr k} { set sx($k) [expr {$rfx + round(($k - 2.5)*166)}] }
-# OUT: the strap ends on R2A's top contact
+res xrf res_xhigh_po_0p35 $rfl $rfx $rfy 4
+for {set k 0} {$k < 4} {incr k} { set sx($k) [expr {$rfx + round(($k - 1.5)*166)}] }
+# OUT: the strap ends on R2's top contact
 V1 $sx(1) $P2D
-# MIC: R1B's top contact up to the MIC strap, out to the right edge over R1A's and R2B's
+# MIC: R1's top contact up to the MIC strap, out to the right edge over the dummy's
 V1 $sx(2) $P2D
 TRK $P2D [expr {$sx(2) - 32}] $ccx
-# RF2M: R2A's bottom contact, up the gap beside it, over the top contacts to R2B's top contact
-set gx [expr {$sx(1) + 83}]
-set yj [expr {$P2D + 247}]
-R m1 [expr {$sx(1)-25}] [expr {$rfb - 160}] [expr {$gx+20}] [expr {$rfb - 96}]
-R m1 [expr {$gx-20}] [expr {$rfb - 160}] [expr {$gx+20}] [expr {$yj + 40}]
-R m1 [expr {$gx-20}] $yj [expr {$sx(4)+25}] [expr {$yj + 40}]
-R m1 [expr {$sx(4)-25}] [expr {$P2D + 150}] [expr {$sx(4)+25}] [expr {$yj + 40}]
-# RF1M: R1A's top contact, down the gap between R1B and R1A to R1B's bottom contact, low on both
-set gx [expr {$sx(2) + 83}]
-R m1 [expr {$gx-20}] [expr {$P2D - 160}] [expr {$sx(3)+25}] [expr {$P2D - 96}]
-R m1 [expr {$gx-20}] [expr {$rfb - 160}] [expr {$gx+20}] [expr {$P2D - 96}]
-R m1 [expr {$sx(2)-25}] [expr {$rfb - 160}] [expr {$gx+20}] [expr {$rfb - 96}]
-# TAP: R1A's and R2B's bottom contacts on m1, high on the contacts; one m2 track to the right edge
-set ytap [expr {$rfb + 120}]
-set xtap [expr {($sx(3) + $sx(4))/2}]
-R m1 [expr {$sx(3)-25}] [expr {$ytap - 32}] [expr {$sx(4)+25}] [expr {$ytap + 32}]
-V1 $xtap $ytap
-TRK $ytap [expr {$xtap - 32}] $ccx
+# TAP: R2's and R1's bottom contacts on m1, high on the contacts; up on m2 between the strips to
+# the TAP track's line (pin where it was, y 47.87 um), one m2 track to the right edge
+set ytb [expr {$rfb + 120}]
+set ytap 9574
+set xtap [expr {($sx(1) + $sx(2))/2}]
+R m1 [expr {$sx(1)-25}] [expr {$ytb - 32}] [expr {$sx(2)+25}] [expr {$ytb + 32}]
+V1 $xtap $ytb
+R m2 [expr {$xtap - 40}] $ytb [expr {$xtap + 40}] $ytap
+TRK $ytap [expr {$xtap - 40}] $ccx
 # dummies: both contacts to the ring on li
-foreach {k xr} [list 0 [expr {$rfx - 570}] 5 [expr {$rfx + 570}]] {
+foreach {k xr} [list 0 [expr {$rfx - 404}] 3 [expr {$rfx + 404}]] {
     foreach y [list $P2D $rfb] { R li $xr [expr {$y - 30}] $sx($k) [expr {$y + 30}] }
 }
 
@@ -357,7 +347,7 @@ TRK $TAIL2 3000 9300
 TRK $PD2 300 28660
 TRK $PDB2 -740 14560
 TRK $IB12 [expr {$ib1x - 40}] 8000
-# OUT: one strap over both XM7 halves, on to the OUT column and Rf's R2A
+# OUT: one strap over both XM7 halves, on to the OUT column and Rf's R2
 TRK $P2D 1365 [expr {$sx(1) + 32}]
 
 # ---- columns: m3 between channels; PDB up the left end, clear of the input pair's well ----

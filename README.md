@@ -5,7 +5,9 @@ cochlear-implant processor. The microphone's drain, not its source, is the input
 quiet 0.9 V and its AC current is sensed in transimpedance, so that supply noise from switching
 logic beside it reaches the output strongly attenuated. A servo subtracts the microphone's DC
 current below about 10 Hz, a sequencer starts the servo at enable (a power-on reset starts it when
-EN is tied high), and every bias gate is capacitively coupled to its own source. The technique
+EN is tied high), and every bias gate is capacitively coupled to its own source. A pin, PE, turns
+the feedback resistor into a pre-emphasis T-network: a shunt arm from its middle tap to VSS lifts
+the gain by about 11 dB from a zero near 1.2 kHz, as cochlear-implant front ends do. The technique
 follows "An Ultra-Low Power Programmable Analog Bionic Ear Processor" (Sarpeshkar et al., section
 II, the microphone front end, and section V, current-and-voltage biasing).
 

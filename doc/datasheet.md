@@ -26,8 +26,13 @@ noise floor (section 5). The technique follows "An Ultra-Low Power Programmable 
 biasing).
 
 At enable a wake-up sequencer presets VG from a replica of M1 for four clock cycles, then widens
-the servo for 26 more, and then releases it; a power-on reset starts the sequencer when EN is tied
-high. In power-down the microphone is off and the macro draws leakage only.
+the servo for 26 more, releases it, and raises READY eight cycles later; a power-on reset starts
+the sequencer when EN is tied high. In power-down the microphone is off and the macro draws leakage
+only.
+
+With the PE pin high the macro runs in a pre-emphasis mode: Rf is tapped in the middle, and an arm
+of R3 and C_PE from the tap to VSS lifts the gain by about 11 dB above a zero near 1.2 kHz (section
+5, "Pre-emphasis mode"). The arm closes only once READY is high, and PE may change at any time.
 
 ## 2. Block diagram
 

@@ -266,7 +266,7 @@ rerun with this extracted block, so the filter's effect on OUT's mean shift is n
 mismatch was not run; antenna and density rules are not run on this block; wire resistance is not
 extracted (parasitics "c"), so the straps' resistance in series with CT is not in the netlist.
 
-## Fifth cut: Rf tapped for the pre-emphasis T-network (TAP), even split
+## Fifth cut: Rf tapped for the pre-emphasis T-network (TAP), even split, two strips
 
 **Why:** the pre-emphasis mode (plan, section "Pre-emphasis mode") hangs its shunt arm from a tap in
 Rf, R1 + R2 = today's Rf, and is sized for an even split (R3 about 6.7 kOhm, C_PE about 5 nF). With
@@ -280,61 +280,61 @@ block.
 -j 2`; `$PYTHON_EXE scripts/plot_layout.py build/layout/sense_amp.gds doc/plots/sense_amp_layout.png`.
 The resistances are ngspice `op` runs (one thread, signoff's `.spiceinit`, 0.1 uA into each network,
 MIC end at 0.9 V, body at 0 V) on signoff's own model header for each corner (corners, res high at
-ss and res low at ff, as written by `signoff sim`), of the four res_xhigh_po lines of the extracted
-netlist, beside those of the one-unit R2 cut's extraction and one
-`sky130_fd_pr__res_xhigh_po_0p35 l=10.88` strip (the single Rf); scratch decks, not benches. The
-macro's gain: `signoff sim signoff/shoal_sense.toml ac --corner tt_1v80_27c --samples 0 -j 1 --out
-build/runs/ac_even`.
+ss and res low at ff, as written by `signoff sim`), of the res_xhigh_po lines of the extracted
+netlist, beside those of the four-unit drawing's extraction and one
+`sky130_fd_pr__res_xhigh_po_0p35 l=10.88` strip (the single Rf); the strip's length from the same
+runs on two schematic strips of 5.43 to 5.47 um in 5 nm steps; scratch decks, not benches. The
+macro: `signoff sim signoff/shoal_sense.toml ac --corner tt_1v80_27c -j 2 --out build/runs/ac_two`
+and `signoff sim signoff/shoal_sense.toml psrr --corner tt_1v80_27c -j 2 --out build/runs/psrr_two`
+(each with its 30 mismatch samples), after `python3 scripts/make_nodeset.py`.
 
-**Schematic:** ports unchanged (`sense_amp MIC INN VREFQ OUT TAP IB1 IB2 PD VDD VSS`). The same four
-equal units of `sky130_fd_pr__res_xhigh_po_0p35 l=2.74`, separate instances, now two a side: XRF2A
-(OUT to RF2M) and XRF2B (RF2M to TAP) are R2, XRF1A (TAP to RF1M) and XRF1B (RF1M to MIC) are R1.
-Equal units make R1/R2 = 1 at every corner; the unit's length stays computed for the heads (2.74 um;
-four of 10.88/4 = 2.72 um give -0.80% at tt and -0.81% at ss and ff against the single strip, in the
-same scratch decks).
+**Schematic:** ports unchanged (`sense_amp MIC INN VREFQ OUT TAP IB1 IB2 PD VDD VSS`). R2 is one
+strip XRF2 (OUT to TAP) and R1 one strip XRF1 (TAP to MIC), both
+`sky130_fd_pr__res_xhigh_po_0p35 l=5.45`, separate instances. Equal strips make R1/R2 = 1 at every
+corner. The length is computed from the kit's model, two heads a strip where the four units had
+four: 5.45 um gives -0.021% at tt, -0.011% at ss and -0.012% at ff against the four 2.74 um units,
+5.455 um +0.071%, +0.081% and +0.081%. This cut was first drawn as four 2.74 um units, two a side;
+they were given up because in the macro's operating points (mismatch samples, the power-down bench
+at ff) one Newton step put enough across the unit beside TAP to turn its body resistance negative,
+and ngspice stopped (failure note "The feedback resistor's short units stopped ngspice").
 
-**Rf at three corners** (extracted units; the schematic's are the same four l = 2.74 devices):
+**Rf at three corners** (extracted strips; the schematic's are the same two l = 5.45 devices):
 
-| Corner | R2 (kOhm) | R1 (kOhm) | R1/R2 | R1 + R2 (kOhm) | vs one-unit R2 cut | vs XRF l 10.88 (kOhm) |
+| Corner | R2 (kOhm) | R1 (kOhm) | R1/R2 | R1 + R2 (kOhm) | vs four units | vs XRF l 10.88 (kOhm) |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 39.975 | 39.975 | 1.0000 | 79.951 | 0.000% | 79.999, -0.061% |
-| ss_1v62_0c  | 45.962 | 45.962 | 1.0000 | 91.924 | 0.000% | 91.995, -0.076% |
-| ff_1v98_70c | 33.973 | 33.973 | 1.0000 | 67.945 | 0.000% | 67.996, -0.075% |
+| tt_1v80_27c | 39.967 | 39.967 | 1.0000 | 79.934 | -0.021% | 79.999, -0.082% |
+| ss_1v62_0c  | 45.957 | 45.957 | 1.0000 | 91.914 | -0.011% | 91.995, -0.087% |
+| ff_1v98_70c | 33.969 | 33.969 | 1.0000 | 67.937 | -0.012% | 67.996, -0.086% |
 
-R1/R2 - 1 is 1e-6 at every corner (0.0001%).
+The four units gave 79.951, 91.924 and 67.945 kOhm. R1/R2 - 1 is below 1e-10 at every corner.
 
-**Layout:** Rf is the same generator array of six 2.74 um strips (pitch 0.83 um) in one guard ring,
-at the right edge below CC, its top contacts on the OUT strap's line, now D R2A R1B R1A R2B D: R2 on
-the outer pair and R1 on the inner pair share their centroid, and the two dummies D keep every
-unit's neighbours alike, both their contacts on the ring by li (substrate, VSS; LVS drops them).
-With two units a side, OUT, TAP and MIC would all fall on the top contacts; TAP stays on the bottom
-ones, where its pin is, because RF2M and RF1M each cross from a bottom contact to a top one on m1,
-in the 0.58 um gaps between the contacts: RF2M from R2A's bottom contact up the gap beside it and
-over the top contacts (0.18 um above them) to R2B's top contact; RF1M from R1A's top contact down
-the gap between R1B and R1A to R1B's bottom contact. The OUT strap ends on R2A's top contact; MIC
-(R1B's top contact) leaves by one m2 track over R1A's and R2B's top contacts to the block's right
-edge (x 200.77 um, y 52.0 um), 0.51 um past the OUT strap's end; TAP (R1A's and R2B's bottom
-contacts on m1, high on the contacts) leaves by one m2 track to the same edge at y 47.87 um. Both
-pins are where they were. TAP's route is 0.8 um of m1 and 3.2 um of m2; the nearest VDD-moving
-metal (the VDD strap's end) is 63 um away. Everything else is as in the fourth cut. Area 206.1 x
-183.1 um, 37,727 um2 (`sense_amp.area_um2`, unchanged: the array lies inside CC's extent); wiring
-capacitance 2,497 fF (`sense_amp.wiring_fF`, +1 fF on the one-unit R2 cut, +9 fF on the fourth cut).
+**Layout:** Rf is one generator array of four 5.45 um strips (pitch 0.83 um) in one guard ring, at
+the right edge below CC, its top contacts on the OUT strap's line: D R2 R1 D. R2 and R1 lie side by
+side, mirror images about the array's centre, each with a dummy D outside, so both have one strip
+and one dummy for neighbours; the dummies have both contacts on the ring by li (substrate, VSS; LVS
+drops them). The OUT strap ends on R2's top contact; MIC (R1's top contact) leaves by one m2 track
+over the right dummy's top contact to the block's right edge (x 200.77 um, y 52.0 um), 0.51 um past
+the OUT strap's end. TAP joins R2's and R1's bottom contacts on m1 (1.08 um, high on the contacts),
+rises 2.71 um on m2 over the gap between the strips to its track's old line and leaves by one m2
+track of 4.2 um to the same edge at y 47.87 um. Both pins are where they were. The array reaches
+2.71 um lower than the six 2.74 um strips; nothing else moved. The nearest VDD-moving metal to TAP
+(the VDD strap's end) is about 62 um away. Area 206.1 x 183.1 um, 37,727 um2 (`sense_amp.area_um2`,
+unchanged: the array lies inside CC's extent); wiring capacitance 2,494 fF (`sense_amp.wiring_fF`,
+-3 fF on the four units' drawing).
 
-**TAP's extracted capacitances** (fF, tt): TAP - VSS 0.97; TAP - RF1M 0.41; TAP - MIC 0.04; TAP -
-RF2M 0.01; TAP - OUT, VDD, VTF, IB1, IB2, PDB, TAIL and every other net: none extracted. The kit's
-model adds about 0.15 fF of poly to substrate (VSS) at TAP (0.075 fF at each of R2B's and R1A's
-ends).
+**TAP's extracted capacitances** (fF, tt): TAP - VSS 1.52; TAP - MIC 0.05; TAP - OUT 0.004; TAP -
+VDD, VTF, IB1, IB2, PDB, TAIL and every other net: none extracted. The kit's model adds about
+0.23 fF of poly to substrate (VSS) at TAP (0.12 fF at each of R2's and R1's ends).
 
-**Other couplings** (fF, extracted, tt; one-unit R2 cut / this cut): OUT - VSS 148.47 / 148.73;
-MIC - VSS 0.74 / 0.52; MIC - OUT 0.01 / 0.20 (R2A's and R1B's top contacts side by side, the straps'
-ends 0.51 um apart; across Rf, a pole near 10 GHz); MIC - RF1M 0.43 and MIC - RF2M 0.36 (the MIC strap over R1A's and R2B's top
-contacts); RF2M - RF1M 0.87; RF2M - VSS 1.34; RF1M - VSS 0.51; OUT - RF2M 0.25. MIC, OUT, TAP, RF2M
-and RF1M have no coupling to VDD or any VDD-moving net. Every other pair is unchanged (within
-0.005 fF).
+**Other couplings** (fF, extracted, tt; four units / two strips): OUT - VSS 148.73 / 148.81; MIC -
+VSS 0.52 / 0.80 (the MIC strap over the right dummy's top contact); MIC - OUT 0.20 / 0.32 (R2's and
+R1's top contacts side by side, the straps' ends 0.51 um apart; across Rf, a pole near 6 GHz). RF2M
+and RF1M are gone with their couplings. MIC, OUT and TAP have no coupling to VDD or any VDD-moving
+net. Every other pair is unchanged (within 0.005 fF).
 
 **Sign-off:** `SIGNOFF PASS sense_amp: 6 passed; not applicable: lef, rebuilt, goals`. DRC zero in
-KLayout's deck and Magic's full rules; LVS: 30 devices and 10 ports match, port order as configured.
-The planted fault, remade for the new script (`diff -u`, the via from R1B's top contact to the MIC
+KLayout's deck and Magic's full rules; LVS: 28 devices and 10 ports match, port order as configured.
+The planted fault, remade for the new script (`diff -u`, the via from R1's top contact to the MIC
 strap left out), is caught by lvs: port MIC lacks 1 res_xhigh_po end. Row sense_pm on the extracted
 block (figures of the same run):
 
@@ -344,17 +344,20 @@ block (figures of the same run):
 | ss_1v62_0c  | 82.4 deg | 177 kHz |
 | ff_1v98_70c | 70.7 deg | 194 kHz |
 
-**Whole macro, flat mode** (extracted sense_amp and mic_source; bias_gen, ref_buf and servo_ota on
-their schematics), tt_1v80_27c only, nominal: gain 12.023 dB (12.023 dB with R2 one unit);
-ac_gain_track 0.022 dB (max 0.3); f_high 272 kHz; f_low 9.41 Hz; ac_bias 2.11 mV.
+**Whole macro, flat mode** (extracted sense_amp and mic_source; bias_gen, ref_buf, pre_emphasis and
+servo_ota on their schematics), tt_1v80_27c: gain 12.021 dB; ac_gain_track 0.017 dB (max 0.3);
+f_high 276 kHz; f_low 9.41 Hz; ac_bias 2.11 mV; over the 30 mismatch samples, every one with all
+its figures, ac_bias_mismatch 0.25 to 9.93 mV (max 50), gain 11.68 to 12.39 dB. psrr -39.33 dB (max
+-34), psrr_1k -56.67 dB (max -48), psrr_26m -42.01 dB (max -28); psrr_mismatch -39.50 to -39.03 dB
+over the 30 samples, every one with all its figures.
 
-**Failed attempts:** none at this cut.
+**Failed attempts:** the four 2.74 um units, two a side (above).
 
 **Not done:** the pre-emphasis rows (nothing hangs on TAP yet); the macro's rows at ss and ff, and
-psrr and noise, with this cut (R1 + R2 is the one-unit R2 cut's at every corner, so they are
-expected unchanged, but they were not rerun); mismatch of R1/R2 was not simulated (by the kit's
-mismatch formula a 2.74 um unit's body has 4.7% sigma, so R1/R2 about 4.7% and R1 || R2 about 2.4%,
-as R1 + R2); antenna and density rules; wire resistance (parasitics "c").
+noise, with this cut (R1 + R2 is within 0.021% of the four units' at every corner); mismatch of
+R1/R2 was not simulated alone (by the kit's mismatch formula a 5.45 um strip's body has 3.4% sigma,
+so R1/R2 about 4.7% and R1 + R2 about 2.4%, as with the four units); antenna and density rules; wire
+resistance (parasitics "c").
 
 ## Picture
 
