@@ -6,8 +6,7 @@ CONFIG  := signoff/shoal_sense.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  := tt_1v80_27c
 BENCHES := ac noise thd psrr loop pd wake range_10u range_40u psrr_range noise_range wake_por rect_26m \
-           rect_26m_hi rect_2m rect_2m_hi model seq_bench seq_reset seq_flow pe_ac pe_noise \
-           pe_noise_range pe_psrr pe_psrr_range pe_loop pe_thd pe_wake
+           rect_26m_hi rect_2m rect_2m_hi model seq_bench seq_reset seq_flow
 JOBS    ?= 4
 SAMPLES ?= 10
 RECT_ATTEMPTS := tail_20p tail_10k_20p cascode_vdd_well
@@ -42,17 +41,17 @@ nodeset:
 
 # ---- Records too long for CI, written to doc/records/ --------------------------------------------
 
-# three attempts at the gain's spread with Rf (design review R1), each resistor split at the tap
+# three attempts at the gain's spread with Rf (design review R1)
 r1-attempts: build
 	scripts/r1_attempt.sh centred "the specified part, its length centred for the corners' mean gain" \
-	    l11p00 "$$(printf 'XRF2  OUT   TAP   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.50 m=1\nXRF1  TAP   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.50 m=1')"
+	    l11p00 "XRF   OUT   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=11.00 m=1"
 	scripts/r1_attempt.sh width "every width of the specified part, each length set for 80 kOhm at typical" \
-	    w0p35 "$$(printf 'XRF2  OUT   TAP   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.44 m=1\nXRF1  TAP   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.44 m=1')" \
-	    w0p69 "$$(printf 'XRF2  OUT   TAP   VSS         sky130_fd_pr__res_xhigh_po_0p69 l=12.68 m=1\nXRF1  TAP   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p69 l=12.68 m=1')" \
-	    w1p41 "$$(printf 'XRF2  OUT   TAP   VSS         sky130_fd_pr__res_xhigh_po_1p41 l=27.07 m=1\nXRF1  TAP   MIC   VSS         sky130_fd_pr__res_xhigh_po_1p41 l=27.07 m=1')" \
-	    w5p73 "$$(printf 'XRF2  OUT   TAP   VSS         sky130_fd_pr__res_xhigh_po_5p73 l=113.44 m=1\nXRF1  TAP   MIC   VSS         sky130_fd_pr__res_xhigh_po_5p73 l=113.44 m=1')"
+	    w0p35 "XRF   OUT   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=10.88 m=1" \
+	    w0p69 "XRF   OUT   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p69 l=25.36 m=1" \
+	    w1p41 "XRF   OUT   MIC   VSS         sky130_fd_pr__res_xhigh_po_1p41 l=54.13 m=1" \
+	    w5p73 "XRF   OUT   MIC   VSS         sky130_fd_pr__res_xhigh_po_5p73 l=226.87 m=1"
 	scripts/r1_attempt.sh composite "res_xhigh_po and the kit's n-diffusion resistor in series in Rf's place" \
-	    nd50 "$$(printf 'XRF2  OUT   RFM   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.45 m=1\nXRF1  RFM   TAP   VSS         sky130_fd_pr__res_generic_nd w=0.42 l=70 m=1\nXRF3  TAP   MIC   VSS         sky130_fd_pr__res_generic_nd w=0.42 l=70 m=1')"
+	    nd50 "$$(printf 'XRF   OUT   RFM   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.45 m=1\nXRFN  RFM   MIC   VSS         sky130_fd_pr__res_generic_nd w=0.42 l=140 m=1')"
 
 # three attempts at the 26 MHz rectification row at ss, each changed block simulated from its
 # schematic; make -j3 runs them side by side

@@ -8,22 +8,22 @@ IIREF  0 iref 50n
 VREFS  vrefs 0 0.9
 RREF   vrefs vref 10k
 
-* sequencer released: EN and READY high, BOOST and PRESET low; flat mode
+* sequencer released: EN high, BOOST and PRESET low
 VEN    en 0 {vdd}
 VPR    preset 0 0
 VPRB   preset_b 0 {vdd}
 VBO    boost 0 0
-VRDY   ready 0 {vdd}
-VPE    pe 0 0
 
 * macro, microphone, load
-XDUT   mic mic out vg vg vrefq vrefq vref iref en preset preset_b boost pe ready vdd 0 shoal_core
+XDUT   mic mic out vg vg vrefq vrefq vref iref en preset preset_b boost vdd 0 shoal_core
 VIM    mic micd 0
 XMIC   micd gate src 0 jfet_mic
 VGATE  gate 0 0.058 ac 1
 CL     out 0 2p
 
-.include $ROOT/benches/rf_replica.inc
+* Rf replica for the expected gain: the same res_xhigh_po geometry as sense_amp's Rf
+XRFR   rfr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=10.88
+IRFR   0 rfr 1u
 
 .include $ROOT/benches/nodeset.inc
 .control

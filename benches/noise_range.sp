@@ -1,4 +1,84 @@
 shoal-sense noise_range: input-referred noise with 10 uA and 40 uA microphones
-.param pe_mode=0
-.include $ROOT/benches/noise_range_fixture.inc
+.include $ROOT/cells/shoal_core.spice
+.include $ROOT/benches/parts.inc
+
+* supplies and references
+VDD    vdd 0 {vdd}
+IIREF  0 iref 50n
+VREFS  vrefs 0 0.9
+RREF   vrefs vref 10k
+
+* sequencer released: EN high, BOOST and PRESET low
+VEN    en 0 {vdd}
+VPR    preset 0 0
+VPRB   preset_b 0 {vdd}
+VBO    boost 0 0
+
+* macro, microphone, load
+XDUT   mic mic out vg vg vrefq vrefq vref iref en preset preset_b boost vdd 0 shoal_core
+VIM    mic micd 0
+XMIC   micd gate src 0 jfet_mic_high
+CL     out 0 2p
+
+* the source sits at 0.2 V (10 uA), then 0.8 V (40 uA); the gate is driven by the inverse of the
+* JFET's square law at a 0.9 V drain (bench only)
+VTGT   tgt 0 0.2 ac 1
+BGATE  gate 0 v = v(tgt) - 0.5 + sqrt(max(v(tgt), 0)/20k/(8m*(1 + 0.01*(0.9 - v(tgt)))))
+
+* Rf replica for its value at this corner: the same res_xhigh_po geometry as sense_amp's Rf
+XRFR   rfr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=10.88
+IRFR   0 rfr 1u
+
+* Rf's thermal noise: the kit's res_xhigh_po body is a behavioural resistor and is silent in
+* .noise, so the noise current of an equal ideal resistor is copied across Rf (bench only)
+RRFN   rfn 0 80k
+VRFN   rfn 0 0
+FRFN   out mic VRFN 1
+
+.include $ROOT/benches/nodeset.inc
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set sqrnoise
+op
+let rf_ohm = v(rfr)/1u
+alter @RRFN[resistance] = $&rf_ohm
+
+* 10 uA microphone; no figure unless OUT is within 50 mV of VREFQ and M1 carries the microphone's
+* current
+op
+let out_err_mv = 1e3*(v(out) - v(vrefq))
+let i_m1_ua = 1e6*(i(VIM) + (v(out) - v(mic))/80k)
+echo "op_out_err_mv_lo = $&out_err_mv"
+echo "op_i_m1_ua_lo = $&i_m1_ua"
+if abs(out_err_mv) < 50 & i_m1_ua > 9 & i_m1_ua < 41
+  ac dec 20 50 20k
+  let h = v(out)/v(src)
+  wrdata noise_gain_lo.txt h
+  noise v(out) VTGT dec 20 50 20k 1
+  setplot previous
+  wrdata noise_lo.txt all
+else
+  echo "op assertion failed: OUT - VREFQ or I(M1) out of range"
+end
+
+* 40 uA microphone
+alter VTGT dc = 0.8
+op
+let out_err_mv = 1e3*(v(out) - v(vrefq))
+let i_m1_ua = 1e6*(i(VIM) + (v(out) - v(mic))/80k)
+echo "op_out_err_mv_hi = $&out_err_mv"
+echo "op_i_m1_ua_hi = $&i_m1_ua"
+if abs(out_err_mv) < 50 & i_m1_ua > 9 & i_m1_ua < 41
+  ac dec 20 50 20k
+  let h = v(out)/v(src)
+  wrdata noise_gain_hi.txt h
+  noise v(out) VTGT dec 20 50 20k 1
+  setplot previous
+  wrdata noise_hi.txt all
+else
+  echo "op assertion failed: OUT - VREFQ or I(M1) out of range"
+end
+.endc
 .end

@@ -25,16 +25,12 @@ XDENI  ensi eni vio 0 logic_driver
 * after operation: EN falls at 5 us, before the first clock edge
 VENA   ensa 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 XDENA  ensa ena vio 0 logic_driver
-* PE low on the idle macro; high on the other, which was in the pre-emphasis mode when EN fell
-VPEI   pei 0 0
-VPEAS  peas 0 {vdd}
-XDPEA  peas pea vio 0 logic_driver
 
 * macros, microphones, loads
-XIDLE  mici outi vrefi irefi clk eni pei readyi vddi 0 shoal_sense
+XIDLE  mici outi vrefi irefi clk eni readyi vddi 0 shoal_sense
 XMICI  mici gate srci 0 jfet_mic
 CLI    outi 0 2p
-XAWAKE mica outa vrefa irefa clk ena pea readya vdda 0 shoal_sense
+XAWAKE mica outa vrefa irefa clk ena readya vdda 0 shoal_sense
 XMICA  mica gate srca 0 jfet_mic
 CLA    outa 0 2p
 VGATE  gate 0 0.058
@@ -44,34 +40,30 @@ VGATE  gate 0 0.058
 * guesses are the small-signal benches' solutions, with VG held there by .ic through the
 * operating point (both written by scripts/make_nodeset.py). The measurement gives no figure
 * unless OUT is at VREFQ and VG well below VDD before EN falls.
-* sequencer done: count 34, synchroniser and enable set, READY high, PRESET and BOOST low;
+* sequencer done: count 26, synchroniser and enable set, READY high, PRESET and BOOST low;
 * slave latches of build/wake_seq.spice (Q = a_1108_47#, its complement a_1283_21#; for the
-* set flop x_51_, Q = a_1032_413#, its complement a_1182_261#)
-.ic v(xawake.xseq.x_42_.a_1108_47#)=0     v(xawake.xseq.x_42_.a_1283_21#)={vdd}
-.ic v(xawake.xseq.x_43_.a_1108_47#)={vdd} v(xawake.xseq.x_43_.a_1283_21#)=0
-.ic v(xawake.xseq.x_44_.a_1108_47#)=0     v(xawake.xseq.x_44_.a_1283_21#)={vdd}
-.ic v(xawake.xseq.x_45_.a_1108_47#)=0     v(xawake.xseq.x_45_.a_1283_21#)={vdd}
-.ic v(xawake.xseq.x_46_.a_1108_47#)=0     v(xawake.xseq.x_46_.a_1283_21#)={vdd}
-.ic v(xawake.xseq.x_47_.a_1108_47#)={vdd} v(xawake.xseq.x_47_.a_1283_21#)=0
-.ic v(xawake.xseq.x_48_.a_1108_47#)={vdd} v(xawake.xseq.x_48_.a_1283_21#)=0
-.ic v(xawake.xseq.x_49_.a_1108_47#)={vdd} v(xawake.xseq.x_49_.a_1283_21#)=0
-.ic v(xawake.xseq.x_50_.a_1108_47#)=0     v(xawake.xseq.x_50_.a_1283_21#)={vdd}
-.ic v(xawake.xseq.x_51_.a_1032_413#)={vdd} v(xawake.xseq.x_51_.a_1182_261#)=0
-.ic v(xawake.xseq.x_52_.a_1108_47#)=0     v(xawake.xseq.x_52_.a_1283_21#)={vdd}
-.ic v(xawake.xseq.x_53_.a_1108_47#)={vdd} v(xawake.xseq.x_53_.a_1283_21#)=0
+* set flop x_35_, Q = a_1032_413#, its complement a_1182_261#)
+.ic v(xawake.xseq.x_32_.a_1108_47#)={vdd} v(xawake.xseq.x_32_.a_1283_21#)=0
+.ic v(xawake.xseq.x_33_.a_1108_47#)={vdd} v(xawake.xseq.x_33_.a_1283_21#)=0
+.ic v(xawake.xseq.x_34_.a_1108_47#)=0     v(xawake.xseq.x_34_.a_1283_21#)={vdd}
+.ic v(xawake.xseq.x_35_.a_1032_413#)={vdd} v(xawake.xseq.x_35_.a_1182_261#)=0
+.ic v(xawake.xseq.x_36_.a_1108_47#)=0     v(xawake.xseq.x_36_.a_1283_21#)={vdd}
+.ic v(xawake.xseq.x_37_.a_1108_47#)={vdd} v(xawake.xseq.x_37_.a_1283_21#)=0
+.ic v(xawake.xseq.x_38_.a_1108_47#)=0     v(xawake.xseq.x_38_.a_1283_21#)={vdd}
+.ic v(xawake.xseq.x_39_.a_1108_47#)={vdd} v(xawake.xseq.x_39_.a_1283_21#)=0
+.ic v(xawake.xseq.x_40_.a_1108_47#)=0     v(xawake.xseq.x_40_.a_1283_21#)={vdd}
+.ic v(xawake.xseq.x_41_.a_1108_47#)={vdd} v(xawake.xseq.x_41_.a_1283_21#)=0
+.ic v(xawake.xseq.x_42_.a_1108_47#)={vdd} v(xawake.xseq.x_42_.a_1283_21#)=0
 * the core's operating-point guesses, named for XAWAKE
 .include $ROOT/benches/nodeset_awake.inc
-* XIDLE's feedback nets, low in power-down: the kit's res_xhigh_po body turns negative at tens of
-* volts, and without a guess the operating point at ff found TAP at 1.7e15 V
-.nodeset v(xidle.xcore.tap)=0 v(xidle.xcore.xpe.n3)=0 v(xidle.xcore.xpe.pl)=0
 
 * the vectors that the measurement reads, so the record stays small
 .save i(VDDI) i(VDDA) v(ena) v(vdda) v(xawake.vg) v(outa) v(xawake.vrefq)
 * the latch nodes that the .ic lines set, so that a renamed flop stops the run
-.save v(xawake.xseq.x_42_.a_1108_47#) v(xawake.xseq.x_43_.a_1108_47#) v(xawake.xseq.x_44_.a_1108_47#)
-.save v(xawake.xseq.x_45_.a_1108_47#) v(xawake.xseq.x_46_.a_1108_47#) v(xawake.xseq.x_47_.a_1108_47#)
-.save v(xawake.xseq.x_48_.a_1108_47#) v(xawake.xseq.x_49_.a_1108_47#) v(xawake.xseq.x_50_.a_1108_47#)
-.save v(xawake.xseq.x_51_.a_1032_413#) v(xawake.xseq.x_52_.a_1108_47#) v(xawake.xseq.x_53_.a_1108_47#)
+.save v(xawake.xseq.x_32_.a_1108_47#) v(xawake.xseq.x_33_.a_1108_47#) v(xawake.xseq.x_34_.a_1108_47#)
+.save v(xawake.xseq.x_35_.a_1032_413#) v(xawake.xseq.x_36_.a_1108_47#) v(xawake.xseq.x_37_.a_1108_47#)
+.save v(xawake.xseq.x_38_.a_1108_47#) v(xawake.xseq.x_39_.a_1108_47#) v(xawake.xseq.x_40_.a_1108_47#)
+.save v(xawake.xseq.x_41_.a_1108_47#) v(xawake.xseq.x_42_.a_1108_47#)
 .control
 set num_threads=1
 set wr_singlescale
@@ -84,7 +76,7 @@ set numdgt=15
 * from one to the next, a tail 0.1 nA above the idle current, so its figure errs high
 tran 0.2u 0.3m 0 0.2u
 * a missing latch node is an error here
-let latches = v(xawake.xseq.x_42_.a_1108_47#) + v(xawake.xseq.x_43_.a_1108_47#) + v(xawake.xseq.x_44_.a_1108_47#) + v(xawake.xseq.x_45_.a_1108_47#) + v(xawake.xseq.x_46_.a_1108_47#) + v(xawake.xseq.x_47_.a_1108_47#) + v(xawake.xseq.x_48_.a_1108_47#) + v(xawake.xseq.x_49_.a_1108_47#) + v(xawake.xseq.x_50_.a_1108_47#) + v(xawake.xseq.x_51_.a_1032_413#) + v(xawake.xseq.x_52_.a_1108_47#) + v(xawake.xseq.x_53_.a_1108_47#)
+let latches = v(xawake.xseq.x_32_.a_1108_47#) + v(xawake.xseq.x_33_.a_1108_47#) + v(xawake.xseq.x_34_.a_1108_47#) + v(xawake.xseq.x_35_.a_1032_413#) + v(xawake.xseq.x_36_.a_1108_47#) + v(xawake.xseq.x_37_.a_1108_47#) + v(xawake.xseq.x_38_.a_1108_47#) + v(xawake.xseq.x_39_.a_1108_47#) + v(xawake.xseq.x_40_.a_1108_47#) + v(xawake.xseq.x_41_.a_1108_47#) + v(xawake.xseq.x_42_.a_1108_47#)
 let en = v(ena)
 let vdd = v(vdda)
 let i_vdd_idle = -i(VDDI)

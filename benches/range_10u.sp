@@ -8,9 +8,6 @@ shoal-sense range_10u: wake-up with a 10 uA microphone, whole top with the seque
 VENS   ens 0 pwl(0 0 200u 0 200.005u {vdd})
 XDEN   ens en vio 0 logic_driver
 
-* PE tied low by the host: the flat mode
-VPE    pe 0 0
-
 * the source carries 0.2 V (10 uA) with a 1 kHz tone of 1 mV rms peaking at OUT when BOOST
 * falls; the gate is driven by the inverse of the JFET's square law at a 0.9 V drain (bench only)
 XMIC   micd gate src 0 jfet_mic_high

@@ -16,16 +16,12 @@ XDEN   ens en vio 0 logic_driver
 XDPR   0 preset vdd 0 logic_driver
 XDPRB  vdd preset_b vdd 0 logic_driver
 XDBO   0 boost vdd 0 logic_driver
-XDRDY  vdd ready vdd 0 logic_driver
 CWPR   preset   0 20f
 CWPRB  preset_b 0 20f
 CWBO   boost    0 20f
-CWRDY  ready    0 20f
-* PE from the host, tied low: the flat mode
-VPE    pe 0 0
 
 * macro, microphone's drain current probe, load
-XDUT   mic mic out vg vg vrefq vrefq vref iref en preset preset_b boost pe ready vdd 0 shoal_core
+XDUT   mic mic out vg vg vrefq vrefq vref iref en preset preset_b boost vdd 0 shoal_core
 VIM    mic micd 0
 CL     out 0 2p
 

@@ -9,8 +9,8 @@ IB1    ib1 0 250n
 IB2    ib2 0 250n
 VPD    pd 0 0
 
-* block (TAP open: the flat mode), microphone, load
-XDUT   mic inn vrefq out tap ib1 ib2 pd vdd 0 sense_amp
+* block, microphone, load
+XDUT   mic inn vrefq out ib1 ib2 pd vdd 0 sense_amp
 VIM    mic micd 0
 XMIC   micd gate src 0 jfet_mic
 VGATE  gate 0 0.058

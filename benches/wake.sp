@@ -8,9 +8,6 @@ shoal-sense wake: wake-up from a supply ramp, whole top with the sequencer's cel
 VENS   ens 0 pwl(0 0 200u 0 200.005u {vdd})
 XDEN   ens en vio 0 logic_driver
 
-* PE tied low by the host: the flat mode
-VPE    pe 0 0
-
 * microphone with a 1 kHz tone of 1 mV rms at the source (gate 1.52 mV peak through the
 * follower's 0.93)
 XMIC   micd gate src 0 jfet_mic

@@ -1,5 +1,5 @@
 * ---- bias_gen.spice : local bias currents from the 50 nA reference -----------------------------
-.subckt bias_gen IREF EN BOOST PRESET PRESET_B PD IB1 IB2 IBS IBB IBR IPR IBP VPC VDD VSS
+.subckt bias_gen IREF EN BOOST PRESET PRESET_B PD IB1 IB2 IBS IBB IBR IPR VPC VDD VSS
 
 * enable buffering, 0.5 um long for low leakage at ff 70 C
 XI1P  PD   EN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -28,7 +28,7 @@ XCK4  VNC  VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XPK2  PK   ENI  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPK4  VNC  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* sense_amp, ref_buf and pre_emphasis bias, 250 nA each
+* sense_amp and ref_buf bias, 250 nA each
 * x5 of the diode
 XO1   S1   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XO1C  IB1  VNC  S1  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -36,8 +36,6 @@ XO2   S2   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 p
 XO2C  IB2  VNC  S2  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XOR   SR   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XORC  IBR  VNC  SR  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XOP   SP   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XOPC  IBP  VNC  SP  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * servo normal tail, 3 nA
 * 1:16 by length, two 10 um devices in series (a single 20 um one stalls the ss operating point)
@@ -74,7 +72,6 @@ XPPG  VPG  PRESET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.1
 CWB1  IB1  VSS  15f
 CWB2  IB2  VSS  15f
 CWBR  IBR  VSS  15f
-CWBP  IBP  VSS  15f
 CWBS  IBS  VSS  15f
 CWBB  IBB  VSS  15f
 CWPR  IPR  VSS  20f

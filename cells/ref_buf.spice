@@ -4,7 +4,7 @@
 
 * ---- bias mirror ----
 XMB   IB    IB    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4   l=4  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=1  $ unit diode, 250n
-XMT   TAIL  IB    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4   l=4  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=16 $ x16 tail, 4u
+XMT   TAIL  IB    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4   l=4  nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58   m=4  $ x4 tail, 1u
 
 * ---- bias gate coupling ----
 XCB   IB    VDD   sky130_fd_pr__cap_mim_m3_1 w=55 l=55 m=1                                                      $ 6 pF, tail PSRR

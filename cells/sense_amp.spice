@@ -1,6 +1,6 @@
-* ---- sense_amp.spice : two-stage Miller transimpedance amplifier, 80k feedback with a tap ----------
+* ---- sense_amp.spice : two-stage Miller transimpedance amplifier, 80k feedback ---------------------
 
-.subckt sense_amp MIC INN VREFQ OUT TAP IB1 IB2 PD VDD VSS
+.subckt sense_amp MIC INN VREFQ OUT IB1 IB2 PD VDD VSS
 
 * ---- tail supply filter ----
 * The tail source has 0.19 V at ss 1.62 V 0 C, so a large fast carrier on VDD drove it into triode
@@ -40,15 +40,8 @@ XM6   OUT   N1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=2   l=8  nf=1  ad=0.
 XRZ   N1    NZ    VSS         sky130_fd_pr__res_high_po_0p35  l=36.5 m=1                                               $ 37k, 1.8/gm6 as before: zero near f_t, supply rejection at 1 MHz; linear model: a res_xhigh_po here ran away to kilovolts in a start-up transient
 XCC   NZ    OUT   sky130_fd_pr__cap_mim_m3_1 w=28.33 l=28.34 m=9                                                   $ 14.5 pF, f_t 200k; 9 units, 7225.9 um2 for 85 x 85
 
-* ---- feedback: Rf = R2 + R1, tapped at TAP for the pre-emphasis arm (nothing on TAP: flat mode) ----
-* Two equal strips, so R1/R2 = 1 whatever the corner; 5.45 um by the kit's model, two heads a strip,
-* is the four 2.74 um units' 80k (-0.02% tt, -0.01% ss and ff). Not shorter: the body's voltage
-* coefficient turned a 2.74 um unit negative under one large Newton step. Separate instances: own
-* mismatch draws.
-* R2 = R1, the pre-emphasis plan's even split: in that mode OUT sources about 5 uA for 200 mV rms at
-* 1 kHz, under XM7's 6 uA.
-XRF2  OUT   TAP   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.45 m=1                                               $ R2 40k at tt, one strip
-XRF1  TAP   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=5.45 m=1                                               $ R1 40k at tt, one strip
+* ---- feedback ----
+XRF   OUT   MIC   VSS         sky130_fd_pr__res_xhigh_po_0p35 l=10.88 m=1                                              $ 80k at tt
 
 * ---- power-down ----
 XMI1  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1   $ PD inverter

@@ -2,17 +2,14 @@
 * MIC_IN, VG_DRV and VREFQ_FB are joined to MIC, VG and VREFQ one level up; the loop bench
 * opens them to inject.
 .subckt shoal_core MIC MIC_IN OUT VG VG_DRV VREFQ VREFQ_FB VREF IREF EN PRESET PRESET_B BOOST
-+ PE READY VDD VSS
++ VDD VSS
 
 * bias
-XBIAS  IREF EN BOOST PRESET PRESET_B PD IB1 IB2 IBS IBB IBR IPR IBP VPC VDD VSS bias_gen
+XBIAS  IREF EN BOOST PRESET PRESET_B PD IB1 IB2 IBS IBB IBR IPR VPC VDD VSS bias_gen
 
 * signal path
 XREF   VREF VREFQ_FB VREFQ IBR PD VDD VSS ref_buf
-XSENSE MIC MIC_IN VREFQ OUT TAP IB1 IB2 PD VDD VSS sense_amp
-
-* pre-emphasis arm on the feedback resistor's tap, closed by PE once READY is high
-XPE    TAP VREFQ PE READY BOOST PD IBP VDD VSS pre_emphasis
+XSENSE MIC MIC_IN VREFQ OUT IB1 IB2 PD VDD VSS sense_amp
 
 * bias subtraction
 XSRC   MIC VG VPC NF NF PRESET PRESET_B IPR PD VDD VSS mic_source
@@ -31,6 +28,4 @@ CWVG   VG    VDD 15f
 CWVGS  VG    VSS 1f
 * MIC from sense_amp to mic_source, 150 um met2
 CWMIC  MIC   VSS 15f
-* TAP from sense_amp to pre_emphasis, 100 um met2 over VSS
-CWTAP  TAP   VSS 10f
 .ends shoal_core

@@ -8,10 +8,8 @@ the plan added two cases (R8 and R9), a review of the first cut's departures fro
 (R10 and R11), and a review of those two fixes, by a reviewer with no part in them, reading the
 netlists and computing by hand, four more (R12 to R15). A review of the drawn core, by simulation
 at one corner and by hand, and of the plan for the pre-emphasis mode and the lock-up monitor, by
-hand computation only, added R16 to R21. A review of the supply figure as built, which simulated
-the mode with an ideal T-network on the extracted core, added R22 to R25. The table below gives
-each failing case in the project's terms, its severity, the fix or the reason for none, and the
-bench or test that covers it.
+hand computation only, added R16 to R21. The table below gives each failing case in the project's
+terms, its severity, the fix or the reason for none, and the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -169,30 +167,25 @@ bench or test that covers it.
      - C_PE (about 5 nF) held at VREFQ while the arm is open: ref_buf's 1 uA takes 4.5 ms to
        charge it, and the servo is released on a starved input pair.
      - Breaks every wake row, in the flat mode too, once the mode exists
-     - pre_emphasis precharges C_PE with a follower of VREFQ of its own, 16 uA of tail while
-       BOOST is high and 0.5 uA after, off once the arm closes; C_PE never hangs on VREFQ.
-     - Every wake bench has pre_emphasis in the top with C_PE starting at 0 V: ``wake``,
-       ``wake_por``, ``range_10u``, ``range_40u`` (PE low) and ``pe_wake`` (PE high); the
-       precharge itself in pre_emphasis's block benches
+     - C_PE gets a precharge follower of its own; it never hangs on VREFQ.
+     - With the pre-emphasis mode
    * - R18
      - With the T-network's arm closed the boosted servo crosses at 35 to 46 kHz with 28 to 36
        degrees of margin.
      - Breaks ``servo_boost_pm`` in that mode
-     - The arm closes only when PE and READY are both high (a gate in pre_emphasis), and READY
-       rises eight clock cycles (244 us) after BOOST falls, once the boost current has decayed
-       to about 0.1% of its 100 nA.
-     - ``pe_loop`` (the sense loop and the released servo with the arm closed, the boosted servo
-       with READY low and the arm open) at every corner; ``seq_bench`` for the new READY
-       timing, ``seq_reset`` and ``seq_flow``
+     - The arm closes only when PE and READY are high, and READY rises after the boost current
+       has decayed.
+     - With the pre-emphasis mode
    * - R19
      - In the pre-emphasis mode every current at MIC sees up to 12 dB more gain, so the
        microphone source's in-band supply current (-36.3 dB flat at ss with 40 uA) needs 10 dB
        more margin; the noise gain of the pair and ref_buf rises too.
      - Breaks the supply and noise rows in that mode
-     - M1's cascode gate is regulated, so M1's drain follows VDD (flat part, then R23's wider
-       loop); the mode's rows hold the specification's limits unchanged; the noise part is R22.
-     - ``psrr_range`` (``psrr_inband_range``); ``pe_psrr``, ``pe_psrr_range``, ``pe_noise``,
-       ``pe_noise_range`` and the stretch rows ``pe_psrr_1k``, ``pe_psrr_26m`` at every corner
+     - Flat part: M1's cascode gate is regulated (a booster from VDD, gated one lvt Vsg below
+       M1's drain), so M1's drain follows VDD; the flat in-band supply gain with 10 and 40 uA
+       microphones is held at -46 dB. The noise part comes with the mode.
+     - ``psrr_range`` (``psrr_inband_range``) at every corner; the mode's own rows with the
+       pre-emphasis mode
    * - R20
      - A lock-up monitor on M1's absolute current re-wakes a healthy channel with an open
        microphone every 1.9 ms and misses a dead channel with M1 at 12 uA.
@@ -205,40 +198,8 @@ bench or test that covers it.
        against 30.
      - Breaks the CI time aim
      - Every new bench gets its line in the CI time table (README, section 4) before it is
-       added; the mode's wake-up and both PE toggles share one run per corner (``pe_wake``);
-       forced states by ``.ic``; long sweeps as records.
+       added; forced states by ``.ic``; long sweeps as records.
      - The wall time of a clean-clone ``.ci/run``
-   * - R22
-     - Pre-emphasis mode at ff 1.98 V 70 C with a 40 uA microphone: 6.56 uV input-referred
-       with the even T against 6 uV; the currents at MIC keep their flat size and the voltage
-       noise of ref_buf, the pair and bias_gen rises with the noise gain.
-     - Breaks ``pe_noise_range``
-     - ref_buf's tail raised from 1 to 4 uA (its share 3.0 to 1.8 uV). Twice the first
-       stage's current and half the servo's normal tail were tried and not adopted (failure
-       notes). Design target 5.5 uV not reached.
-     - ``pe_noise_range`` at every corner, each block's share printed; pending while unmet
-   * - R23
-     - Pre-emphasis mode at ss 1.62 V 0 C with 40 uA: supply gain -34.4 dB near 19 kHz, since
-       the regulated cascode's loop crossed at only 19 to 56 kHz and mic_source's supply current
-       rose above 10 kHz.
-     - Breaks ``pe_psrr_range``
-     - One lvt booster in place of four in series, 3.6 pF on VPC in place of 14.4 pF and a
-       2 um cascode: the loop crosses at 80 to 220 kHz, mic_source's supply current from 10 to
-       50 kHz at ss with 40 uA is 11 dB lower.
-     - ``pe_psrr_range`` and ``pe_psrr`` at every corner; mic_source's own row ``mic_supply_hf``
-   * - R24
-     - The rectification benches read OUT's mean 20 to 40 us after the carrier starts, well
-       inside the T's time constants (33.5 and 133 us), so they would misread the mode.
-     - False failures or passes of the rectification rows in the mode
-     - The mode's rows read the 1 kHz component of a modulated carrier or the shift settled
-       after 0.7 ms; a 26 MHz carrier held that long costs about an hour a corner.
-     - Not built: on the pending list
-   * - R25
-     - No bench showed the stability of mic_source's regulated cascode-gate loop.
-     - A figure the specification asks for, not shown
-     - The loop is broken at the level shift's output, brought out of mic_source as NF and NFB
-       and joined in shoal_core, and measured by double injection at 10, 40 and 50 uA.
-     - ``vpc_loop_pm`` in mic_source's own sign-off (extracted) at every corner
 
 Minor findings of the same review: the VG and MIC routes between blocks now carry estimated wire
 loads in shoal_core; BOOST's rising edge no longer shares VB's 2 pF with IREF, since VB joins a
@@ -247,9 +208,9 @@ diode of its own (bias_gen); the others concern the pre-emphasis mode and come w
 Changes since the review
 ------------------------
 
-The fixes of R10 and R11 were reviewed as R12 to R15, the plan for the pre-emphasis mode and
-the lock-up monitor as R16 to R21, and the supply figure as built as R22 to R25. The following
-changes have not been through a review of their own.
+The fixes of R10 and R11 were reviewed as R12 to R15, and the plan for the pre-emphasis mode and
+the lock-up monitor as R16 to R21. The following changes have not been through a review of their
+own.
 
 - sense_amp and mic_source are drawn; their extracted netlists replace the schematics in every
   bench of the macro. mic_source's VG is fenced by VDD metal on every layer it uses.
@@ -263,12 +224,3 @@ changes have not been through a review of their own.
 - sense_amp's tail group (its diode, tail source, coupling capacitor and power-down switch) sits on
   a supply of its own behind 5 kOhm and 10 pF, against the rectification of large fast supply
   disturbances (``rect_26m``, ``rect_2m``).
-- The pre-emphasis mode as built: the even T-network (R1 = R2 = 40 kOhm, one res_xhigh_po strip
-  each; the plan's uneven split overloaded the output stage), R3 as six strips of the same length,
-  C_PE of PMOS gates in accumulation under MIM in place of the kit's varactor, emptied in
-  power-down, a CMOS switch whose PMOS gate driver sits on a filtered supply, and ref_buf's tail
-  at 4 uA.
-
-- mic_source's regulation loop widened for R23: one lvt booster, 3.6 pF on VPC and a 2 um cascode;
-  the loop is broken at the level shift's output for its stability bench (R25).
-- wake_seq raises READY eight clock cycles after BOOST falls (R18).

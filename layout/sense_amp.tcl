@@ -9,8 +9,6 @@
 # below the VDD strap; one column up at the left to CB1's plate; RT above CB1, to CB2's VDD
 # strip; CT above CB1 and CB2, its top plates from CB1's plate, its bottom plate on a VSS column
 # up the left edge.
-# Rf: two equal strips (R2, R1) and two dummies in one generator array at the right edge, on the
-# OUT strap's line; TAP and MIC leave by m2 to the right edge, away from every VDD-moving net.
 
 snap internal
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "../build/layout"}]
@@ -204,13 +202,13 @@ R nwell 200 8724 26660 9024
 R nwell 12900 6900 26700 7600
 R nwell 13200 9024 13660 9592
 
-# ---- resistors: Rz from N1 (C1) up to the CC top-plate bus; Rf below CC (after the caps) ----
-proc res {name type l cx cy {nx 1}} {
+# ---- resistors: Rz from N1 (C1) up to the CC top-plate bus, Rf from OUT (C3) down to MIC ----
+proc res {name type l cx cy} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name l $l nx $nx
+    magic::gencell sky130::sky130_fd_pr__$type $name l $l
     place $name $cx $cy 0
 }
-set rzx 30000
+set rzx 30000; set rfx 31000
 # contact centres: body half-length + 215
 set rzl 36.5
 set rz_c [expr {round($rzl*100) - 16 + 215}]
@@ -218,6 +216,13 @@ set rzy [expr {$N1 + $rz_c}]
 res xrz res_high_po_0p35 $rzl $rzx $rzy
 V1 $rzx $N1
 V1 $rzx [expr {$rzy + $rz_c}]
+set rf_c [expr {round(10.88*100) - 16 + 215}]
+set rfy [expr {$P2D - $rf_c}]
+res xrf res_xhigh_po_0p35 10.88 $rfx $rfy
+V1 $rfx $P2D
+V1 $rfx [expr {$rfy - $rf_c}]
+set micy [expr {$rfy - $rf_c}]
+TRK $micy $rfx [expr {$rfx + 600}]
 
 # ---- MIM caps: units from the generator, bottom plates joined on m3, top plates on m4 ----
 # units on a grid: name, unit w and l (um), columns, rows, lower-left corner
@@ -304,36 +309,6 @@ V3 $rzx $tbc;  R m3 [expr {$rzx-35}] [expr {$rzy + $rz_c}] [expr {$rzx+35}] $tbc
 V2 $rzx [expr {$rzy + $rz_c}]
 R m3 25000 $P2D 25070 $capy; V2 25035 $P2D
 
-# ---- Rf: two 5.45 um strips and two dummies in one array, pitch 0.83 um, top contacts on the ----
-# OUT strap's line. D R2 R1 D: R2 and R1 side by side, mirror images about the array's centre, each
-# with a dummy outside; D, dummies with both contacts on the ring (substrate, VSS). OUT on R2's top
-# contact, MIC on R1's, TAP joins the bottom contacts.
-set rfl 5.45
-set rf_c [expr {round($rfl*100) - 16 + 215}]
-set rfx [expr {$ccx - 800}]
-set rfy [expr {$P2D - $rf_c}]
-set rfb [expr {$rfy - $rf_c}]
-res xrf res_xhigh_po_0p35 $rfl $rfx $rfy 4
-for {set k 0} {$k < 4} {incr k} { set sx($k) [expr {$rfx + round(($k - 1.5)*166)}] }
-# OUT: the strap ends on R2's top contact
-V1 $sx(1) $P2D
-# MIC: R1's top contact up to the MIC strap, out to the right edge over the dummy's
-V1 $sx(2) $P2D
-TRK $P2D [expr {$sx(2) - 32}] $ccx
-# TAP: R2's and R1's bottom contacts on m1, high on the contacts; up on m2 between the strips to
-# the TAP track's line (pin where it was, y 47.87 um), one m2 track to the right edge
-set ytb [expr {$rfb + 120}]
-set ytap 9574
-set xtap [expr {($sx(1) + $sx(2))/2}]
-R m1 [expr {$sx(1)-25}] [expr {$ytb - 32}] [expr {$sx(2)+25}] [expr {$ytb + 32}]
-V1 $xtap $ytb
-R m2 [expr {$xtap - 40}] $ytb [expr {$xtap + 40}] $ytap
-TRK $ytap [expr {$xtap - 40}] $ccx
-# dummies: both contacts to the ring on li
-foreach {k xr} [list 0 [expr {$rfx - 404}] 3 [expr {$rfx + 404}]] {
-    foreach y [list $P2D $rfb] { R li $xr [expr {$y - 30}] $sx($k) [expr {$y + 30}] }
-}
-
 # ---- channel tracks ----
 TRK $VSS [expr {$vssx - 50}] 27700
 TRK $N2 2600 26900
@@ -347,8 +322,8 @@ TRK $TAIL2 3000 9300
 TRK $PD2 300 28660
 TRK $PDB2 -740 14560
 TRK $IB12 [expr {$ib1x - 40}] 8000
-# OUT: one strap over both XM7 halves, on to the OUT column and Rf's R2
-TRK $P2D 1365 [expr {$sx(1) + 32}]
+# OUT: one strap over both XM7 halves, on to the OUT column and Rf
+TRK $P2D 1365 [expr {$rfx + 60}]
 
 # ---- columns: m3 between channels; PDB up the left end, clear of the input pair's well ----
 DROP [dict get $bx OUT] $OUT1 $P2D
@@ -361,8 +336,7 @@ proc pin {name x y} {
     label $name c m2
     port make
 }
-pin MIC   [expr {$ccx - 20}] $P2D
-pin TAP   [expr {$ccx - 20}] $ytap
+pin MIC   [expr {$rfx + 500}] $micy
 pin INN   2500 $INN
 pin VREFQ 2500 $VREFQ
 pin OUT   28000 $P2D

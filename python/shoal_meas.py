@@ -6,7 +6,6 @@ from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 from scipy.interpolate import CubicSpline
 
 POINTS_PER_PERIOD = 128
@@ -282,57 +281,6 @@ def f_minus3db(freq, h, f_ref, side):
     return float(10.0 ** (xs[k - 1] + fraction * (xs[k] - xs[k - 1])))
 
 
-def pre_emphasis_zero_pole(freq, h_flat, h_pe, f_lo, f_hi):
-    """Zero and pole (Hz) of a pre-emphasis from its response against the flat one.
-
-    Over f_lo..f_hi the complex ratio H_pe / H_flat is fitted to g (1 + jf/f_z) / (1 + jf/f_p),
-    in log magnitude and phase alike. What shapes both responses alike (the servo's corner)
-    divides out. Keep f_hi well below the mode's own sense-loop corner, which otherwise reads as
-    a pole pulled low.
-    """
-    freq = np.asarray(freq, dtype=float)
-    _response_db(freq, h_flat)
-    _response_db(freq, h_pe)
-    if len(h_flat) != len(h_pe):
-        raise ValueError("the two responses have different lengths")
-    inside = (freq >= f_lo) & (freq <= f_hi)
-    if np.count_nonzero(inside) < 6:
-        raise ValueError(f"fewer than six points between {f_lo:.6g} and {f_hi:.6g} Hz")
-    f = freq[inside]
-    ratio = np.asarray(h_pe)[inside] / np.asarray(h_flat)[inside]
-
-    def model(params):
-        gain, log_zero, log_pole = params
-        return gain * (1 + 1j * f / 10.0 ** log_zero) / (1 + 1j * f / 10.0 ** log_pole)
-
-    def residuals(params):
-        misfit = np.log(ratio / model(params))
-        return np.concatenate((misfit.real, misfit.imag))
-
-    start = (1.0, np.log10(np.sqrt(f_lo * f_hi)), np.log10(f_hi))
-    fit = least_squares(residuals, start, bounds=((1e-3, 0.0, 0.0), (1e3, 7.0, 7.0)))
-    _, log_zero, log_pole = fit.x
-    f_zero, f_pole = 10.0 ** log_zero, 10.0 ** log_pole
-    if not (fit.success and f_pole > PE_MIN_SPAN * f_zero):
-        raise ValueError("the response against the flat one shows no zero below a pole "
-                         f"between {f_lo:.6g} and {f_hi:.6g} Hz")
-    misfit = float(np.max(np.abs(20.0 * np.log10(np.abs(ratio / model(fit.x))))))
-    if misfit > PE_FIT_TOLERANCE_DB:
-        raise ValueError(f"the response against the flat one departs {misfit:.3g} dB from a "
-                         "first-order zero and pole")
-    return float(f_zero), float(f_pole)
-
-
-def peak_in_band(freq, h, f_lo, f_hi):
-    """Frequency of the largest |H| within f_lo..f_hi (a sweep point)."""
-    freq = np.asarray(freq, dtype=float)
-    _, gain = _response_db(freq, h)
-    inside = np.nonzero((freq >= f_lo) & (freq <= f_hi))[0]
-    if inside.size == 0:
-        raise ValueError(f"no sweep point between {f_lo:.6g} and {f_hi:.6g} Hz")
-    return float(freq[inside[np.argmax(gain[inside])]])
-
-
 def worst_in_band(freq, h, f_lo, f_hi):
     """Largest |H| in dB within f_lo..f_hi (band edges interpolated) and its frequency."""
     freq = np.asarray(freq, dtype=float)
@@ -529,14 +477,9 @@ def _first_crossing(t, v, level, way):
 # noise_range  noise_lo.txt, noise_gain_lo.txt and the same with _hi, as for noise, with 10 uA
 #              and 40 uA microphones
 # psrr_range   psrr_lo.txt and psrr_hi.txt, as psrr_out.txt
-# pe_ac  ac_flat.txt, ac_pe.txt    v(out)/v(src), arm open then closed complex, frequency
-#        pe_ac_ref.txt         gain_rf_db, op_out_err_mv (arm closed)
 # pd     pd_out.txt            en vdd i_vdd_idle i_vdd_awake vg_awake out_awake vrefq_awake
 #                              real, time: two macros, one idle, one powered down from
 #                              operation by EN (en, vdd and the last three are its own)
-# pe_wake  pe_wake_out.txt     en pe ready out src vdd i_vdd i_mic vrefq  real, time: PE high
-#                              through the wake-up, then low, then high again
-#          pe_wake_ref.txt     t_tone_step, where the tone grows to full scale
 # rect   rect_out.txt          v(out) v(vdd)                           real, time
 #        rect_ref.txt          gain_db, from the microphone's source at 1 kHz
 
@@ -561,30 +504,16 @@ PD_AWAKE_VG_V = -0.4
 # a current that still rises from one window to the next reads low: no figure beyond this
 PD_RISE = 0.05
 RANGE_CASES = ("lo", "hi")
-# pre-emphasis: the zero fitted from 100 Hz to 2 kHz, well below the mode's sense-loop corner
-# (about 30 kHz), a pole at least 1.5 times above it; the boost from 200 Hz to 10 kHz; the
-# low-frequency gain at 100 Hz, where the servo's corner and the zero each move it by under
-# 0.05 dB
-PE_FIT_BAND = (100.0, 2e3)
-PE_FIT_TOLERANCE_DB = 0.3
-PE_MIN_SPAN = 1.5
-PE_BOOST_FREQS = (200.0, 10e3)
-PE_LOW_FREQ = 100.0
-PE_PEAK_BAND = (1e3, 1e6)
 RECT_BASE = (1e-6, 5e-6)
 RECT_LATE = (25e-6, 45e-6)
 WAKE_VECTORS = ("en", "ready", "out", "src", "vdd", "i_vdd", "i_mic", "vrefq")
-PE_WAKE_VECTORS = ("en", "pe", "ready", "out", "src", "vdd", "i_vdd", "i_mic", "vrefq")
-# each part of the pre-emphasis wake-up and toggle run ends on one whole period of its own
-PE_FINAL_PERIODS = 1
 SUPPLY_SETTLED = 0.99
 
 # noise contributions by owner: the core's instances, then the bench's own elements
 NOISE_OWNERS = {
     "xdut.xsense.": "sense_amp", "xdut.xservo.": "servo_ota", "xdut.xsrc.": "mic_source",
-    "xdut.xref.": "ref_buf", "xdut.xbias.": "bias_gen", "xdut.xpe.": "pre_emphasis",
-    "xmic.": "microphone", "rr1n": "sense_amp", "rr2n": "sense_amp", "rr3n": "pre_emphasis",
-    "rref": "vref_source", "xrfr": "rf_replica", "xr3r.": "rf_replica",
+    "xdut.xref.": "ref_buf", "xdut.xbias.": "bias_gen",
+    "xmic.": "microphone", "rrfn": "sense_amp", "rref": "vref_source", "xrfr.": "rf_replica",
     "ndut": "model",
 }
 NOISE_SUM_TOLERANCE = 1e-3
@@ -633,34 +562,6 @@ def _measure_ac(run):
     _figure("f_low_hz", f_minus3db(freq, gain, F_TONE, "low"))
     _figure("f_high_hz", f_minus3db(freq, gain, F_TONE, "high"))
     _figure("gain_track_db", abs(gain_db - ref["gain_rf_db"]))
-    _figure("bias_offset_mv", abs(ref["op_out_err_mv"]))
-
-
-def pe_ac_figures(freq, h_flat, h_pe, gain_rf_db):
-    """The pre-emphasis mode's response: zero, pole, boost, low-frequency gain and upper corner."""
-    f_zero, _ = pre_emphasis_zero_pole(freq, h_flat, h_pe, *PE_FIT_BAND)
-    low_db = gain_db_at(freq, h_pe, PE_LOW_FREQ)
-    peak = peak_in_band(freq, h_pe, *PE_PEAK_BAND)
-    return {
-        "zero_hz": f_zero,
-        "boost_db": gain_db_at(freq, h_pe, PE_BOOST_FREQS[1]) - gain_db_at(freq, h_pe,
-                                                                           PE_BOOST_FREQS[0]),
-        "gain_db": gain_db_at(freq, h_pe, F_TONE),
-        "gain_low_db": low_db,
-        "gain_track_db": abs(low_db - gain_rf_db),
-        "f_high_hz": f_minus3db(freq, h_pe, peak, "high"),
-    }
-
-
-def _measure_pe_ac(run):
-    flat = read_wrdata(run / "ac_flat.txt", 1, complex_=True)
-    mode = read_wrdata(run / "ac_pe.txt", 1, complex_=True)
-    if len(flat.scale) != len(mode.scale) or not np.allclose(flat.scale, mode.scale, rtol=1e-9):
-        raise ValueError("ac_flat.txt and ac_pe.txt are not on the same frequencies")
-    ref = read_figures(run / "pe_ac_ref.txt", ("gain_rf_db", "op_out_err_mv"))
-    figures = pe_ac_figures(mode.scale, flat.vectors[0], mode.vectors[0], ref["gain_rf_db"])
-    for name, value in figures.items():
-        _figure(name, value)
     _figure("bias_offset_mv", abs(ref["op_out_err_mv"]))
 
 
@@ -868,63 +769,6 @@ def wake_figures(path, gain_rf_db, start="enable"):
     }
 
 
-def pe_wake_figures(path, t_tone_step):
-    """Wake-up with PE high, then PE dropped and raised while awake, as a dict.
-
-    The wake-up is judged from EN's rise until the tone grows to full scale at t_tone_step, each
-    toggle from PE's edge until the next edge or the end of the record; each part's final bias
-    and gain are its own last PE_FINAL_PERIODS whole periods, so a part can show settling up to
-    its length less those periods.
-    """
-    data = read_vectors(path, PE_WAKE_VECTORS)
-    time = data.scale
-    enable, mode, ready, out, source, vdd, i_vdd, i_mic, vrefq = data.vectors
-    half = 0.5 * float(np.max(vdd))
-    t_start = first_rise(time, enable, half)
-    if np.interp(t_start, time, mode) < half:
-        raise ValueError(f"{path}: PE is low when EN rises, at {t_start:.6g} s")
-    t_ready = first_rise(time, ready, half)
-    if not t_start < t_ready < t_tone_step:
-        raise ValueError(f"{path}: READY rises at {t_ready:.6g} s, not between EN's rise and "
-                         f"the tone's step at {t_tone_step:.6g} s")
-    t_flat = first_fall(time, mode, half)
-    if t_flat < t_tone_step:
-        raise ValueError(f"{path}: PE falls at {t_flat:.6g} s, before the tone's step")
-    later = time > t_flat
-    t_mode = first_rise(time[later], mode[later], half)
-    if t_mode > time[-1] - PE_FINAL_PERIODS / F_TONE:
-        raise ValueError(f"{path}: fewer than {PE_FINAL_PERIODS} tone periods after PE rises again")
-
-    woken = time <= t_tone_step
-    t, y = time[woken], out[woken]
-    _, _, final_bias = tone_amplitude_phase(t, y, F_TONE, t[-1] - PE_FINAL_PERIODS / F_TONE,
-                                            PE_FINAL_PERIODS)
-    _, _, final_vrefq = tone_amplitude_phase(t, vrefq[woken], F_TONE,
-                                             t[-1] - PE_FINAL_PERIODS / F_TONE, PE_FINAL_PERIODS)
-    out_amplitude = tone_amplitude_drift(t, y, F_TONE, t[-1] - PE_FINAL_PERIODS / F_TONE,
-                                         PE_FINAL_PERIODS)
-    source_amplitude = tone_amplitude_drift(t, source[woken], F_TONE,
-                                            t[-1] - PE_FINAL_PERIODS / F_TONE, PE_FINAL_PERIODS)
-    flat = time <= t_mode
-    return {
-        "t_bias_ms": 1e3 * bias_settle_time(t, y, F_TONE, t_start, 0.01, PE_FINAL_PERIODS),
-        "t_gain_ms": 1e3 * gain_settle_time(t, y, F_TONE, t_start, 0.5, PE_FINAL_PERIODS),
-        "t_ready_ms": 1e3 * (t_ready - t_start),
-        "gain_db": 20.0 * np.log10(out_amplitude / source_amplitude),
-        "bias_offset_mv": 1e3 * abs(final_bias - final_vrefq),
-        "t_bias_flat_ms": 1e3 * bias_settle_time(time[flat], out[flat], F_TONE, t_flat, 0.01,
-                                                 PE_FINAL_PERIODS),
-        "t_bias_mode_ms": 1e3 * bias_settle_time(time, out, F_TONE, t_mode, 0.01,
-                                                 PE_FINAL_PERIODS),
-    }
-
-
-def _measure_pe_wake(run):
-    ref = read_figures(run / "pe_wake_ref.txt", ("t_tone_step",))
-    for name, value in pe_wake_figures(run / "pe_wake_out.txt", ref["t_tone_step"]).items():
-        _figure(name, value)
-
-
 def _measure_wake(run):
     ref = read_figures(run / "wake_ref.txt", ("gain_rf_db",))
     for name, value in wake_figures(run / "wake_out.txt", ref["gain_rf_db"]).items():
@@ -989,14 +833,12 @@ def _measure_pd(run):
 MEASUREMENTS = {
     "thd": _measure_thd,
     "ac": _measure_ac,
-    "pe_ac": _measure_pe_ac,
     "noise": _measure_noise,
     "psrr": _measure_psrr,
     "loop": _measure_loop,
     "sense_loop": _measure_sense_loop,
     "vpc_loop": _measure_vpc_loop,
     "wake": _measure_wake,
-    "pe_wake": _measure_pe_wake,
     "por": _measure_por,
     "noise_range": _measure_noise_range,
     "psrr_range": _measure_psrr_range,

@@ -2,8 +2,7 @@
 
 module wake_seq #(
   parameter int P = 4,
-  parameter int N = 26,
-  parameter int R = 8
+  parameter int N = 26
 ) (
   input  logic CLK,
   input  logic EN,
@@ -14,11 +13,10 @@ module wake_seq #(
   output logic READY
 );
 
-  localparam int LAST  = N + R;
-  localparam int WIDTH = $clog2(LAST + 1);
+  localparam int WIDTH = $clog2(N + 1);
 
-  if (P < 1 || P > N || R < 0) begin : g_bad_parameters
-    $error("wake_seq: P must lie between 1 and N, and R must not be negative");
+  if (P < 1 || P > N) begin : g_bad_parameters
+    $error("wake_seq: P must lie between 1 and N");
   end
 
   // Reset while EN is low or during power-on
@@ -39,11 +37,11 @@ module wake_seq #(
     end
   end
 
-  // Cycle counter, saturating at N + R
+  // Cycle counter, saturating at N
   logic [WIDTH-1:0] count;
   logic             done;
 
-  assign done = (count == WIDTH'(LAST));
+  assign done = (count == WIDTH'(N));
 
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n)
@@ -53,11 +51,10 @@ module wake_seq #(
   end
 
   // Registered outputs
-  // READY waits R cycles after BOOST falls, until the boost current's soft release is over
   logic preset_next, boost_next, ready_next;
 
   assign preset_next = enabled && (count < WIDTH'(P));
-  assign boost_next  = enabled && (count < WIDTH'(N));
+  assign boost_next  = enabled && !done;
   assign ready_next  = done;
 
   always_ff @(posedge CLK or negedge reset_n) begin

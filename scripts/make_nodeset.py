@@ -24,18 +24,15 @@ import tomllib
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias_gen", "mic_source", "pre_emphasis", "ref_buf", "sense_amp", "servo_ota", "shoal_core"]
+CELLS = ["bias_gen", "mic_source", "ref_buf", "sense_amp", "servo_ota", "shoal_core"]
 BENCH = ROOT / "benches" / "ac.sp"
 LIMITS = ROOT / "signoff" / "shoal_sense.limits.toml"
 VDD_TYPICAL = 1.80
 
-# bench sources, the feedback replicas, and the boost path are not guessed
-SKIP = {"vdd", "en", "boost", "preset", "preset_b", "pe", "ready", "gate", "vrefs", "rfr", "rft",
-        "rf1m", "rf2m"}
-# the feedback strip's inner nodes between its units
-SKIP_PREFIX = ("xrfr", "xdut.xsense.rf")
-DEFAULT_GUESSES = (".nodeset v(vg)={vdd - 0.9} v(out)=0.9 v(mic)=0.9 v(vrefq)=0.9 v(src)=0.4"
-                   " v(xdut.tap)=0.9 v(xdut.xpe.n3)=0.9 v(xdut.xpe.pl)=0.9")
+# bench sources, the Rf replica, and the boost path are not guessed
+SKIP = {"vdd", "en", "boost", "preset", "preset_b", "gate", "vrefs", "rfr"}
+SKIP_PREFIX = ("xrfr.",)
+DEFAULT_GUESSES = ".nodeset v(vg)={vdd - 0.9} v(out)=0.9 v(mic)=0.9 v(vrefq)=0.9 v(src)=0.4"
 BOOST_PATH = {"xdut.ibb", "xdut.xbias.vb", "xdut.xbias.vbm", "xdut.xbias.sb", "xdut.xservo.nb"}
 
 
@@ -49,16 +46,9 @@ def corners():
              corner.get("res", "typical"), corner.get("cap", "typical")) for corner in table]
 
 
-# pre_emphasis's logic and follower change state with PE: only the arm's nets, which sit at
-# VREFQ in both modes, are guessed, so that a bench in either mode starts from its own logic
-ARM_NETS = {"xdut.xpe.n3", "xdut.xpe.pl"}
-
-
 def guessed(name):
     """Nets of the bench and of each block only: a kit device's inner nodes (resistor heads) are
     not there once a block is simulated from its extracted netlist."""
-    if name.startswith("xdut.xpe.") and name not in ARM_NETS:
-        return False
     return not ("#" in name or name in SKIP or name.startswith(SKIP_PREFIX) or name in BOOST_PATH
                 or not re.fullmatch(r"[a-z0-9_]+(\.[a-z0-9_]+){0,2}", name))
 
@@ -132,8 +122,8 @@ def solve(pdk_root, corner, guesses=DEFAULT_GUESSES):
         run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, capture_output=True,
                              text=True, env={**os.environ, "SPICE_USERINIT_DIR": work})
         if run.returncode != 0 or not dump.exists():
-            raise SimulationFailed(f"make_nodeset: ngspice failed at {name}\n"
-                                   f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
+            raise SystemExit(f"make_nodeset: ngspice failed at {name}\n"
+                             f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
         values = node_voltages(dump)
     # awake: the servo holds OUT and the sense amplifier holds MIC at VREFQ
     for node in ("out", "mic"):
@@ -148,54 +138,28 @@ class LockedUp(Exception):
     pass
 
 
-class SimulationFailed(Exception):
-    pass
-
-
 def as_guesses(values):
     """A solution's bench and block nets as .nodeset lines."""
     return "\n".join(f".nodeset v({name})={value:.5f}" for name, value in sorted(values.items())
                      if guessed(name))
 
 
-MISSING_NET = re.compile(r"Nodeset on non-existent node - (\S+), ignored")
-
-
-def solve_dropping_missing(pdk_root, corner, guesses):
-    """solve, leaving out the guesses whose nets the circuit no longer has (ngspice names them
-    and stops)."""
-    try:
-        return solve(pdk_root, corner, guesses)
-    except SimulationFailed as error:
-        missing = set(MISSING_NET.findall(str(error)))
-        if not missing:
-            raise
-    lines = [line for line in guesses.splitlines()
-             if not any(line.startswith(f".nodeset v({net})=") for net in missing)]
-    return solve(pdk_root, corner, "\n".join(lines))
-
-
-def solve_crossing(pdk_root, corner, fitted, others=True):
-    """The awake solution at a corner, from the fitted guesses, then from a few nets, then (with
-    others) from each locked corner's. Fitted guesses that name a net the circuit no longer has
-    make ngspice stop, and the next candidate is tried."""
+def solve_crossing(pdk_root, corner, fitted):
+    """The crossing's awake solution, from the fitted guesses, then from each locked corner's."""
     tried = []
     candidates = [("the fit", fitted, None), ("a few nets", DEFAULT_GUESSES, None)]
-    if others:
-        candidates += [(locked[0], None, locked) for locked in corners()]
+    candidates += [(locked[0], None, locked) for locked in corners()]
     for label, guesses, locked in candidates:
-        if guesses is None and locked is None:
-            continue
         if locked is not None:
             try:
                 guesses = as_guesses(solve(pdk_root, locked)[1])
-            except (LockedUp, SimulationFailed) as error:
-                tried.append(f"{label}: {str(error).splitlines()[0]}")
+            except LockedUp as error:
+                tried.append(f"{label}: {error}")
                 continue
         try:
-            return solve_dropping_missing(pdk_root, corner, guesses)
-        except (LockedUp, SimulationFailed) as error:
-            tried.append(f"from {label}: {str(error).splitlines()[0]}")
+            return solve(pdk_root, corner, guesses)
+        except LockedUp as error:
+            tried.append(f"from {label}: {error}")
     raise SystemExit(f"make_nodeset: no awake operating point at {corner[0]}\n  "
                      + "\n  ".join(tried))
 
@@ -260,13 +224,10 @@ def main(argv=None):
         solutions = [solve_crossing(pdk_root, corner, guesses)]
         source = f"operating point of the ac bench's circuit at\n* {corner[0]}"
     else:
-        # each corner from its own point of the last fit, where one was written, then from a few
-        # nets: after a change to a block, a few nets alone can land on a locked state
-        fit = Path(args.out)
-        guesses = ("\n".join(line for line in fit.read_text().splitlines()
-                             if line.startswith(".nodeset")) if fit.is_file() else None)
-        solutions = [solve_crossing(pdk_root, corner, guesses, others=False)
-                     for corner in corners()]
+        try:
+            solutions = [solve(pdk_root, corner) for corner in corners()]
+        except LockedUp as error:
+            sys.exit(f"make_nodeset: {error}")
         source = "nominal operating points of the ac\n* bench's circuit at the three corners"
     supplies = np.array([vdd for vdd, _ in solutions]) - VDD_TYPICAL
     names = sorted(set.intersection(*(set(values) for _, values in solutions)))

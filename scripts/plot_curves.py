@@ -7,11 +7,10 @@
                                    [--release build/release_record/release_error.csv]
 
 Writes gain.png (gain from the microphone's source to OUT), supply.png (supply-to-output gain),
-noise.png (input-referred noise density), wake.png (OUT after EN rises, typical corner), the same
-four for the pre-emphasis mode (pe_gain.png, pe_supply.png, pe_noise.png and pe_wake.png, which
-shows the PE toggles too), dynamic_range.png (the model's output and THD against input, from
-`make dr-record`) and release.png (the model's release error against tone level, from
-`make release-record`). Every input must be there.
+noise.png (input-referred noise density), wake.png (OUT after EN rises, typical corner),
+dynamic_range.png (the model's output and THD against input, from `make dr-record`) and
+release.png (the model's release error against tone level, from `make release-record`). Every
+input must be there.
 """
 import argparse
 import sys
@@ -40,11 +39,10 @@ def response(ax, run, bench, name, ylabel, title):
     ax.legend()
 
 
-def noise_density(ax, run, bench="noise",
-                  title="Input-referred noise density, microphone model excluded"):
+def noise_density(ax, run):
     """Input-referred density with the microphone model's own noise removed, each corner."""
     for corner in CORNERS:
-        folder = run / bench / corner
+        folder = run / "noise" / corner
         spectra = shoal_meas.read_wrdata(folder / "noise_out.txt")
         columns = dict(zip(spectra.names, spectra.vectors))
         devices = shoal_meas.noise_device_totals(spectra.names)
@@ -56,27 +54,9 @@ def noise_density(ax, run, bench="noise",
         ax.loglog(spectra.scale, np.sqrt(own) * 1e9, label=corner)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("noise (nV/rtHz)")
-    ax.set_title(title)
+    ax.set_title("Input-referred noise density, microphone model excluded")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend()
-
-
-def wake(path, names, title, out, mode=False):
-    data = shoal_meas.read_wrdata(path, len(names))
-    vectors = dict(zip(names, data.vectors))
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(data.scale * 1e3, vectors["out"], linewidth=0.8)
-    top.set_ylabel("OUT (V)")
-    top.set_title(title)
-    bottom.plot(data.scale * 1e3, vectors["en"], label="EN")
-    if mode:
-        bottom.plot(data.scale * 1e3, vectors["pe"], label="PE")
-    bottom.plot(data.scale * 1e3, vectors["ready"], label="READY")
-    bottom.set_xlabel("time (ms)")
-    bottom.set_ylabel("V")
-    bottom.legend()
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
 
 
 def corner_rows(table):
@@ -144,37 +124,25 @@ def main(argv=None):
     fig.tight_layout()
     fig.savefig(out / "supply.png", dpi=80)
 
-    wake(run / "wake" / CORNERS[0] / "wake_out.txt", shoal_meas.WAKE_VECTORS,
-         "Wake-up at typical, 1 mV rms tone at the source", out / "wake.png")
+    data = shoal_meas.read_wrdata(run / "wake" / CORNERS[0] / "wake_out.txt",
+                                  len(shoal_meas.WAKE_VECTORS))
+    vectors = dict(zip(shoal_meas.WAKE_VECTORS, data.vectors))
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.plot(data.scale * 1e3, vectors["out"], linewidth=0.8)
+    top.set_ylabel("OUT (V)")
+    top.set_title("Wake-up at typical, 1 mV rms tone at the source")
+    bottom.plot(data.scale * 1e3, vectors["en"], label="EN")
+    bottom.plot(data.scale * 1e3, vectors["ready"], label="READY")
+    bottom.set_xlabel("time (ms)")
+    bottom.set_ylabel("V")
+    bottom.legend()
+    fig.tight_layout()
+    fig.savefig(out / "wake.png", dpi=80)
 
     fig, ax = plt.subplots(figsize=(6, 3.6))
     noise_density(ax, run)
     fig.tight_layout()
     fig.savefig(out / "noise.png", dpi=80)
-
-    # the pre-emphasis mode
-    fig, ax = plt.subplots(figsize=(6, 3.6))
-    response(ax, run, "pe_ac", "ac_pe.txt", "gain (dB)",
-             "Gain in the pre-emphasis mode, microphone source to OUT")
-    ax.set_ylim(-10, 30)
-    fig.tight_layout()
-    fig.savefig(out / "pe_gain.png", dpi=80)
-
-    fig, ax = plt.subplots(figsize=(6, 3.6))
-    response(ax, run, "pe_psrr", "psrr_out.txt", "supply gain (dB)",
-             "Supply to OUT in the pre-emphasis mode")
-    ax.axhline(-34, color="k", linestyle="--", linewidth=0.8)
-    fig.tight_layout()
-    fig.savefig(out / "pe_supply.png", dpi=80)
-
-    fig, ax = plt.subplots(figsize=(6, 3.6))
-    noise_density(ax, run, "pe_noise", "Input-referred noise density in the pre-emphasis mode")
-    fig.tight_layout()
-    fig.savefig(out / "pe_noise.png", dpi=80)
-
-    wake(run / "pe_wake" / CORNERS[0] / "pe_wake_out.txt", shoal_meas.PE_WAKE_VECTORS,
-         "Wake-up with PE high, then PE low and high again, at typical", out / "pe_wake.png",
-         mode=True)
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.0), sharex=True)
     dynamic_range(top, bottom, Path(args.dynamic_range))
@@ -185,8 +153,8 @@ def main(argv=None):
     release_error(ax, Path(args.release))
     fig.tight_layout()
     fig.savefig(out / "release.png", dpi=80)
-    print(f"plot_curves: gain, supply, noise, wake, their pre-emphasis counterparts, dynamic_range "
-          f"and release PNGs written to {out}")
+    print(f"plot_curves: gain, supply, noise, wake, dynamic_range and release PNGs written "
+          f"to {out}")
 
 
 if __name__ == "__main__":

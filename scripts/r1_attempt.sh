@@ -1,18 +1,17 @@
 #!/usr/bin/env bash
 # ---- r1_attempt.sh : one attempt at the gain spread of Rf ----
-# usage: scripts/r1_attempt.sh NAME "what was changed" LABEL "XRF lines" [LABEL "XRF lines" ...]
-# Runs the ac bench at every locked corner on a copy of sense_amp for each feedback resistor given
-# (its XRF lines, from OUT through TAP to MIC, in place of every XRF line of the cell), and writes
-# doc/records/r1_NAME.md.
+# usage: scripts/r1_attempt.sh NAME "what was changed" LABEL "XRF line" [LABEL "XRF line" ...]
+# Runs the ac bench at every locked corner on a copy of sense_amp for each XRF line given, and
+# writes doc/records/r1_NAME.md.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-usage='usage: r1_attempt.sh NAME "what was changed" LABEL "XRF lines" [LABEL "XRF lines" ...]'
+usage='usage: r1_attempt.sh NAME "what was changed" LABEL "XRF line" [LABEL "XRF line" ...]'
 [ $# -ge 4 ] && [ $(( $# % 2 )) -eq 0 ] || { echo "r1_attempt: $usage" >&2; exit 2; }
 name=$1
 about=$2
 shift 2
-grep -q '^XRF' cells/sense_amp.spice || { echo "r1_attempt: cells/sense_amp.spice has no XRF line" >&2; exit 1; }
+grep -q '^XRF ' cells/sense_amp.spice || { echo "r1_attempt: cells/sense_amp.spice has no XRF line" >&2; exit 1; }
 corners=$(python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/shoal_sense.limits.toml", "rb"))["corner"]))')
 
 record=doc/records/r1_$name.md
@@ -32,13 +31,11 @@ while [ $# -gt 0 ]; do
     label=$1
     line=$2
     shift 2
-    [[ $line == XRF* ]] || { echo "r1_attempt: the lines must replace XRF: $line" >&2; exit 2; }
-    grep -q ' TAP ' <<< "$line" || { echo "r1_attempt: the lines must keep the tap TAP: $line" >&2; exit 2; }
+    [[ $line == XRF* ]] || { echo "r1_attempt: the line must replace XRF: $line" >&2; exit 2; }
     work=build/attempts/r1_${name}_$label
     rm -rf "$work"
     mkdir -p "$work"
-    awk -v line="$line" '/^XRF/{if (!done) print line; done = 1; next} {print}' cells/sense_amp.spice \
-        > "$work/sense_amp.spice"
+    awk -v line="$line" '/^XRF /{print line; next} {print}' cells/sense_amp.spice > "$work/sense_amp.spice"
     printf 'include = "signoff/shoal_sense.toml"\nname = "r1_%s_%s"\n[[cell]]\nname = "sense_amp"\nschematic = "%s/sense_amp.spice"\n' \
         "$name" "$label" "$work" > "$work/attempt.toml"
     {

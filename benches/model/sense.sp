@@ -6,10 +6,10 @@ VREFQ  vrefq 0 0.9
 IIREF  0 iref 50n
 VEN    en 0 {vdd}
 VLOW   low 0 0
-XBIAS  iref en low low en pd ib1 ib2 vdd vdd vdd vdd vdd vdd vdd 0 bias_gen
+XBIAS  iref en low low en pd ib1 ib2 vdd vdd vdd vdd vdd vdd 0 bias_gen
 
 * closed loop: current into MIC, the microphone's 2 pF and the 2 pF load
-XSC    micc micc vrefq outc tapc ib1 ib2 pd vdd 0 sense_amp
+XSC    micc micc vrefq outc ib1 ib2 pd vdd 0 sense_amp
 IINC   0 micc 0 ac 1
 IRAMP  0 micc pwl(0 0 0.1m 0 1.1m -15u 3.1m 15u)
 CMICC  micc 0 2p
@@ -17,8 +17,8 @@ CLC    outc 0 2p
 
 * open loop: INN broken from MIC by a large inductor, driven through a large capacitor
 IIREFO 0 irefo 50n
-XBIASO irefo en low low en pdo ib1o ib2o vdd vdd vdd vdd vdd vdd vdd 0 bias_gen
-XSO    mico inno vrefq outo tapo ib1o ib2o pdo vdd 0 sense_amp
+XBIASO irefo en low low en pdo ib1o ib2o vdd vdd vdd vdd vdd vdd 0 bias_gen
+XSO    mico inno vrefq outo ib1o ib2o pdo vdd 0 sense_amp
 LBRK   mico inno 1g
 CBRK   inno drive 1
 VOL    drive 0 0 ac 1

@@ -6,7 +6,7 @@ VREFQ  vrefq 0 0.9
 IIREF  0 iref 50n
 VEN    en 0 {vdd}
 VLOW   low 0 0
-XBIAS  iref en low low en pd ib1 ib2 ibs ibb ibr ipr vdd vpc vdd 0 bias_gen
+XBIAS  iref en low low en pd ib1 ib2 ibs ibb ibr ipr vpc vdd 0 bias_gen
 VB1    vdd ib1 0
 VB2    vdd ib2 0
 VBR    vdd ibr 0
@@ -26,7 +26,7 @@ HVG    ivg 0 VSG 1
 * tail current is i(VIBB)
 IIREFB 0 irefb 50n
 VBST   boost 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-XBIASB irefb en boost low en pdb ib1b ib2b ibsb ibbb ibrb iprb vdd vpcb vdd 0 bias_gen
+XBIASB irefb en boost low en pdb ib1b ib2b ibsb ibbb ibrb iprb vpcb vdd 0 bias_gen
 VB1B   vdd ib1b 0
 VB2B   vdd ib2b 0
 VBRB   vdd ibrb 0

@@ -5,7 +5,7 @@ VDD    vdd 0 {vdd}
 IIREF  0 iref 50n
 VEN    en 0 {vdd}
 VLOW   low 0 0
-XBIAS  iref en low low en pd ib1 ib2 ibs ibb ibr ipr vdd vpc vdd 0 bias_gen
+XBIAS  iref en low low en pd ib1 ib2 ibs ibb ibr ipr vpc vdd 0 bias_gen
 VB1    vdd ib1 0
 VB2    vdd ib2 0
 VBS    vdd ibs 0

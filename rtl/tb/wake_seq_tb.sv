@@ -5,14 +5,13 @@
 module wake_seq_check #(
   parameter int P        = 4,
   parameter int N        = 26,
-  parameter int R        = 8,
   parameter bit DEFAULTS = 1'b0  // leave the sequencer at its own defaults
 ) (
   output int failures,
   output bit done
 );
 
-  localparam int WIDTH = $clog2(N + R + 1);
+  localparam int WIDTH = $clog2(N + 1);
 
   // 32.768 kHz clock
   localparam real PERIOD  = 1.0e9 / 32768.0;
@@ -37,7 +36,7 @@ module wake_seq_check #(
   if (DEFAULTS) begin : g_dut
     wake_seq dut (.*);
   end else begin : g_dut
-    wake_seq #(.P(P), .N(N), .R(R)) dut (.*);
+    wake_seq #(.P(P), .N(N)) dut (.*);
   end
 
   // One period; it starts and ends half-way through the low phase
@@ -75,7 +74,7 @@ module wake_seq_check #(
     c = k - LATENCY;
     if (c < 0)
       return 3'b000;
-    return {c < P, c < N, c >= N + R};
+    return {c < P, c < N, c >= N};
   endfunction
 
   // The whole sequence, from the edge that enables the sequencer
@@ -90,7 +89,7 @@ module wake_seq_check #(
     boost_cycles  = 0;
     ready_first   = 0;
     ready_cycles  = 0;
-    for (int k = 1; k <= LATENCY + N + R + HOLD; k++) begin
+    for (int k = 1; k <= LATENCY + N + HOLD; k++) begin
       cycle();
       want = expected(k);
       check_outputs(want[2], want[1], want[0], $sformatf("%s, edge %0d", run, k));
@@ -116,9 +115,8 @@ module wake_seq_check #(
       fail($sformatf("%s: BOOST rose on edge %0d, PRESET on edge %0d", run, boost_first, preset_first));
     if (boost_cycles != N)
       fail($sformatf("%s: BOOST high for %0d cycles, expected %0d", run, boost_cycles, N));
-    if (ready_first != boost_last + 1 + R)
-      fail($sformatf("%s: READY rose on edge %0d, BOOST fell on edge %0d, expected READY %0d edges later",
-                     run, ready_first, boost_last + 1, R));
+    if (ready_first != boost_last + 1)
+      fail($sformatf("%s: READY rose on edge %0d, BOOST fell on edge %0d", run, ready_first, boost_last + 1));
     if (ready_cycles != HOLD + 1)
       fail($sformatf("%s: READY high for %0d of the last %0d cycles", run, ready_cycles, HOLD + 1));
   endtask
@@ -209,7 +207,7 @@ module wake_seq_check #(
     hold_reset(2, "EN low after the first sequence");
 
     // EN dropped in every phase, for two cycles or a pulse between edges, then a full sequence
-    for (int i = 0; i <= LATENCY + N + R + 2; i++) begin
+    for (int i = 0; i <= LATENCY + N + 2; i++) begin
       for (int pulse = 0; pulse < 2; pulse++) begin
         EN = 1'b1;
         repeat (i) cycle();
@@ -246,9 +244,9 @@ module wake_seq_tb;
   int failures_shipped, failures_short, failures_equal;
   bit done_shipped, done_short, done_equal;
 
-  wake_seq_check #(.P(4), .N(26), .R(8), .DEFAULTS(1'b1)) check_shipped (failures_shipped, done_shipped);
-  wake_seq_check #(.P(1), .N(3), .R(2)) check_short (failures_short, done_short);
-  wake_seq_check #(.P(5), .N(5), .R(0)) check_equal (failures_equal, done_equal);
+  wake_seq_check #(.P(4), .N(26), .DEFAULTS(1'b1)) check_shipped (failures_shipped, done_shipped);
+  wake_seq_check #(.P(1), .N(3)) check_short (failures_short, done_short);
+  wake_seq_check #(.P(5), .N(5)) check_equal (failures_equal, done_equal);
 
   // Run-away guard, in simulated time
   localparam real LIMIT = 1.0e11;
@@ -261,9 +259,9 @@ module wake_seq_tb;
     join_any
     if (!(done_shipped && done_short && done_equal))
       $fatal(1, "wake_seq_tb: the checks did not finish within %0.0f s", LIMIT * 1.0e-9);
-    $display("shipped P4 N26 R8: %0d failures", failures_shipped);
-    $display("override P1 N3 R2: %0d failures", failures_short);
-    $display("override P5 N5 R0: %0d failures", failures_equal);
+    $display("shipped P4 N26: %0d failures", failures_shipped);
+    $display("override P1 N3: %0d failures", failures_short);
+    $display("override P5 N5: %0d failures", failures_equal);
     $display("failures = %0d", failures_shipped + failures_short + failures_equal);
     $finish;
   end

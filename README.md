@@ -5,9 +5,7 @@ cochlear-implant processor. The microphone's drain, not its source, is the input
 quiet 0.9 V and its AC current is sensed in transimpedance, so that supply noise from switching
 logic beside it reaches the output strongly attenuated. A servo subtracts the microphone's DC
 current below about 10 Hz, a sequencer starts the servo at enable (a power-on reset starts it when
-EN is tied high), and every bias gate is capacitively coupled to its own source. A pin, PE, turns
-the feedback resistor into a pre-emphasis T-network: a shunt arm from its middle tap to VSS lifts
-the gain by about 11 dB from a zero near 1.2 kHz, as cochlear-implant front ends do. The technique
+EN is tied high), and every bias gate is capacitively coupled to its own source. The technique
 follows "An Ultra-Low Power Programmable Analog Bionic Ear Processor" (Sarpeshkar et al., section
 II, the microphone front end, and section V, current-and-voltage biasing).
 
@@ -23,20 +21,12 @@ are not drawn (datasheet, section 2, lists each block's file).
 ┌─────┴──┐ ┌───────────┐ └──────────┘ currents to every block             │
 │wake_seq├►│mic_source │ M1 + cascode, its gate regulated from M1's drain;│
 │PRESET  │ └────┬──────┘ PRESET replica (drawn)                           │
-│BOOST   │      │ I_dc ≈ 20 µA (10 to 40 µA)   R1 40 kΩ  TAP  R2 40 kΩ     │
-│READY   │      ▼                             ┌──/\/\/───┬───/\/\/──┐     │
-└──┬─▲───┘ ┌──────────┐ MIC (held at VREFQ) ──┤          │          │     │
-   │ └ por │servo_ota │◄── OUT                │  ┌───────┴──────┐   │     │
-   │ RST_N │ 5T, sub-Vt│◄── VREFQ             │  │ pre_emphasis │   │     │
-   └──────►└──────────┘                       │  │ R3 6.7 kΩ,   │◄── PE, READY
-                                              │  │ switch, C_PE │   │
-                                              │  │ 5 nF to VSS  │   │
-                                              │  └──────────────┘   │
-                                              │  ┌─────────────┐    │
-                                              └──┤-            │    │
-                                                 │  sense_amp  ├────┴── OUT ─► 2 pF
-                                              ┌──┤+  (drawn)   │
-                                              │  └─────────────┘
+│BOOST   │      │ I_dc ≈ 20 µA (10 to 40 µA)      Rf 80 kΩ res_xhigh_po     │
+│READY   │      ▼                                ┌────/\/\/────┐         │
+└──┬─▲───┘ ┌──────────┐ MIC (held at VREFQ) ─────┤-            │         │
+   │ └ por │servo_ota │◄── OUT                   │  sense_amp  ├──┬── OUT ─► 2 pF
+   │ RST_N │ 5T, sub-Vt│◄── VREFQ             ┌──┤+  (drawn)   │  │
+   └──────►└──────────┘                       │  └─────────────┘  │
  JFET microphone (bench): drain = MIC         └── VREFQ ◄── ref_buf ◄── VREF (0.9 V, 10 kΩ)
 ```
 
@@ -152,20 +142,8 @@ stretch rows; their line is from one run of each at three corners.
   The guesses are fitted through the three locked corners; the crossed-corner runs use each
   crossing's own solution.
 - The kit's res_xhigh_po is a behavioural resistor and makes no noise in `.noise`; the noise
-  benches copy the noise current of an equal ideal resistor across each of R1, R2 and R3
-  (`benches/feedback_noise.inc`), valued from replicas at the same corner. Its temperature
-  coefficient is also dropped by ngspice, so no figure here carries Rf's drift with temperature.
-- The small-signal decks of each mode share one fixture (`benches/NAME_fixture.inc`): `NAME.sp`
-  sets PE low, `pe_NAME.sp` sets it high with READY high, so the arm is closed. The loop fixture
-  drops READY while BOOST is high, as the sequencer does, so the boosted servo is measured with
-  the arm open in either mode. `pe_ac` runs the flat and the closed-arm responses in one deck and
-  fits the zero to their ratio from 100 Hz to 2 kHz. `pe_thd` sets the source's tone from the
-  corner's own gain at 1 kHz for 200 mV rms at OUT, taken at the awake operating point before the
-  transient.
-- `pe_wake` wakes the macro with PE high and a 1 mV rms tone, raises the tone to the mode's full
-  scale (39 mV rms at the source, 200 mV rms at OUT at typical) at 3.33 ms, drops PE on a trough
-  of OUT at 3.51 ms and raises it again on a trough at 5.58 ms. Each part is judged against its
-  own last tone period, so a toggle can show settling up to 1.08 ms.
+  benches copy the noise current of an equal ideal resistor across Rf. Its temperature coefficient
+  is also dropped by ngspice, so no figure here carries Rf's drift with temperature.
 - The wake-up benches ramp VDD from zero with EN low, so C_int starts with VG at VDD; `wake_por`
   ties EN high through the ramp and starts the sequencer's flops in a state that would skip the
   preset. The bench clock (`benches/clock_32k.inc`, written by `scripts/make_clock.py`) has a point
@@ -184,10 +162,9 @@ stretch rows; their line is from one run of each at three corners.
   its peak is twice the shift of OUT's mean, so its rms is sqrt(2) times the shift, referred to
   the microphone's source by the corner's own gain. The shift is OUT's mean over 25 to 45 us
   (whole periods) against its mean before the disturbance starts at 5 us. EN comes from the
-  host's quiet supply and the sequencer's outputs from the macro's VDD, through kit buffers. The
-  benches `rect_26m_hi` and `rect_2m_hi` repeat them with a 40 uA microphone; their figures are
-  printed and judge nothing. None of them is valid in the pre-emphasis mode, whose time
-  constants outlast the window (design review R24).
+  host's quiet supply and the sequencer's outputs from the macro's VDD, through kit buffers. A
+  second macro on the same supply carries a 40 uA microphone; its figures (`_hi`) are printed
+  and judge nothing.
 
 ## 6. Layout of the repository
 

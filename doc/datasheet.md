@@ -26,13 +26,8 @@ noise floor (section 5). The technique follows "An Ultra-Low Power Programmable 
 biasing).
 
 At enable a wake-up sequencer presets VG from a replica of M1 for four clock cycles, then widens
-the servo for 26 more, releases it, and raises READY eight cycles later; a power-on reset starts
-the sequencer when EN is tied high. In power-down the microphone is off and the macro draws leakage
-only.
-
-With the PE pin high the macro runs in a pre-emphasis mode: Rf is tapped in the middle, and an arm
-of R3 and C_PE from the tap to VSS lifts the gain by about 11 dB above a zero near 1.2 kHz (section
-5, "Pre-emphasis mode"). The arm closes only once READY is high, and PE may change at any time.
+the servo for 26 more, and then releases it; a power-on reset starts the sequencer when EN is tied
+high. In power-down the microphone is off and the macro draws leakage only.
 
 ## 2. Block diagram
 
@@ -48,20 +43,12 @@ block are not drawn.
 ┌─────┴──┐ ┌───────────┐ └──────────┘ currents to every block             │
 │wake_seq├►│mic_source │ M1 + cascode, its gate regulated from M1's drain;│
 │PRESET  │ └────┬──────┘ PRESET replica (drawn)                           │
-│BOOST   │      │ I_dc ≈ 20 µA (10 to 40 µA)   R1 40 kΩ  TAP  R2 40 kΩ     │
-│READY   │      ▼                             ┌──/\/\/───┬───/\/\/──┐     │
-└──┬─▲───┘ ┌──────────┐ MIC (held at VREFQ) ──┤          │          │     │
-   │ └ por │servo_ota │◄── OUT                │  ┌───────┴──────┐   │     │
-   │ RST_N │ 5T, sub-Vt│◄── VREFQ             │  │ pre_emphasis │   │     │
-   └──────►└──────────┘                       │  │ R3 6.7 kΩ,   │◄── PE, READY
-                                              │  │ switch, C_PE │   │
-                                              │  │ 5 nF to VSS  │   │
-                                              │  └──────────────┘   │
-                                              │  ┌─────────────┐    │
-                                              └──┤-            │    │
-                                                 │  sense_amp  ├────┴── OUT ─► 2 pF
-                                              ┌──┤+  (drawn)   │
-                                              │  └─────────────┘
+│BOOST   │      │ I_dc ≈ 20 µA (10 to 40 µA)      Rf 80 kΩ res_xhigh_po     │
+│READY   │      ▼                                ┌────/\/\/────┐         │
+└──┬─▲───┘ ┌──────────┐ MIC (held at VREFQ) ─────┤-            │         │
+   │ └ por │servo_ota │◄── OUT                   │  sense_amp  ├──┬── OUT ─► 2 pF
+   │ RST_N │ 5T, sub-Vt│◄── VREFQ             ┌──┤+  (drawn)   │  │
+   └──────►└──────────┘                       │  └─────────────┘  │
  JFET microphone (bench): drain = MIC         └── VREFQ ◄── ref_buf ◄── VREF (0.9 V, 10 kΩ)
 ```
 
@@ -69,11 +56,10 @@ The blocks are listed below with the file that holds each.
 
 | block | file | function |
 |---|---|---|
-| sense_amp | `cells/sense_amp.spice`, `layout/sense_amp.tcl` | two-stage Miller OTA, PMOS input pair with its tail on a filtered supply, Rf 80 kOhm in four units with the tap TAP between R2 and R1, drawn |
+| sense_amp | `cells/sense_amp.spice`, `layout/sense_amp.tcl` | two-stage Miller OTA, PMOS input pair with its tail on a filtered supply, Rf 80 kOhm, drawn |
 | mic_source | `cells/mic_source.spice`, `layout/mic_source.tcl` | M1, cascode with its gate regulated from M1's drain, C_int, preset replica, drawn |
 | servo_ota | `cells/servo_ota.spice` | subthreshold five-transistor OTA, normal and boost tails |
-| ref_buf | `cells/ref_buf.spice` | p-input five-transistor follower, VREF to VREFQ, 4 uA |
-| pre_emphasis | `cells/pre_emphasis.spice` | the T-network's shunt arm (R3, switch, C_PE to VSS) and C_PE's precharge follower |
+| ref_buf | `cells/ref_buf.spice` | p-input five-transistor follower, VREF to VREFQ |
 | bias_gen | `cells/bias_gen.spice` | cascode mirrors from IREF, coupling capacitors, power-down |
 | por | `cells/por.spice` | power-on reset for the sequencer |
 | wake_seq | `rtl/wake_seq.sv` | wake-up sequencer, synthesised to sky130_fd_sc_hd |
@@ -89,10 +75,9 @@ The macro's ports are listed below; the supply is one domain.
 | OUT | output | 0.9 V +- 0.35 V | drives 2 pF; pulled to VSS in power-down |
 | VREF | input | 0.9 V behind 10 kOhm | no DC load |
 | IREF | input | 50 nA into the pin | NMOS diode to VSS, biased in power-down too |
-| CLK | input | 32.768 kHz, 1.8 V CMOS | must run whenever READY is low; may stop afterwards |
+| CLK | input | 32.768 kHz, 1.8 V CMOS | needed until READY; may stop afterwards |
 | EN | input | 1.8 V CMOS, asynchronous | low: power-down and sequencer reset |
-| PE | input | 1.8 V CMOS, asynchronous | high: pre-emphasis mode (the arm closes once READY is high); low: flat; no effect in power-down |
-| READY | output | 1.8 V CMOS | high once the servo is released and its boost current has decayed |
+| READY | output | 1.8 V CMOS | high once the servo is released |
 
 ## 4. Operating conditions
 
@@ -229,16 +214,14 @@ drain does not follow VDD closely enough to spare M1 (section 11).
 
 The sequencer counts cycles of CLK (30.5 us) from EN rising; its outputs are registered, so each
 step starts on a rising edge of CLK. The sequence is given below for the macro's parameters
-(P = 4 preset cycles, N = 26 boost cycles, R = 8 cycles from BOOST's fall to READY). CLK must run
-whenever READY is low; the host may stop it once READY is high.
+(P = 4 preset cycles, N = 26 boost cycles).
 
 | step | CLK edge after EN | lasts | starts (us after EN) | ends (us after EN) | what happens |
 |---|---|---|---|---|---|
 | synchronise | 1 | 2 cycles | 0 | 61 to 92 | EN passes two flip-flops; the bias currents start at once |
 | PRESET | 3 | 4 cycles | 61 to 92 | 183 to 214 | VG is set from a 1:25 replica of M1 carrying 2 uA, so M1 starts near 50 uA |
-| BOOST | 3 | 26 cycles | 61 to 92 | 855 to 885 | the servo runs on its 100 nA boost tail and settles VG to the microphone's current; pre_emphasis precharges C_PE to VREFQ |
-| release | 29 | 8 cycles | 855 to 885 | 1099 to 1129 | BOOST falls and the boost current decays by e every 35 us |
-| READY | 37 | | 1099 to 1129 | | READY rises; with PE high the pre-emphasis arm closes |
+| BOOST | 3 | 26 cycles | 61 to 92 | 855 to 885 | the servo runs on its 100 nA boost tail and settles VG to the microphone's current |
+| release, READY | 29 | | 855 to 885 | | BOOST falls, the boost current decays over about 0.3 ms, READY rises |
 
 EN falling resets every output at once, with or without the clock, and the macro powers down. A
 new EN edge runs the whole sequence again. With EN tied high, the power-on reset holds the
@@ -271,7 +254,6 @@ With EN low the macro is in power-down. The states are listed below.
 | OUT | pulled to VSS |
 | VREFQ | not driven |
 | PRESET, BOOST, READY | low; PRESET_B high |
-| pre-emphasis arm | open whatever PE is; C_PE's follower off, C_PE keeps its charge until it leaks |
 | IREF | its NMOS diode stays biased by the external 50 nA |
 
 The power-down supply current (`pd_current`, section 5) excludes the 50 nA reference; the
