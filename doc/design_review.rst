@@ -8,8 +8,10 @@ the plan added two cases (R8 and R9), a review of the first cut's departures fro
 (R10 and R11), and a review of those two fixes, by a reviewer with no part in them, reading the
 netlists and computing by hand, four more (R12 to R15). A review of the drawn core, by simulation
 at one corner and by hand, and of the plan for the pre-emphasis mode and the lock-up monitor, by
-hand computation only, added R16 to R21. The table below gives each failing case in the project's
-terms, its severity, the fix or the reason for none, and the bench or test that covers it.
+hand computation only, added R16 to R21. A review of the supply figure as built, which simulated
+the pre-emphasis mode with an ideal T-network on the extracted core, added R22 to R25. The table
+below gives each failing case in the project's terms, its severity, the fix or the reason for
+none, and the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +202,34 @@ terms, its severity, the fix or the reason for none, and the bench or test that 
      - Every new bench gets its line in the CI time table (README, section 4) before it is
        added; forced states by ``.ic``; long sweeps as records.
      - The wall time of a clean-clone ``.ci/run``
+   * - R22
+     - Pre-emphasis mode at ff 1.98 V 70 C with a 40 uA microphone: 6.56 uV input-referred
+       with the even T against 6 uV; the currents at MIC keep their flat size and the voltage
+       noise of ref_buf, the pair and bias_gen rises with the noise gain.
+     - Breaks ``pe_noise_range``
+     - With the pre-emphasis mode, which is not built
+     - With the pre-emphasis mode
+   * - R23
+     - Pre-emphasis mode at ss 1.62 V 0 C with 40 uA: supply gain -34.4 dB near 19 kHz, since
+       the regulated cascode's loop crossed at only 19 to 56 kHz and mic_source's supply current
+       rose above 10 kHz.
+     - Breaks ``pe_psrr_range``
+     - One lvt booster in place of four in series, 3.6 pF on VPC in place of 14.4 pF and a
+       2 um cascode: the loop crosses at 80 to 220 kHz, and mic_source's supply current from 10
+       to 50 kHz at ss with 40 uA is 11 dB lower (106.5 to 29.4 nA/V on the extracted block).
+     - mic_source's own row ``mic_supply_hf`` at every corner; the mode's rows with the mode
+   * - R24
+     - The rectification benches read OUT's mean 20 to 40 us after the carrier starts, well
+       inside the T's time constants (33.5 and 133 us), so they would misread the mode.
+     - False failures or passes of the rectification rows in the mode
+     - With the pre-emphasis mode: a 1 kHz modulation, or the shift settled after 0.7 ms
+     - With the pre-emphasis mode
+   * - R25
+     - No bench showed the stability of mic_source's regulated cascode-gate loop.
+     - A figure the specification asks for, not shown
+     - The loop is broken at the level shift's output, brought out of mic_source as NF and NFB
+       and joined in shoal_core, and measured by double injection at 10, 40 and 50 uA.
+     - ``vpc_loop_pm`` in mic_source's own sign-off (extracted) at every corner
 
 Minor findings of the same review: the VG and MIC routes between blocks now carry estimated wire
 loads in shoal_core; BOOST's rising edge no longer shares VB's 2 pF with IREF, since VB joins a
@@ -208,9 +238,9 @@ diode of its own (bias_gen); the others concern the pre-emphasis mode and come w
 Changes since the review
 ------------------------
 
-The fixes of R10 and R11 were reviewed as R12 to R15, and the plan for the pre-emphasis mode and
-the lock-up monitor as R16 to R21. The following changes have not been through a review of their
-own.
+The fixes of R10 and R11 were reviewed as R12 to R15, the plan for the pre-emphasis mode and the
+lock-up monitor as R16 to R21, and the supply figure as built as R22 to R25. The following changes
+have not been through a review of their own.
 
 - sense_amp and mic_source are drawn; their extracted netlists replace the schematics in every
   bench of the macro. mic_source's VG is fenced by VDD metal on every layer it uses.
@@ -224,3 +254,6 @@ own.
 - sense_amp's tail group (its diode, tail source, coupling capacitor and power-down switch) sits on
   a supply of its own behind 5 kOhm and 10 pF, against the rectification of large fast supply
   disturbances (``rect_26m``, ``rect_2m``).
+- mic_source's regulation loop widened for R23 (one lvt booster, 3.6 pF on VPC, a 2 um cascode),
+  and its loop broken at the level shift's output for its stability bench (R25).
+

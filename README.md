@@ -36,23 +36,23 @@ The datasheet, `doc/datasheet.md`, describes the macro in full: its ports, opera
 every row at each corner with the run that made it, supply rejection beside switching logic, the
 wake-up sequence, power-down, the Verilog-A model and its dynamic range, the curves, the layout and
 the unmet rows. The main figures are given below, from one `signoff run signoff/shoal_sense.toml`,
-made by `bash .ci/run` on a clean clone of commit 7748c22 on 2026-12-20 (SIGNOFF OPEN, 23 min 19 s
-on 8 cores).
+made by `bash .ci/run` on a clean clone of the tree of commit 39cdcba on 2026-12-21 (SIGNOFF
+OPEN, 13 min 11 s on 8 cores).
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
 | `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (out of reach) | **10.61** (out of reach) | transistors |
-| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,804 | 229,393 | 355,291 | transistors |
-| `f_low` | lower -3 dB point | <= 150 | Hz | 9.42 | 9.50 | 8.79 | transistors |
-| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.98 | 3.69 | 4.49 | transistors |
+| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,890 | 229,595 | 355,023 | transistors |
+| `f_low` | lower -3 dB point | <= 150 | Hz | 9.42 | 9.51 | 8.79 | transistors |
+| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.95 | 3.63 | 4.48 | transistors |
 | `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.8 | -65.3 | transistors |
-| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -38.1 | -40.3 | -37.5 | transistors |
-| `psrr_inband_range` | supply gain, 100 Hz to 10 kHz, 10 and 40 uA microphones | <= -46 | dB | -51.2 | -46.8 | -53.5 | transistors |
-| `rect_26m` | 1 kHz tone at the source, 26 MHz carrier of 300 mVpp on VDD | <= 4 | uV | 0.68 | **12.6** (unmet) | 3.68 | transistors |
-| `rect_2m` | 1 kHz tone at the source, 2 MHz square of 40 mVpp on VDD | <= 4 | uV | 1.40 | 0.58 | 0.88 | transistors |
+| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -40.2 | -42.9 | -39.3 | transistors |
+| `psrr_inband_range` | supply gain, 100 Hz to 10 kHz, 10 and 40 uA microphones | <= -46 | dB | -52.3 | -50.0 | -53.9 | transistors |
+| `rect_26m` | 1 kHz tone at the source, 26 MHz carrier of 300 mVpp on VDD | <= 4 | uV | 0.351 | **10.64** (unmet) | 1.84 | transistors |
+| `rect_2m` | 1 kHz tone at the source, 2 MHz square of 40 mVpp on VDD | <= 4 | uV | 1.30 | 0.764 | 1.55 | transistors |
 | `power` | active power, microphone excluded | <= 36 | uW | 23.9 |  |  | transistors |
-| `pd_current` | power-down supply current, idle or after operation | <= 100 | nA | 8.20 | 6.70 | 24.2 | transistors |
-| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.879 | 0.910 | 0.853 | transistors |
+| `pd_current` | power-down supply current, idle or after operation | <= 100 | nA | 8.39 | 6.75 | 47.8 | transistors |
+| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.878 | 0.91 | 0.852 | transistors |
 | `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.58 | 1.58 | 1.56 | transistors |
 | `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.07 | **13.33** (out of reach) | **10.68** (out of reach) | transistors |
 | `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.012 | 0.010 | 0.019 | model |
@@ -116,23 +116,25 @@ mismatch too under `--samples`; the row is held at the corners, without mismatch
 
 CI runs `bash .ci/run` on 8 cores and aims at 30 minutes; a bench gets its line below before it is
 added. The times are of one run on one core, taken from the run folders of the clean-clone run of
-7748c22 (23 min 19 s in all), where signoff runs the benches side by side, the long wake-ups first.
+39cdcba's tree (13 min 11 s in all), where signoff runs the benches side by side, the long
+wake-ups first.
 
 | bench | runs in CI | minutes a run | CPU-minutes |
 |---|---|---|---|
-| `wake`, `wake_por`, `range_10u`, `range_40u` | 4 benches x 3 corners | 8.7 to 9.8 | 110 |
-| `pd` (two macros, idle and from operation) | 3 corners | 5.5 to 6.5 | 18 |
-| `rect_26m`, `rect_26m_hi` | 3 corners each | 4 | 24 |
-| `rect_2m`, `rect_2m_hi` | 3 corners each | 0.9 | 6 |
-| `model` | 3 corners, and the fault on `model_f_low` | 1 to 1.5 | 8 |
-| `seq_flow` | once | 3 | 3 |
+| `wake`, `wake_por`, `range_10u`, `range_40u` | 4 benches x 3 corners | 3.6 to 4.8 | 51 |
+| `pd` (two macros, idle and from operation) | 3 corners | 3.3 to 3.7 | 10 |
+| `rect_26m`, `rect_26m_hi` | 3 corners each | 1.8 to 2.1 | 12 |
+| `rect_2m`, `rect_2m_hi` | 3 corners each | 0.3 to 0.4 | 2 |
+| `model` | 3 corners, and the fault on `model_f_low` | 0.5 to 0.7 | 3 |
+| `seq_flow` | once | 1.5 | 2 |
 | `ac`, `noise`, `thd`, `psrr`, `loop`, `psrr_range`, `noise_range` | 3 corners, and the fault on `psrr` | under 0.5 each | 3 |
 | mismatch (`ac`, `psrr`) | 30 samples each, three rows | under 0.1 | 8 |
 | `seq_bench`, `seq_reset` | once, and the fault on `seq_bench` | under 1 | 2 |
-| sense_amp and mic_source sign-offs | DRC, LVS, extraction, one row each, the layout fault | 3 to 5 | 10 |
+| sense_amp and mic_source sign-offs | DRC, LVS, extraction, their rows (mic_source's `vpc_loop_pm` and `mic_supply_hf` among them), the layout fault | under 1 | 2 |
 
-The 40 uA rectification benches (`rect_26m_hi`, `rect_2m_hi`) entered after that run, with their
-stretch rows; their line is from one run of each at three corners.
+The pre-emphasis mode's first cut, in the history, added a wake-up with PE high and both PE
+toggles (`pe_wake`, 8 to 9 minutes a corner in its clean-clone run) and seven short decks; it took
+that run to 21 minutes.
 
 ## 5. Notes on the benches
 

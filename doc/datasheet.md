@@ -101,8 +101,8 @@ and ff 1.98 V 70 C with resistors and capacitors low.
 ## 5. Electrical characteristics
 
 The rows of the specification are given below at each corner, from one `signoff run
-signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of commit 7748c22 on 2026-12-20
-(SIGNOFF OPEN, 23 min 19 s on 8 cores). In the column "from", transistors means the whole macro in
+signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of the tree of commit 39cdcba on
+2026-12-21 (SIGNOFF OPEN, 13 min 11 s on 8 cores). In the column "from", transistors means the whole macro in
 ngspice with sense_amp and mic_source extracted from their layouts (capacitance only), bias_gen,
 ref_buf, servo_ota and the power-on reset as schematics with junction areas and estimated wire
 loads, and the sequencer as kit cells; signoff reports such rows as "on the schematic". Model rows
@@ -113,23 +113,23 @@ bold miss their limit (section 11).
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
 | `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (out of reach) | **10.61** (out of reach) | transistors |
-| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,804 | 229,393 | 355,291 | transistors |
-| `f_low` | lower -3 dB point | <= 150 | Hz | 9.42 | 9.50 | 8.79 | transistors |
-| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.98 | 3.69 | 4.49 | transistors |
+| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,890 | 229,595 | 355,023 | transistors |
+| `f_low` | lower -3 dB point | <= 150 | Hz | 9.42 | 9.51 | 8.79 | transistors |
+| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.95 | 3.63 | 4.48 | transistors |
 | `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.8 | -65.3 | transistors |
-| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -38.1 | -40.3 | -37.5 | transistors |
-| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -37.8 |  |  | transistors |
-| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -55.8 | -52.8 | -58.4 | transistors |
-| `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -41.4 | -41.0 | -41.7 | transistors |
+| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -40.2 | -42.9 | -39.3 | transistors |
+| `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -39.9 |  |  | transistors |
+| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -56.6 | -54.1 | -58.9 | transistors |
+| `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -41.7 | -41.4 | -42.0 | transistors |
 | `power` | active power, microphone excluded | <= 36 | uW | 23.9 |  |  | transistors |
-| `pd_current` | power-down supply current, reference excluded, worse of idle and after operation | <= 100 | nA | 8.20 | 6.70 | 24.2 | transistors |
-| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.879 | 0.910 | 0.853 | transistors |
+| `pd_current` | power-down supply current, reference excluded, worse of idle and after operation | <= 100 | nA | 8.39 | 6.75 | 47.8 | transistors |
+| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.878 | 0.91 | 0.852 | transistors |
 | `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.58 | 1.58 | 1.56 | transistors |
 | `function_tt` | gain after wake-up, whole circuit, typical | 11 to 13 | dB | 12.07 |  |  | transistors |
 | `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.07 | **13.33** (out of reach) | **10.68** (out of reach) | transistors |
-| `sense_pm` | sense loop phase margin | >= 45 | deg | 76.3 | 82.9 | 68.9 | transistors |
+| `sense_pm` | sense loop phase margin | >= 45 | deg | 76.2 | 82.9 | 68.8 | transistors |
 | `servo_pm` | servo loop phase margin, released | >= 45 | deg | 89.3 | 89.0 | 89.6 | transistors |
-| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 82.9 | 81.6 | 84.3 | transistors |
+| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 83.1 | 81.8 | 84.4 | transistors |
 | `buffer_pm` | drain-reference follower phase margin | >= 45 | deg | 75.5 | 76.8 | 74.3 | transistors |
 | `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.012 | 0.010 | 0.019 | model |
 | `seq_bench` | sequencer bench failures | 0 |  | 0 |  |  | RTL, Icarus |
@@ -145,23 +145,23 @@ R10, R11 and R19), and hold the macro against large fast supply disturbances.
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
-| `ac_bias` | bias offset at the operating point | <= 50 | mV | 2.11 | 3.44 | 1.28 | transistors |
-| `ac_gain_track` | gain against the corner's Rf/20k, ac | <= 0.3 | dB | 0.017 | 0.015 | 0.024 | transistors |
-| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 2.80 | 4.46 | 1.46 | transistors |
-| `wake_gain_track` | gain against the corner's Rf/20k, after wake-up | <= 0.3 | dB | 0.024 | 0.073 | 0.048 | transistors |
-| `wake_por_bias_offset` | bias offset after wake-up, EN high through the ramp | <= 50 | mV | 2.41 | 4.03 | 1.66 | transistors |
-| `wake_por_gain_track` | gain tracking after wake-up, EN high through the ramp | <= 0.3 | dB | 0.033 | 0.063 | 0.018 | transistors |
-| `range_10u_bias` | bias offset after wake-up, 10 uA microphone | <= 50 | mV | 0.932 | 0.202 | 1.78 | transistors |
-| `range_10u_gain` | gain tracking, 10 uA microphone | <= 0.3 | dB | 0.006 | 0.037 | 0.014 | transistors |
-| `range_40u_bias` | bias offset after wake-up, 40 uA microphone | <= 50 | mV | 6.72 | 8.98 | 4.86 | transistors |
-| `range_40u_gain` | gain tracking, 40 uA microphone | <= 0.3 | dB | 0.039 | 0.107 | 0.087 | transistors |
-| `psrr_range` | supply gain, 10 and 40 uA microphones | <= -34 | dB | -37.9 | -37.8 | -37.5 | transistors |
-| `psrr_inband_range` | supply gain, 100 Hz to 10 kHz, 10 and 40 uA microphones | <= -46 | dB | -51.2 | -46.8 | -53.5 | transistors |
-| `noise_range` | noise, 10 and 40 uA microphones | <= 6 | uV | 5.13 | 4.80 | 5.67 | transistors |
-| `rect_26m` | 1 kHz tone at the source from a 26 MHz carrier of 300 mVpp, modulated 100% | <= 4 | uV | 0.68 | **12.6** (unmet) | 3.68 | transistors |
-| `rect_2m` | 1 kHz tone at the source from a 2 MHz square of 40 mVpp, modulated 100% | <= 4 | uV | 1.40 | 0.58 | 0.88 | transistors |
-| `ac_bias_mismatch` | bias offset, worst of 30 mismatch samples | <= 50 | mV | 11.0 |  |  | transistors |
-| `psrr_mismatch_ff` | supply gain at ff, worst of 30 mismatch samples | <= -34 | dB |  |  | -37.3 | transistors |
+| `ac_bias` | bias offset at the operating point | <= 50 | mV | 2.11 | 3.44 | 1.29 | transistors |
+| `ac_gain_track` | gain against the corner's Rf/20k, ac | <= 0.3 | dB | 0.0171 | 0.0149 | 0.0242 | transistors |
+| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 2.80 | 4.47 | 1.46 | transistors |
+| `wake_gain_track` | gain against the corner's Rf/20k, after wake-up | <= 0.3 | dB | 0.0237 | 0.073 | 0.0484 | transistors |
+| `wake_por_bias_offset` | bias offset after wake-up, EN high through the ramp | <= 50 | mV | 2.41 | 4.04 | 1.66 | transistors |
+| `wake_por_gain_track` | gain tracking after wake-up, EN high through the ramp | <= 0.3 | dB | 0.0329 | 0.0629 | 0.0183 | transistors |
+| `range_10u_bias` | bias offset after wake-up, 10 uA microphone | <= 50 | mV | 0.933 | 0.203 | 1.78 | transistors |
+| `range_10u_gain` | gain tracking, 10 uA microphone | <= 0.3 | dB | 0.00613 | 0.037 | 0.0139 | transistors |
+| `range_40u_bias` | bias offset after wake-up, 40 uA microphone | <= 50 | mV | 6.72 | 8.99 | 4.86 | transistors |
+| `range_40u_gain` | gain tracking, 40 uA microphone | <= 0.3 | dB | 0.039 | 0.107 | 0.0865 | transistors |
+| `psrr_range` | supply gain, 10 and 40 uA microphones | <= -34 | dB | -40.2 | -42.2 | -39.3 | transistors |
+| `psrr_inband_range` | supply gain, 100 Hz to 10 kHz, 10 and 40 uA microphones | <= -46 | dB | -52.3 | -50.0 | -53.9 | transistors |
+| `noise_range` | noise, 10 and 40 uA microphones | <= 6 | uV | 5.04 | 4.65 | 5.64 | transistors |
+| `rect_26m` | 1 kHz tone at the source from a 26 MHz carrier of 300 mVpp, modulated 100% | <= 4 | uV | 0.351 | **10.64** (unmet) | 1.84 | transistors |
+| `rect_2m` | 1 kHz tone at the source from a 2 MHz square of 40 mVpp, modulated 100% | <= 4 | uV | 1.30 | 0.764 | 1.55 | transistors |
+| `ac_bias_mismatch` | bias offset, worst of 30 mismatch samples | <= 50 | mV | 7.13 |  |  | transistors |
+| `psrr_mismatch_ff` | supply gain at ff, worst of 30 mismatch samples | <= -34 | dB |  |  | -39.1 | transistors |
 | `model_f_low` | model lower -3 dB point | <= 150 | Hz | 9.54 | 9.68 | 8.86 | model |
 
 The gain tracks the corner's own Rf over 20 kOhm within 0.11 dB everywhere, so its spread is the
@@ -172,11 +172,13 @@ a clocked circuit it is an estimate, since ngspice has no periodic noise analysi
 ### Supply rejection beside switching logic
 
 Small-signal supply rejection is given by the `psrr` rows, from an AC source on VDD: the worst
-supply-to-output gain from 100 Hz to 1 MHz falls near 280 to 300 kHz, where the sense loop and the
-cascode's regulation run out of gain together. In band, 100 Hz to 10 kHz, the gain stays at or
-below -46 dB with 10 and 40 uA microphones (`psrr_inband_range`), the margin that the
-pre-emphasis mode's boost will use; it is least at ss with 40 uA, where M1 and its cascode share
-0.72 V. The cascode's gate is regulated so that M1's drain follows VDD (section 1); C_int holds
+supply-to-output gain from 100 Hz to 1 MHz falls near 280 to 320 kHz, where the sense loop runs
+out of gain. In band, 100 Hz to 10 kHz, the gain stays at or below -46 dB with 10 and 40 uA
+microphones (`psrr_inband_range`), the margin that the pre-emphasis mode's boost will use; it is
+least at ss with 40 uA, where M1 and its cascode share 0.72 V. The cascode's regulation loop
+crosses at 80 to 220 kHz (its margin is mic_source's row `vpc_loop_pm`, section 10), so that
+mic_source's supply current stays low up to 50 kHz, where the mode's boost still holds
+(`mic_supply_hf`). The cascode's gate is regulated so that M1's drain follows VDD (section 1); C_int holds
 M1's gate to VDD.
 
 Switching logic puts large, fast edges on VDD, whose envelope moves at audio rates. Two cases are
@@ -194,16 +196,14 @@ under square-law detection the tone's peak is twice the shift of OUT's mean, so 
 sqrt(2) times the shift. The shift is OUT's mean over 25 to 45 us against its mean before the
 disturbance starts. The limit, 4 uV rms, is the noise floor's own size. The rows hold the nominal
 20 uA microphone; the same benches with a 40 uA microphone (`rect_26m_hi`, `rect_2m_hi`) are
-stretch rows and gate nothing. Their figures are given below, from `signoff sim
-signoff/shoal_sense.toml rect_26m_hi rect_2m_hi` at the three corners on the clean clone of
-7748c22 that made the sign-off run.
+stretch rows and gate nothing. Their figures are given below, from the same run.
 
 | case | microphone | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|
-| 26 MHz carrier (uV) | 20 uA | 0.68 | **12.6** | 3.68 |
-| 26 MHz carrier (uV) | 40 uA | **7.66** | **139** (not settled) | **5.50** |
-| 2 MHz square (uV) | 20 uA | 1.40 | 0.58 | 0.88 |
-| 2 MHz square (uV) | 40 uA | 0.93 | 0.19 | 0.68 |
+| 26 MHz carrier (uV) | 20 uA | 0.351 | **10.64** | 1.84 |
+| 26 MHz carrier (uV) | 40 uA | 3.47 | **149** (not settled) | 1.44 |
+| 2 MHz square (uV) | 20 uA | 1.30 | 0.764 | 1.55 |
+| 2 MHz square (uV) | 40 uA | 1.89 | 1.11 | 2.38 |
 
 The input pair's tail sits behind its own RC filter, so the carrier no longer drives the tail
 source into triode at every trough. What is left at 26 MHz is the microphone source's: at ss M1
@@ -321,17 +321,20 @@ dynamic range in section 8.
 sense_amp (with Rf, Rz and Cc, a common-centroid input pair with dummies, and the tail group on
 an n-well of its own behind its 5 kOhm and 10 pF filter) and mic_source (M1 and its preset replica
 side by side, the cascode and its replica on n-wells of their own sources, the regulation's
-booster, level-shift diode and mirror, VPC's 14.4 pF, and C_int with VG on the middle plates,
-fenced by VDD metal) are drawn by one Magic Tcl script each in `layout/`, from the kit's device
-generators. Their extracted netlists (capacitance only) replace the schematics in
-every bench of the macro; the other blocks are simulated as schematics with estimated wire loads.
-Each drawn block has a sign-off of its own, with DRC, LVS and one row. Its results in the run of
+booster, level-shift diode and mirror with the loop's break point brought out as NF and NFB,
+VPC's 3.6 pF, and C_int with VG on the middle plates, fenced by VDD metal) are drawn by one Magic
+Tcl script each in `layout/`, from the kit's device generators. Their extracted netlists
+(capacitance only) replace the schematics in every bench of the macro; the other blocks are
+simulated as schematics with estimated wire loads. Each drawn block has a sign-off of its own,
+with DRC, LVS and its rows. Its results in the run of
 section 5 are given below; antenna and density rules are not run.
 
 | block | area (um2) | DRC, LVS | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|---|---|---|
 | sense_amp | 37,727 | clean, match | `sense_pm`, loop alone (deg) | >= 45 | 77.0 | 82.4 | 70.7 |
-| mic_source | 46,603 | clean, match | `mic_supply`, d I(MIC)/d VDD at 20 uA (nA/V) | <= 63 | 17.5 | 19.0 | 16.1 |
+| mic_source | 45,715 | clean, match | `mic_supply`, d I(MIC)/d VDD at 1 kHz and 20 uA (nA/V) | <= 63 | 15.5 | 15.6 | 15.2 |
+| | | | `mic_supply_hf`, worst d I(MIC)/d VDD from 10 to 50 kHz at 40 uA (nA/V) | <= 45 | 25.8 | 29.4 | 25.8 |
+| | | | `vpc_loop_pm`, the cascode-gate loop's margin, worst of 10, 40 and 50 uA (deg) | >= 45 | 82.8 | 82.6 | 82.9 |
 
 ![sense_amp layout](plots/sense_amp_layout.png)
 ![mic_source layout](plots/mic_source_layout.png)
@@ -346,13 +349,13 @@ and they stay printed as unmet with their best figures.
 |---|---|---|
 | `gain` at ss and ff | Out of reach with the specified part (design review R1): the gain rests on Rf's absolute value, which the kit moves by about 15% at the resistor corners. Three attempts are recorded (`make r1-attempts`, records "R1 attempt: the specified part, its length centred for the corners' mean gain", "R1 attempt: every width of the specified part, each length set for 80 kOhm at typical" and "R1 attempt: res_xhigh_po and the kit's n-diffusion resistor in series in Rf's place"): the specified part misses at ss and ff whatever its length or width, and only a composite with the kit's n-diffusion resistor, which the specification does not name, meets the row. | 13.24 dB at ss, 10.61 dB at ff |
 | `function` at ss and ff | Out of reach, as for `gain`: the whole circuit's gain after wake-up is the same Rf over 20 kOhm. | 13.33 dB at ss, 10.68 dB at ff |
-| `rect_26m` at ss | The microphone source rectifies the 26 MHz carrier at ss, where M1 and its cascode share 0.72 V (section 5). Three attempts are recorded (`make -j3 rect-attempts`, records "Rectification attempt: twice the tail filter's capacitance, 5 kOhm and 20 pF", "... the tail filter at 10 kOhm and 20 pF" and "... the cascode and its replica back on the VDD well, without NC's well capacitance"): stronger tail filters reach 6.1 and 5.1 uV at ss, and the cascode back on the VDD well meets both rectification rows at every corner on its schematic, with the in-band supply gain at ss at -48.0 dB there; the extracted layouts have cost that row 3 to 4 dB against the schematics, so the drawn cascode keeps its own well, which meets the in-band row. | 12.6 uV at ss |
+| `rect_26m` at ss | The microphone source rectifies the 26 MHz carrier at ss, where M1 and its cascode share 0.72 V (section 5). The wider cascode-gate loop and the 2 um cascode of design review R23 took it from 12.6 to 10.6 uV; the three attempts below were made before that change. Three attempts are recorded (`make -j3 rect-attempts`, records "Rectification attempt: twice the tail filter's capacitance, 5 kOhm and 20 pF", "... the tail filter at 10 kOhm and 20 pF" and "... the cascode and its replica back on the VDD well, without NC's well capacitance"): stronger tail filters reach 6.1 and 5.1 uV at ss, and the cascode back on the VDD well meets both rectification rows at every corner on its schematic, with the in-band supply gain at ss at -48.0 dB there; the extracted layouts have cost that row 3 to 4 dB against the schematics, so the drawn cascode keeps its own well, which meets the in-band row. | 10.6 uV at ss |
+| the pre-emphasis mode | Not built. A first cut (Rf tapped in the middle, the pre_emphasis cell with C_PE's precharge, the PE pin, READY eight cycles after BOOST, the mode's rows) is in the project's history and was taken out again: in its clean-clone run, start-up transients ran the res_xhigh_po strips into a false solution of the kit's model (OUT held at 3.3 V or -0.96 V), and 1 to 3 of 30 mismatch samples of the small-signal benches found a dead-channel operating point. | not measured |
 | design review R12 | With EN tied high behind a supply ramp slower than about 3 ms (ff) to 6.5 ms (ss), the power-on reset releases the sequencer before the amplifiers have headroom. No bench ramps the supply that slowly, and the fix (a headroom detector or a lock-up monitor) is not built. | not measured |
 
-With a 40 uA microphone the 26 MHz case also misses at tt and ff (stretch row `rect_26m_hi`,
-section 5). The records of the R1 attempts, the crossed corners and the wake-up under mismatch were
-made before the cascode's regulation and the tail filter, and were not made again; the model's
-two records were.
+With a 40 uA microphone the 26 MHz case misses at ss only (stretch row `rect_26m_hi`, section 5). The records of the R1 attempts, the crossed corners and the wake-up under mismatch were
+made before the cascode's regulation and the tail filter, and the model's two records before
+mic_source's wider regulation loop (design review R23); none was made again.
 
 ## 12. Verification
 
