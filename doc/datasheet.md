@@ -308,8 +308,8 @@ judged on transistors.
 
 ## 9. Typical curves
 
-The curves below were drawn by `scripts/plot_curves.py` from the run of section 5 (commit
-7748c22) and the model's two records. The wake-up and the release error are in section 6, and the
+The curves below were drawn by `scripts/plot_curves.py` from the run of section 5 (the tree of
+39cdcba) and the model's two records. The wake-up and the release error are in section 6, and the
 dynamic range in section 8.
 
 ![Gain from the microphone's source to OUT](plots/gain.png)
@@ -354,8 +354,8 @@ and they stay printed as unmet with their best figures.
 | design review R12 | With EN tied high behind a supply ramp slower than about 3 ms (ff) to 6.5 ms (ss), the power-on reset releases the sequencer before the amplifiers have headroom. No bench ramps the supply that slowly, and the fix (a headroom detector or a lock-up monitor) is not built. | not measured |
 
 With a 40 uA microphone the 26 MHz case misses at ss only (stretch row `rect_26m_hi`, section 5). The records of the R1 attempts, the crossed corners and the wake-up under mismatch were
-made before the cascode's regulation and the tail filter, and the model's two records before
-mic_source's wider regulation loop (design review R23); none was made again.
+made before the cascode's regulation and the tail filter, and were not made again; the model's
+two records were made again after mic_source's wider regulation loop (design review R23).
 
 ## 12. Verification
 

@@ -2,7 +2,7 @@
 
 Made by `make release-record`, which runs the model bench at the three corners
 (`signoff sim signoff/shoal_sense.toml model --corner ... --samples 0 --out build/release_record`) and then `python3 python/shoal_model.py release-record build/release_record doc/records/release_error.md`.
-Tree: commit 599e7ec.
+Tree: commit fd98d20.
 
 The model starts with the servo boosted (its transconductance, tail current and release time constant from the servo's block run with its own bias generator) and a 1 kHz tone at the microphone's source, and releases BOOST at 5 ms. The error is the mean of OUT over the first tone period after the release against the final bias (VREFQ), as the wake bench's release_error_pct; the settling time is from the release until every later period's mean stays within 1%, at most 40 ms (longer reads inf). Each level is run at 8 phases of the tone, 45 degrees apart, and the worst is given.
 
@@ -14,7 +14,7 @@ The model starts with the servo boosted (its transconductance, tail current and 
 | 0.3 | 0.172 | 0.0 | 270 |
 | 1 | 0.572 | 0.0 | 270 |
 | 2 | 1.145 | 3.0 | 270 |
-| 3 | 1.719 | 10.0 | 270 |
+| 3 | 1.718 | 10.0 | 270 |
 | 5 | 2.869 | 20.0 | 270 |
 | 10 | 5.771 | 39.0 | 270 |
 | 20 | 11.640 | inf | 270 |
@@ -27,12 +27,12 @@ The model starts with the servo boosted (its transconductance, tail current and 
 | 0.1 | -0.063 | 0.0 | 45 |
 | 0.3 | -0.190 | 0.0 | 45 |
 | 1 | -0.633 | 0.0 | 45 |
-| 2 | -1.266 | 5.0 | 45 |
+| 2 | -1.267 | 5.0 | 45 |
 | 3 | -1.901 | 12.0 | 45 |
-| 5 | 3.174 | 22.0 | 225 |
+| 5 | 3.175 | 22.0 | 225 |
 | 10 | 6.380 | inf | 225 |
 | 20 | -12.832 | inf | 45 |
-| 50 | -32.486 | inf | 90 |
+| 50 | -32.485 | inf | 90 |
 
 ## ff_1v98_70c
 
