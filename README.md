@@ -133,8 +133,8 @@ wake-ups first.
 | sense_amp and mic_source sign-offs | DRC, LVS, extraction, their rows (mic_source's `vpc_loop_pm` and `mic_supply_hf` among them), the layout fault | under 1 | 2 |
 
 The pre-emphasis mode's first cut, in the history, added a wake-up with PE high and both PE
-toggles (`pe_wake`, 8 to 9 minutes a corner in its clean-clone run) and seven short decks; it took
-that run to 21 minutes.
+toggles (`pe_wake`, 8 to 9 minutes a corner in the clean-clone run of added28's tree) and seven
+short decks; that run took 21 minutes.
 
 ## 5. Notes on the benches
 
