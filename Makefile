@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/shoal_sense.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  := tt_1v80_27c
-BENCHES := ac noise thd psrr loop pd wake range_10u range_40u psrr_range noise_range wake_por rect_26m \
+BENCHES := ac noise thd psrr loop pd wake wake_trough range_10u range_40u psrr_range noise_range wake_por rect_26m \
            rect_26m_hi rect_2m rect_2m_hi model seq_bench seq_reset seq_flow
 JOBS    ?= 4
 SAMPLES ?= 10

@@ -57,7 +57,10 @@ set wr_singlescale
 set wr_vecnames
 * full precision: steps at the clock edges are shorter than six digits of the time
 set numdgt=15
-tran 0.5u 3.5m 0 1u uic
+* 8 ms after the supply settles: the released servo corrects the bias with a time constant of
+* 10 to 17 ms, so a bias still off its settled value near the end of a shorter record would pass
+* unseen
+tran 0.5u 8.1m 0 1u uic
 * a missing latch node is an error here
 let latches = v(xdut.xseq.x_32_.a_1108_47#) + v(xdut.xseq.x_33_.a_1108_47#) + v(xdut.xseq.x_38_.a_1108_47#) + v(xdut.xseq.x_39_.a_1108_47#) + v(xdut.xseq.x_40_.a_1108_47#) + v(xdut.xseq.x_41_.a_1108_47#) + v(xdut.xseq.x_42_.a_1108_47#)
 let en = v(en)

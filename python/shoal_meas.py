@@ -399,17 +399,29 @@ def _period_grid(t, y, f_tone, t0, points):
     return resample_uniform(t, y, f_tone * points, t0 + 0.5 * step, count)
 
 
-def bias_settle_time(t, y, f_tone, t0, tol_rel, final_periods=3):
-    """Settling time after t0 of the mean over one tone period, within tol_rel of the final mean.
+def bias_settle_time(t, y, f_tone, t0, tol_rel, settled):
+    """Settling time after t0 of the mean over one tone period, within tol_rel of settled.
 
-    The final mean is over the last final_periods whole periods. Each mean is timed at its
-    window's centre, so the earliest answer is half a period.
+    Each mean is timed at its window's centre, so the earliest answer is half a period.
     """
-    t, y = _check_record(t, y, "settling record")
-    _, _, final = tone_amplitude_phase(t, y, f_tone, t[-1] - final_periods / f_tone,
-                                       final_periods)
     centres, means = moving_mean_over_period(t, y, f_tone, t0)
-    return settle_time(centres, means, final, tol_rel * abs(final), t0)
+    return settle_time(centres, means, settled, tol_rel * abs(settled), t0)
+
+
+def bias_error_after(t, y, f_tone, t_from, settled):
+    """Largest error (signed, as a share of settled) of the mean over one tone period from t_from
+    on, and the errors over the last whole period and over the period ending BIAS_END_WINDOW
+    before the end."""
+    t, y = _check_record(t, y, "settling record")
+    if t[-1] - t_from < BIAS_END_WINDOW + 1.0 / f_tone:
+        raise ValueError(f"record ends {1e3 * (t[-1] - t_from):.3g} ms after {t_from:.6g} s: "
+                         f"too short to judge its end")
+    _, means = moving_mean_over_period(t, y, f_tone, t_from)
+    errors = (means - settled) / abs(settled)
+    peak = errors[np.argmax(np.abs(errors))]
+    end = tone_amplitude_phase(t, y, f_tone, t[-1] - 1.0 / f_tone, 1)[2]
+    before = tone_amplitude_phase(t, y, f_tone, t[-1] - BIAS_END_WINDOW - 1.0 / f_tone, 1)[2]
+    return float(peak), (end - settled) / abs(settled), (before - settled) / abs(settled)
 
 
 def gain_settle_time(t, y, f_tone, t0, tol_db, final_periods=3):
@@ -473,6 +485,8 @@ def _first_crossing(t, v, level, way):
 #           at each microphone current
 # wake   wake_out.txt          en ready out src vdd i_vdd i_mic vrefq  real, time
 #        wake_ref.txt          gain_rf_db
+#        settled_ref.txt       settled_out, settled_vrefq, settled_i_mic: the released core's
+#                              operating point (benches/settled.sp, run by python/shoal_wake.py)
 # por    por_out.txt, por_ref.txt, as for wake, with EN tied high through the supply ramp
 # noise_range  noise_lo.txt, noise_gain_lo.txt and the same with _hi, as for noise, with 10 uA
 #              and 40 uA microphones
@@ -507,6 +521,16 @@ RANGE_CASES = ("lo", "hi")
 RECT_BASE = (1e-6, 5e-6)
 RECT_LATE = (25e-6, 45e-6)
 WAKE_VECTORS = ("en", "ready", "out", "src", "vdd", "i_vdd", "i_mic", "vrefq")
+SETTLED_REF = ("settled_out", "settled_vrefq", "settled_i_mic")
+BIAS_TOLERANCE = 0.01
+# the released core's operating point counts as the settled state only when OUT sits at VREFQ,
+# as in the small-signal benches' check, and its microphone carries the wake-up's current
+SETTLED_BIAS_MV = 50.0
+SETTLED_MIC_SHARE = 0.05
+# a bias more than a quarter of the band off its settled value and further off than one
+# millisecond before the end is still leaving: the record is too short to judge
+BIAS_END_WINDOW = 1e-3
+BIAS_END_SHARE = 0.25
 SUPPLY_SETTLED = 0.99
 
 # noise contributions by owner: the core's instances, then the bench's own elements
@@ -722,13 +746,16 @@ def _measure_vpc_loop(run):
     _figure("vpc_loop_pm_deg", min(margins.values()))
 
 
-def wake_figures(path, gain_rf_db, start="enable"):
-    """Figures of one wake-up record (WAKE_VECTORS), as a dict.
+def wake_figures(path, ref, start="enable"):
+    """Figures of one wake-up record (WAKE_VECTORS), as a dict; ref holds gain_rf_db and the
+    settled state (SETTLED_REF: the released core's operating point at the same corner).
 
     Times count from EN rising through half the supply, or with start="supply" from VDD
     reaching SUPPLY_SETTLED of its final value, for a host that ties EN high: EN's own rise is
     then the supply ramp seen through the host's driver, and no wake-up can start before the
-    supply is up.
+    supply is up. The bias is judged against the released core's OUT. No figure is given unless
+    that core is live and carries the wake-up's microphone current, or while the bias still
+    leaves its settled value at the end of the record.
     """
     data = read_vectors(path, WAKE_VECTORS)
     time = data.scale
@@ -748,36 +775,59 @@ def wake_figures(path, gain_rf_db, start="enable"):
     if t_final < t_ready:
         raise ValueError(f"{path}: fewer than {FINAL_PERIODS} tone periods after READY")
 
-    # bias and gain after EN rises
+    # the settled state: the released core, live and on the same microphone
+    settled = ref["settled_out"]
+    settled_bias_mv = 1e3 * (settled - ref["settled_vrefq"])
+    if abs(settled_bias_mv) > SETTLED_BIAS_MV:
+        raise ValueError(f"the released core is not live: OUT - VREFQ = {settled_bias_mv:.3g} mV")
+    i_mic_final = mean_current(time, i_mic, t_final, time[-1])
+    if abs(ref["settled_i_mic"] - i_mic_final) > SETTLED_MIC_SHARE * abs(i_mic_final):
+        raise ValueError(f"the released core's microphone carries {1e6 * ref['settled_i_mic']:.4g}"
+                         f" uA, the wake-up's {1e6 * i_mic_final:.4g} uA")
+
+    # bias after EN rises, against the settled bias; the release over the first period after READY
+    peak, end, before = bias_error_after(time, out, F_TONE, t_ready, settled)
+    if abs(end) > BIAS_END_SHARE * BIAS_TOLERANCE and abs(end) > abs(before):
+        raise ValueError(f"{path}: the bias still leaves its settled value at the end of the "
+                         f"record ({100 * before:+.3g}% then {100 * end:+.3g}%)")
+    _, _, release_bias = tone_amplitude_phase(time, out, F_TONE, t_ready, 1)
+
+    # gain and offset at the end of the record
     _, _, final_bias = tone_amplitude_phase(time, out, F_TONE, t_final, FINAL_PERIODS)
     out_amplitude = tone_amplitude_drift(time, out, F_TONE, t_final, FINAL_PERIODS)
     source_amplitude = tone_amplitude_drift(time, source, F_TONE, t_final, FINAL_PERIODS)
     _, _, final_vrefq = tone_amplitude_phase(time, vrefq, F_TONE, t_final, FINAL_PERIODS)
-    # the bias over the first tone period after the servo is released, against the final one
-    _, _, release_bias = tone_amplitude_phase(time, out, F_TONE, t_ready, 1)
-    release_error = release_bias - final_bias
     gain_db = 20.0 * np.log10(out_amplitude / source_amplitude)
     return {
-        "t_bias_ms": 1e3 * bias_settle_time(time, out, F_TONE, t_start, 0.01, FINAL_PERIODS),
+        "t_bias_ms": 1e3 * bias_settle_time(time, out, F_TONE, t_start, BIAS_TOLERANCE, settled),
         "t_gain_ms": 1e3 * gain_settle_time(time, out, F_TONE, t_start, 0.5, FINAL_PERIODS),
         "t_ready_ms": 1e3 * (t_ready - t_start),
-        "release_error_pct": 100.0 * release_error / abs(final_bias),
+        "release_error_pct": 100.0 * (release_bias - settled) / abs(settled),
+        "bias_peak_pct": 100.0 * peak,
+        "bias_end_pct": 100.0 * end,
+        "settled_out_v": settled,
         "gain_db": gain_db,
-        "gain_track_db": abs(gain_db - gain_rf_db),
+        "gain_track_db": abs(gain_db - ref["gain_rf_db"]),
         "bias_offset_mv": 1e3 * abs(final_bias - final_vrefq),
         "p_active_uw": 1e6 * mean_current(time, vdd * (i_vdd - i_mic), t_final, time[-1]),
     }
 
 
+def _wake_ref(run, name):
+    ref = read_figures(run / name, ("gain_rf_db",))
+    ref.update(read_figures(run / "settled_ref.txt", SETTLED_REF))
+    return ref
+
+
 def _measure_wake(run):
-    ref = read_figures(run / "wake_ref.txt", ("gain_rf_db",))
-    for name, value in wake_figures(run / "wake_out.txt", ref["gain_rf_db"]).items():
+    ref = _wake_ref(run, "wake_ref.txt")
+    for name, value in wake_figures(run / "wake_out.txt", ref).items():
         _figure(name, value)
 
 
 def _measure_por(run):
-    ref = read_figures(run / "por_ref.txt", ("gain_rf_db",))
-    for name, value in wake_figures(run / "por_out.txt", ref["gain_rf_db"], "supply").items():
+    ref = _wake_ref(run, "por_ref.txt")
+    for name, value in wake_figures(run / "por_out.txt", ref, "supply").items():
         _figure(name, value)
 
 

@@ -465,15 +465,24 @@ def test_bias_settle_through_tone():
     x = np.clip(t - T0, 0, None)
     y = 0.9 - 0.2 * np.exp(-x / tau) + 0.02 * np.sin(2 * np.pi * F_TONE * t)
     expected = tau * np.log(0.2 * window_factor(tau) / (0.01 * 0.9))
-    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.01) == pytest.approx(expected, rel=0.01)
-    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.02) == \
+    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.01, 0.9) == pytest.approx(expected, rel=0.01)
+    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.02, 0.9) == \
         pytest.approx(expected - tau * np.log(2), rel=0.01)
 
 
 def test_bias_settle_of_settled_record_is_half_period():
     t = jittered_time(8e-3, 100)
     y = 0.9 + 0.05 * np.sin(2 * np.pi * F_TONE * t)
-    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.01) == pytest.approx(PERIOD / 2, rel=1e-6)
+    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.01, 0.9) == pytest.approx(PERIOD / 2, rel=1e-6)
+
+
+def test_bias_settle_is_judged_against_the_settled_value():
+    # a record that ends 0.5% high: against its own end the bias would settle at once
+    t = jittered_time(8e-3, 100)
+    y = 0.9045 + 0.05 * np.sin(2 * np.pi * F_TONE * t)
+    assert sm.bias_settle_time(t, y, F_TONE, T0, 0.01, 0.9045) == pytest.approx(PERIOD / 2)
+    with pytest.raises(ValueError, match="never settles"):
+        sm.bias_settle_time(t, y, F_TONE, T0, 0.004, 0.9)
 
 
 def test_gain_settle_of_growing_tone():
@@ -724,20 +733,41 @@ def test_main_thd(tmp_path, capsys):
     assert figures["out_rms_mv"] == pytest.approx(100 / np.sqrt(2), rel=1e-4)
 
 
-def test_main_wake(tmp_path, capsys):
+WAKE_ENABLE, WAKE_READY = 0.2e-3, 1.3e-3
+SETTLED_REF = "settled_out = 0.9\nsettled_vrefq = 0.898\nsettled_i_mic = 2e-05\n"
+
+
+def write_wake_run(run, drift=None, tau=0.5e-3, ref=SETTLED_REF):
+    """A wake-up from EN at 0.2 ms, READY at 1.3 ms, its bias settling to 0.9 V with tau and the
+    drift (a share of 0.9 V, a function of time) added."""
     t = jittered_time(8e-3, 100)
-    t_enable, t_ready, tau = 0.2e-3, 1.3e-3, 0.5e-3
-    x = np.clip(t - t_enable, 0, None)
+    x = np.clip(t - WAKE_ENABLE, 0, None)
     source = 10e-3 * np.sqrt(2) * np.sin(2 * np.pi * F_TONE * t)
     out = 0.9 - 0.05 * np.exp(-x / tau) + 4 * source
+    if drift is not None:
+        out = out + 0.9 * drift(t)
     vdd = np.full_like(t, 1.8)
-    i_mic = np.where(t < t_enable, 0.0, 20e-6)
-    i_vdd = i_mic + np.where(t < t_enable, 50e-9, 10e-6)
+    i_mic = np.where(t < WAKE_ENABLE, 0.0, 20e-6)
+    i_vdd = i_mic + np.where(t < WAKE_ENABLE, 50e-9, 10e-6)
     vrefq = np.full_like(t, 0.88)
-    vectors = [np.where(t < t_enable, 0.0, 1.8), np.where(t < t_ready, 0.0, 1.8), out, source,
-               vdd, i_vdd, i_mic, vrefq]
-    write_wrdata(tmp_path / "wake_out.txt", t, vectors, list(sm.WAKE_VECTORS))
-    (tmp_path / "wake_ref.txt").write_text("gain_rf_db = 12.3\n")
+    vectors = [np.where(t < WAKE_ENABLE, 0.0, 1.8), np.where(t < WAKE_READY, 0.0, 1.8), out,
+               source, vdd, i_vdd, i_mic, vrefq]
+    write_wrdata(run / "wake_out.txt", t, vectors, list(sm.WAKE_VECTORS))
+    (run / "wake_ref.txt").write_text("gain_rf_db = 12.3\n")
+    (run / "settled_ref.txt").write_text(ref)
+
+
+def triangle(t_peak, peak, t_end, end, t_from=WAKE_READY):
+    """A drift rising linearly from zero at t_from to peak, held for one period from t_peak,
+    then falling linearly to end at t_end: a period's mean is its value at the centre, away
+    from the corners, and the peak's own mean is the peak."""
+    return lambda t: np.interp(t, [t_from, t_peak, t_peak + PERIOD, t_end], [0.0, peak, peak, end])
+
+
+def test_main_wake(tmp_path, capsys):
+    tau = 0.5e-3
+    t_enable, t_ready = WAKE_ENABLE, WAKE_READY
+    write_wake_run(tmp_path, tau=tau)
     code, figures, _ = run_main("wake", tmp_path, capsys)
     assert code == 0
     expected_bias = tau * np.log(0.05 * window_factor(tau) / 0.009)
@@ -752,6 +782,78 @@ def test_main_wake(tmp_path, capsys):
     assert figures["p_active_uw"] == pytest.approx(18.0, rel=1e-6)
     assert figures["gain_track_db"] == pytest.approx(12.3 - 12.041, abs=0.01)
     assert figures["bias_offset_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["settled_out_v"] == pytest.approx(0.9)
+    assert figures["bias_peak_pct"] == pytest.approx(100 * release, rel=0.02)
+    assert figures["bias_end_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_main_wake_drift_after_release_is_judged_against_the_settled_bias(tmp_path, capsys):
+    # the bias leaves the band after the release, holds +1.5% from 3 to 4 ms and falls back to
+    # +0.5% at the end of the record; it re-enters the 1% band at 6 ms, 5.8 ms after EN, and its
+    # last period's mean is its value at 7.5 ms
+    write_wake_run(tmp_path, triangle(3e-3, 0.015, 8e-3, 0.005))
+    code, figures, _ = run_main("wake", tmp_path, capsys)
+    assert code == 0
+    assert figures["t_bias_ms"] == pytest.approx(5.8, abs=0.01)
+    assert figures["bias_peak_pct"] == pytest.approx(1.5, abs=0.01)
+    assert figures["bias_end_pct"] == pytest.approx(0.625, abs=0.01)
+    # the same drift negative
+    write_wake_run(tmp_path, triangle(3e-3, -0.015, 8e-3, -0.005))
+    code, figures, _ = run_main("wake", tmp_path, capsys)
+    assert code == 0
+    assert figures["t_bias_ms"] == pytest.approx(5.8, abs=0.01)
+    assert figures["bias_peak_pct"] == pytest.approx(-1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.008, -0.006), (-0.008, 0.006), (0.006, -0.008),
+                                           (-0.006, 0.008)])
+def test_main_wake_peak_is_the_larger_error_either_way(tmp_path, capsys, first, second):
+    # two plateaus of 1.5 periods, so that each one's largest mean is its level
+    drift = lambda t: np.interp(  # noqa: E731
+        t, [WAKE_READY, 2e-3, 3.5e-3, 4e-3, 4.5e-3, 6e-3, 6.5e-3],
+        [0.0, first, first, 0.0, second, second, 0.0])
+    # a fast wake-up, so that its own tail leaves the plateaus alone
+    write_wake_run(tmp_path, drift, tau=0.2e-3)
+    code, figures, _ = run_main("wake", tmp_path, capsys)
+    assert code == 0
+    larger = first if abs(first) > abs(second) else second
+    assert figures["bias_peak_pct"] == pytest.approx(100 * larger, abs=0.01)
+
+
+@pytest.mark.parametrize("drift, ref, message", [
+    (triangle(4e-3, 0.002, 8e-3, 0.006), SETTLED_REF,
+     "the bias still leaves its settled value at the end of the record"),
+    (None, "settled_out = 0.9\nsettled_vrefq = 0.82\nsettled_i_mic = 2e-05\n",
+     "the released core is not live: OUT - VREFQ = 80 mV"),
+    (None, "settled_out = 0.9\nsettled_vrefq = 0.898\nsettled_i_mic = 3e-05\n",
+     "the released core's microphone carries 30 uA, the wake-up's 20 uA"),
+    (None, "settled_vrefq = 0.898\nsettled_i_mic = 2e-05\n", "no value for settled_out"),
+    (None, "settled_out = 0.9 0.91\nsettled_vrefq = 0.898\nsettled_i_mic = 2e-05\n",
+     "not a 'name = number' line"),
+])
+def test_main_wake_without_a_settled_state_fails(tmp_path, capsys, drift, ref, message):
+    write_wake_run(tmp_path, drift, ref=ref)
+    code, figures, error = run_main("wake", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert message in error
+
+
+def test_main_wake_without_the_settled_record_fails(tmp_path, capsys):
+    write_wake_run(tmp_path)
+    (tmp_path / "settled_ref.txt").unlink()
+    code, figures, error = run_main("wake", tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "settled_ref.txt: no such file" in error
+
+
+def test_main_wake_small_error_growing_at_the_end_is_a_figure(tmp_path, capsys):
+    # within a quarter of the band the end is not judged: a settled bias that wanders stays in
+    write_wake_run(tmp_path, triangle(4e-3, 0.0005, 8e-3, 0.002))
+    code, figures, _ = run_main("wake", tmp_path, capsys)
+    assert code == 0
+    assert figures["bias_end_pct"] == pytest.approx(0.05 + 0.15 * 2.5 / 3, abs=0.002)
 
 
 def write_por_run(run, en_rise=None, supply_ramp=50e-6, names=sm.WAKE_VECTORS):
@@ -771,6 +873,7 @@ def write_por_run(run, en_rise=None, supply_ramp=50e-6, names=sm.WAKE_VECTORS):
     vectors = [enable, ready, out, source, vdd, i_vdd, i_mic, vrefq]
     write_wrdata(run / "por_out.txt", t, vectors, list(names))
     (run / "por_ref.txt").write_text("gain_rf_db = 12.3\n")
+    (run / "settled_ref.txt").write_text(SETTLED_REF)
     return tau
 
 
