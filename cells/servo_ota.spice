@@ -41,7 +41,9 @@ XMNB  VG   OUT   TL VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 XMPA  DA   DA   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB  VG   DA   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * load gate coupled to its source
-XCPA  DA   VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* only 50 fF: DA rises 0.44 V as the boost tail decays, and the charge this takes after the
+* boosted loop lets go is copied into VG by XMPB (0.2 pF moved the settled bias by +0.6%)
+XCPA  DA   VDD  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire loads (estimated)
 CWTL  TL   VSS  2f

@@ -507,8 +507,9 @@ def release_record(runs, record, table):
              "release time constant from the servo's block run with its own bias generator) and "
              "a 1 kHz tone at the microphone's source, and releases BOOST at "
              f"{RELEASE_AT_S * 1e3:.0f} ms. The error is the mean of OUT over the first tone "
-             "period after the release against the final bias (VREFQ), as the wake bench's "
-             "release_error_pct; the settling time is from the release until every later "
+             "period after the release against the settled bias (VREFQ in the model), as the "
+             "wake benches' release_error_pct is against the released core's operating point; "
+             "the settling time is from the release until every later "
              f"period's mean stays within {RELEASE_TOLERANCE:.0%}, at most 40 ms (longer reads "
              f"inf). Each level is run at {len(RELEASE_PHASES_DEG)} phases of the tone, "
              f"{RELEASE_PHASES_DEG[1]} degrees apart, and the worst is given.", ""]
