@@ -8,6 +8,7 @@
 
 Writes gain.png (gain from the microphone's source to OUT), supply.png (supply-to-output gain),
 noise.png (input-referred noise density), wake.png (OUT after EN rises, typical corner),
+wake_bias.png (each tone period's mean of OUT against its settled value, both tone phases),
 dynamic_range.png (the model's output and THD against input, from `make dr-record`) and
 release.png (the model's release error against tone level, from `make release-record`). Every
 input must be there.
@@ -37,6 +38,32 @@ def response(ax, run, bench, name, ylabel, title):
     ax.set_title(title)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend()
+
+
+def wake_bias(ax, run):
+    """Each tone period's mean of OUT against the released core's operating point, after EN, for
+    both tone phases at each corner."""
+    for bench, style in (("wake", "-"), ("wake_trough", "--")):
+        for colour, corner in enumerate(CORNERS):
+            folder = run / bench / corner
+            data = shoal_meas.read_vectors(folder / "wake_out.txt", shoal_meas.WAKE_VECTORS)
+            vectors = dict(zip(shoal_meas.WAKE_VECTORS, data.vectors))
+            settled = shoal_meas.read_figures(folder / "settled_ref.txt",
+                                              shoal_meas.SETTLED_REF)["settled_out"]
+            t_enable = shoal_meas.first_rise(data.scale, vectors["en"],
+                                             0.5 * float(np.max(vectors["vdd"])))
+            centres, means = shoal_meas.moving_mean_over_period(
+                data.scale, vectors["out"], shoal_meas.F_TONE, t_enable)
+            ax.plot((centres - t_enable) * 1e3, 100 * (means - settled) / settled, style,
+                    color=f"C{colour}", linewidth=0.9, label=f"{bench} {corner}")
+    for level in (-1, 1):
+        ax.axhline(level, color="k", linestyle=":", linewidth=0.8)
+    ax.set_ylim(-2, 2)
+    ax.set_xlabel("time after EN (ms)")
+    ax.set_ylabel("bias error (%)")
+    ax.set_title("OUT's mean over each tone period against its settled value")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
 
 
 def noise_density(ax, run):
@@ -140,6 +167,11 @@ def main(argv=None):
     fig.savefig(out / "wake.png", dpi=80)
 
     fig, ax = plt.subplots(figsize=(6, 3.6))
+    wake_bias(ax, run)
+    fig.tight_layout()
+    fig.savefig(out / "wake_bias.png", dpi=80)
+
+    fig, ax = plt.subplots(figsize=(6, 3.6))
     noise_density(ax, run)
     fig.tight_layout()
     fig.savefig(out / "noise.png", dpi=80)
@@ -153,7 +185,7 @@ def main(argv=None):
     release_error(ax, Path(args.release))
     fig.tight_layout()
     fig.savefig(out / "release.png", dpi=80)
-    print(f"plot_curves: gain, supply, noise, wake, dynamic_range and release PNGs written "
+    print(f"plot_curves: gain, supply, noise, wake, wake_bias, dynamic_range and release PNGs written "
           f"to {out}")
 
 
