@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 * full precision: steps at the clock edges are shorter than six digits of the time
 set numdgt=15
-* 8 ms after EN: the released servo corrects the bias with a time constant of 10 to 17 ms, so a
+* 8 ms after EN: the released servo corrects the bias with a time constant of about 17 ms, so a
 * bias still off its settled value near the end of a shorter record would pass unseen
 tran 0.5u 8.2m 0 1u uic
 let en = v(en)

@@ -58,7 +58,7 @@ set wr_vecnames
 * full precision: steps at the clock edges are shorter than six digits of the time
 set numdgt=15
 * 8 ms after the supply settles: the released servo corrects the bias with a time constant of
-* 10 to 17 ms, so a bias still off its settled value near the end of a shorter record would pass
+* about 17 ms, so a bias still off its settled value near the end of a shorter record would pass
 * unseen
 tran 0.5u 8.1m 0 1u uic
 * a missing latch node is an error here

@@ -69,11 +69,13 @@ none, and the bench or test that covers it.
      - At release the servo keeps the tone current it was cancelling, and the bias error decays
        only with the released loop's time constant.
      - Blocks ``wake_bias`` for a tone above about 2 mV rms
-     - The wake bench's tone is 1 mV rms at the source, peaking at OUT on BOOST's falling edge;
-       bias is taken as the mean over whole tone periods; the boost is released softly. The
-       model charts the release error against the tone's level: about 0.6% per mV rms at the
-       source, so the bias is within 1% from the release on up to about 1.6 mV rms.
-     - ``wake`` prints the error over the first period after READY; ``make release-record``
+     - The wake benches' tone is 1 mV rms at the source, peaking at OUT on BOOST's falling edge
+       (``wake``) or at its trough 0.1 ms later (``wake_trough``); bias is taken as the mean over
+       whole tone periods; the boost is released softly. The model charts the release error
+       against the tone's level: about 0.6% per mV rms at the source, so the bias is within 1%
+       from the release on up to about 1.6 mV rms.
+     - ``wake`` and ``wake_trough`` print the error over the first period after READY;
+       ``make release-record``
    * - R7
      - The supply-rejection allocations add in phase and were referred at nominal gain.
      - Degrades the ``psrr`` margin; threatens ``psrr_mismatch``
@@ -230,6 +232,12 @@ none, and the bench or test that covers it.
      - The loop is broken at the level shift's output, brought out of mic_source as NF and NFB
        and joined in shoal_core, and measured by double injection at 10, 40 and 50 uA.
      - ``vpc_loop_pm`` in mic_source's own sign-off (extracted) at every corner
+   * - R26
+     - After the release, servo_ota's 0.2 pF load-gate capacitor recharged through the mirror
+       into VG: bias +1.15% at ss.
+     - Broke ``wake_bias_trough`` at ss and tt
+     - XCPA at 50 fF
+     - ``wake`` and ``wake_trough``, judged against the released core's operating point
 
 Minor findings of the same review: the VG and MIC routes between blocks now carry estimated wire
 loads in shoal_core; BOOST's rising edge no longer shares VB's 2 pF with IREF, since VB joins a

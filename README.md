@@ -36,26 +36,27 @@ The datasheet, `doc/datasheet.md`, describes the macro in full: its ports, opera
 every row at each corner with the run that made it, supply rejection beside switching logic, the
 wake-up sequence, power-down, the Verilog-A model and its dynamic range, the curves, the layout and
 the unmet rows. The main figures are given below, from one `signoff run signoff/shoal_sense.toml`,
-made by `bash .ci/run` on a clean clone of the tree of commit 39cdcba on 2026-12-21 (SIGNOFF
-OPEN, 13 min 11 s on 8 cores).
+made by `bash .ci/run` on a clean clone of the tree of commit 68d5f32 on 2026-12-21 (SIGNOFF
+OPEN, 20 min 45 s on 8 cores).
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
-| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (out of reach) | **10.61** (out of reach) | transistors |
-| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,890 | 229,595 | 355,023 | transistors |
-| `f_low` | lower -3 dB point | <= 150 | Hz | 9.42 | 9.51 | 8.79 | transistors |
-| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.95 | 3.63 | 4.48 | transistors |
-| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.8 | -65.3 | transistors |
-| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -40.2 | -42.9 | -39.3 | transistors |
+| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.04 | **13.25** (out of reach) | **10.61** (out of reach) | transistors |
+| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,447 | 229,054 | 354,786 | transistors |
+| `f_low` | lower -3 dB point | <= 150 | Hz | 9.52 | 9.65 | 8.85 | transistors |
+| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.96 | 3.64 | 4.50 | transistors |
+| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -66.8 | -69.0 | -64.3 | transistors |
+| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -40.16 | -42.95 | -39.35 | transistors |
 | `psrr_inband_range` | supply gain, 100 Hz to 10 kHz, 10 and 40 uA microphones | <= -46 | dB | -52.3 | -50.0 | -53.9 | transistors |
-| `rect_26m` | 1 kHz tone at the source, 26 MHz carrier of 300 mVpp on VDD | <= 4 | uV | 0.351 | **10.64** (unmet) | 1.84 | transistors |
-| `rect_2m` | 1 kHz tone at the source, 2 MHz square of 40 mVpp on VDD | <= 4 | uV | 1.30 | 0.764 | 1.55 | transistors |
-| `power` | active power, microphone excluded | <= 36 | uW | 23.9 |  |  | transistors |
+| `rect_26m` | 1 kHz tone at the source, 26 MHz carrier of 300 mVpp on VDD | <= 4 | uV | 0.298 | **10.67** (unmet) | 1.91 | transistors |
+| `rect_2m` | 1 kHz tone at the source, 2 MHz square of 40 mVpp on VDD | <= 4 | uV | 1.30 | 0.761 | 1.55 | transistors |
+| `power` | active power, microphone excluded | <= 36 | uW | 24.0 |  |  | transistors |
 | `pd_current` | power-down supply current, idle or after operation | <= 100 | nA | 8.39 | 6.75 | 47.8 | transistors |
-| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.878 | 0.91 | 0.852 | transistors |
-| `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.58 | 1.58 | 1.56 | transistors |
-| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.07 | **13.33** (out of reach) | **10.68** (out of reach) | transistors |
-| `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.012 | 0.010 | 0.019 | model |
+| `wake_bias` | EN to output bias within 1% of its settled value | <= 2 | ms | 0.880 | 0.911 | 0.855 | transistors |
+| `wake_bias_trough` | the same, the tone's second phase (project row) | <= 2 | ms | 0.870 | 0.898 | 0.847 | transistors |
+| `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.53 | 1.55 | 1.52 | transistors |
+| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.04 | **13.26** (out of reach) | **10.61** (out of reach) | transistors |
+| `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.0032 | 0.0007 | 0.014 | model |
 | `seq_bench` | sequencer bench failures | 0 |  | 0 |  |  | RTL, Icarus |
 | `seq_reset` | unknown outputs after reset | 0 |  | 0 |  |  | RTL and gates, Icarus |
 | `seq_route` | routing violations | 0 |  | 0 |  |  | OpenROAD flow |
@@ -68,6 +69,10 @@ resistor corners, and three recorded attempts show that the specified resistor m
 length or width. Both rows are out of reach with the specified part and stay on the pending list
 with their best figures. The 26 MHz case misses at ss, where the microphone source has no
 headroom for the carrier; it stands pending with three recorded attempts (datasheet, section 11).
+The wake-up's bias is timed at two phases of a 1 mV rms tone against its settled value, the
+released core's operating point (datasheet, section 6). One planted fault, servo_ota's load-gate
+capacitor returned to VSS, is no longer caught with that capacitor at 50 fF and stands pending as a
+listed miss.
 
 ## 2. Sign-off
 
@@ -90,7 +95,7 @@ make test   # the unit tests and the whole sign-off of every configuration, as C
 `make test` is the test command that `.ci/run` calls. It needs the kit under `$PDK_ROOT`,
 ngspice, OpenVAF, Yosys, Icarus Verilog, OpenROAD with the flow in `$FLOW_HOME`, Magic, netgen,
 KLayout and `signoff` on PATH, and numpy, scipy, pytest and matplotlib for Python
-(`requirements.txt`). The wake-up benches take 6 to 10 minutes each on one core (section 4);
+(`requirements.txt`). The wake-up benches take 5.7 to 8.3 minutes each on one core (section 4);
 `make -j` runs the benches side by side. After a change to the analog core, `make nodeset` rewrites the
 operating-point guesses of the small-signal benches.
 
@@ -110,24 +115,28 @@ The layouts have records of their own (`sense_amp_layout.md`, `mic_source_layout
 hand from the commands they name. In the mismatch record the gain after wake-up stays within 12.00
 to 12.23 dB over 8 samples, but the gain-tracking figure exceeds 0.3 dB in 3 of them: the bench's
 Rf replica and sense_amp's Rf take independent mismatch draws, so that figure measures their
-mismatch too under `--samples`; the row is held at the corners, without mismatch, in CI.
+mismatch too under `--samples`; the row is held at the corners, without mismatch, in CI. That
+record was made before the wake-ups were judged against the released core's operating point.
+Under `--samples` the released core, a deck of its own, takes mismatch draws of its own too, so
+a mismatch sample's bias timing would be judged against a settled value that is not the
+sample's.
 
 ## 4. CI time
 
 CI runs `bash .ci/run` on 8 cores and aims at 30 minutes; a bench gets its line below before it is
 added. The times are of one run on one core, taken from the run folders of the clean-clone run of
-39cdcba's tree (13 min 11 s in all), where signoff runs the benches side by side, the long
+68d5f32's tree (20 min 45 s in all), where signoff runs the benches side by side, the long
 wake-ups first.
 
 | bench | runs in CI | minutes a run | CPU-minutes |
 |---|---|---|---|
-| `wake`, `wake_por`, `range_10u`, `range_40u` | 4 benches x 3 corners | 3.6 to 4.8 | 51 |
-| `pd` (two macros, idle and from operation) | 3 corners | 3.3 to 3.7 | 10 |
-| `rect_26m`, `rect_26m_hi` | 3 corners each | 1.8 to 2.1 | 12 |
-| `rect_2m`, `rect_2m_hi` | 3 corners each | 0.3 to 0.4 | 2 |
-| `model` | 3 corners, and the fault on `model_f_low` | 0.5 to 0.7 | 3 |
-| `seq_flow` | once | 1.5 | 2 |
-| `ac`, `noise`, `thd`, `psrr`, `loop`, `psrr_range`, `noise_range` | 3 corners, and the fault on `psrr` | under 0.5 each | 3 |
+| `wake`, `wake_trough`, `wake_por`, `range_10u`, `range_40u` | 5 benches x 3 corners, each with the released core's operating point | 5.7 to 8.3 | 108 |
+| `pd` (two macros, idle and from operation) | 3 corners | 3.2 to 4.2 | 11 |
+| `rect_26m`, `rect_26m_hi` | 3 corners each | 2.2 to 2.4 | 14 |
+| `rect_2m`, `rect_2m_hi` | 3 corners each | 0.4 to 0.5 | 3 |
+| `model` | 3 corners, and the fault on `model_f_low` | 0.4 to 0.6 | 3 |
+| `seq_flow` | once | 1.3 | 2 |
+| `ac`, `noise`, `thd`, `psrr`, `loop`, `psrr_range`, `noise_range` | 3 corners, and the two faults on `psrr` | under 0.5 each | 3 |
 | mismatch (`ac`, `psrr`) | 30 samples each, three rows | under 0.1 | 8 |
 | `seq_bench`, `seq_reset` | once, and the fault on `seq_bench` | under 1 | 2 |
 | sense_amp and mic_source sign-offs | DRC, LVS, extraction, their rows (mic_source's `vpc_loop_pm` and `mic_supply_hf` among them), the layout fault | under 1 | 2 |
@@ -148,7 +157,13 @@ short decks; that run took 21 minutes.
   is also dropped by ngspice, so no figure here carries Rf's drift with temperature.
 - The wake-up benches ramp VDD from zero with EN low, so C_int starts with VG at VDD; `wake_por`
   ties EN high through the ramp and starts the sequencer's flops in a state that would skip the
-  preset. The bench clock (`benches/clock_32k.inc`, written by `scripts/make_clock.py`) has a point
+  preset. Each is a command bench (`python/shoal_wake.py`) that first solves the released core's
+  operating point at the same corner (`benches/settled.sp`, the small-signal benches' circuit with
+  a microphone at the wake-up's DC level), then runs the wake-up deck to 8 ms after EN, and judges
+  each tone period's mean of OUT against that operating point. It gives no figure unless the
+  released core is live and carries the wake-up's microphone current, or while the bias, more
+  than a quarter of the band off its settled value, still moves away from it at the end of the
+  record. The bench clock (`benches/clock_32k.inc`, written by `scripts/make_clock.py`) has a point
   every 0.1 ns on its edges, so that ngspice steps through them, and ends after 46 periods.
 - The thd bench and the range benches drive the JFET's gate through the inverse of its square law,
   so that the source carries a clean sine at the wanted DC level.
@@ -179,7 +194,7 @@ short decks; that run took 21 minutes.
 | `flow/` | the sequencer's configuration for the kit's stock OpenROAD flow |
 | `scripts/` | synthesis, the netlist converter, the sequencer's simulation and flow scripts, the nodeset and clock generators, the record scripts |
 | `benches/` | one ngspice deck per group of rows, the model bench's block decks in `benches/model/`, and the bench's microphone, clock and drivers |
-| `python/` | the measurements that the benches' post-scripts make, and the model bench |
+| `python/` | the measurements that the benches' post-scripts make, the wake-up runner, and the model bench |
 | `tests/` | pytest tests of the measurements, with their input cases, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, the notes on design failures, the records and the plots |

@@ -101,8 +101,8 @@ and ff 1.98 V 70 C with resistors and capacitors low.
 ## 5. Electrical characteristics
 
 The rows of the specification are given below at each corner, from one `signoff run
-signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of the tree of commit 39cdcba on
-2026-12-21 (SIGNOFF OPEN, 13 min 11 s on 8 cores). In the column "from", transistors means the whole macro in
+signoff/shoal_sense.toml`, made by `bash .ci/run` on a clean clone of the tree of commit 68d5f32 on
+2026-12-21 (SIGNOFF OPEN, 20 min 45 s on 8 cores). In the column "from", transistors means the whole macro in
 ngspice with sense_amp and mic_source extracted from their layouts (capacitance only), bias_gen,
 ref_buf, servo_ota and the power-on reset as schematics with junction areas and estimated wire
 loads, and the sequencer as kit cells; signoff reports such rows as "on the schematic". Model rows
@@ -112,26 +112,26 @@ bold miss their limit (section 11).
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
-| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.03 | **13.24** (out of reach) | **10.61** (out of reach) | transistors |
-| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,890 | 229,595 | 355,023 | transistors |
-| `f_low` | lower -3 dB point | <= 150 | Hz | 9.42 | 9.51 | 8.79 | transistors |
-| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.95 | 3.63 | 4.48 | transistors |
-| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -67.8 | -69.8 | -65.3 | transistors |
-| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -40.2 | -42.9 | -39.3 | transistors |
+| `gain` | gain, microphone source to OUT, 1 kHz | 11 to 13 | dB | 12.04 | **13.25** (out of reach) | **10.61** (out of reach) | transistors |
+| `f_high` | upper -3 dB point | >= 10000 | Hz | 271,447 | 229,054 | 354,786 | transistors |
+| `f_low` | lower -3 dB point | <= 150 | Hz | 9.52 | 9.65 | 8.85 | transistors |
+| `noise` | input-referred noise, 100 Hz to 10 kHz | <= 6 | uV | 3.96 | 3.64 | 4.50 | transistors |
+| `thd` | THD, 50 mV rms, 1 kHz, VDD 1.62 V | <= -40 | dB | -66.8 | -69.0 | -64.3 | transistors |
+| `psrr` | supply-to-output gain, 100 Hz to 1 MHz | <= -34 | dB | -40.16 | -42.95 | -39.35 | transistors |
 | `psrr_mismatch` | supply gain, worst of 30 mismatch samples | <= -34 | dB | -39.9 |  |  | transistors |
-| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -56.6 | -54.1 | -58.9 | transistors |
+| `psrr_1k` | supply gain at 1 kHz (stretch) | <= -48 | dB | -57.2 | -54.4 | -59.6 | transistors |
 | `psrr_26m` | supply gain at 26 MHz (stretch) | <= -28 | dB | -41.7 | -41.4 | -42.0 | transistors |
-| `power` | active power, microphone excluded | <= 36 | uW | 23.9 |  |  | transistors |
+| `power` | active power, microphone excluded | <= 36 | uW | 24.0 |  |  | transistors |
 | `pd_current` | power-down supply current, reference excluded, worse of idle and after operation | <= 100 | nA | 8.39 | 6.75 | 47.8 | transistors |
-| `wake_bias` | EN to output bias within 1% | <= 2 | ms | 0.878 | 0.91 | 0.852 | transistors |
-| `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.58 | 1.58 | 1.56 | transistors |
-| `function_tt` | gain after wake-up, whole circuit, typical | 11 to 13 | dB | 12.07 |  |  | transistors |
-| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.07 | **13.33** (out of reach) | **10.68** (out of reach) | transistors |
+| `wake_bias` | EN to output bias within 1% of its settled value | <= 2 | ms | 0.880 | 0.911 | 0.855 | transistors |
+| `wake_gain` | EN to gain within 0.5 dB | <= 2 | ms | 1.53 | 1.55 | 1.52 | transistors |
+| `function_tt` | gain after wake-up, whole circuit, typical | 11 to 13 | dB | 12.04 |  |  | transistors |
+| `function` | gain after wake-up, whole circuit | 11 to 13 | dB | 12.04 | **13.26** (out of reach) | **10.61** (out of reach) | transistors |
 | `sense_pm` | sense loop phase margin | >= 45 | deg | 76.2 | 82.9 | 68.8 | transistors |
-| `servo_pm` | servo loop phase margin, released | >= 45 | deg | 89.3 | 89.0 | 89.6 | transistors |
-| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 83.1 | 81.8 | 84.4 | transistors |
+| `servo_pm` | servo loop phase margin, released | >= 45 | deg | 89.8 | 89.7 | 89.9 | transistors |
+| `servo_boost_pm` | servo loop phase margin, boosted | >= 45 | deg | 83.7 | 82.6 | 84.9 | transistors |
 | `buffer_pm` | drain-reference follower phase margin | >= 45 | deg | 75.5 | 76.8 | 74.3 | transistors |
-| `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.012 | 0.010 | 0.019 | model |
+| `model_gain` | model against transistors, gain at 1 kHz | <= 0.3 | dB | 0.0032 | 0.0007 | 0.014 | model |
 | `seq_bench` | sequencer bench failures | 0 |  | 0 |  |  | RTL, Icarus |
 | `seq_reset` | unknown outputs after reset | 0 |  | 0 |  |  | RTL and gates, Icarus |
 | `seq_route` | routing violations | 0 |  | 0 |  |  | OpenROAD flow |
@@ -140,31 +140,33 @@ bold miss their limit (section 11).
 
 The project's own rows follow. They hold the bias after wake-up to VREFQ and the gain to the
 corner's own Rf over the microphone's 20 kOhm, so that a latched or mis-biased wake-up cannot pass
-unnoticed, carry the supply rejection and noise over the microphone's range (design review R3,
-R10, R11 and R19), and hold the macro against large fast supply disturbances.
+unnoticed, time the wake-up's bias at a second phase of the tone (section 6), carry the supply
+rejection and noise over the microphone's range (design review R3, R10, R11 and R19), and hold
+the macro against large fast supply disturbances.
 
 | row | quantity | limit | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | from |
 |---|---|---|---|---|---|---|---|
 | `ac_bias` | bias offset at the operating point | <= 50 | mV | 2.11 | 3.44 | 1.29 | transistors |
-| `ac_gain_track` | gain against the corner's Rf/20k, ac | <= 0.3 | dB | 0.0171 | 0.0149 | 0.0242 | transistors |
-| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 2.80 | 4.47 | 1.46 | transistors |
-| `wake_gain_track` | gain against the corner's Rf/20k, after wake-up | <= 0.3 | dB | 0.0237 | 0.073 | 0.0484 | transistors |
-| `wake_por_bias_offset` | bias offset after wake-up, EN high through the ramp | <= 50 | mV | 2.41 | 4.04 | 1.66 | transistors |
-| `wake_por_gain_track` | gain tracking after wake-up, EN high through the ramp | <= 0.3 | dB | 0.0329 | 0.0629 | 0.0183 | transistors |
-| `range_10u_bias` | bias offset after wake-up, 10 uA microphone | <= 50 | mV | 0.933 | 0.203 | 1.78 | transistors |
-| `range_10u_gain` | gain tracking, 10 uA microphone | <= 0.3 | dB | 0.00613 | 0.037 | 0.0139 | transistors |
-| `range_40u_bias` | bias offset after wake-up, 40 uA microphone | <= 50 | mV | 6.72 | 8.99 | 4.86 | transistors |
-| `range_40u_gain` | gain tracking, 40 uA microphone | <= 0.3 | dB | 0.039 | 0.107 | 0.0865 | transistors |
+| `ac_gain_track` | gain against the corner's Rf/20k, ac | <= 0.3 | dB | 0.0082 | 0.0042 | 0.0191 | transistors |
+| `wake_bias_offset` | bias offset after wake-up | <= 50 | mV | 0.608 | 0.325 | 1.08 | transistors |
+| `wake_gain_track` | gain against the corner's Rf/20k, after wake-up | <= 0.3 | dB | 0.0066 | 0.0014 | 0.0189 | transistors |
+| `wake_bias_trough` | EN to output bias within 1% of its settled value, the source's trough 0.1 ms after BOOST falls | <= 2 | ms | 0.870 | 0.898 | 0.847 | transistors |
+| `wake_por_bias_offset` | bias offset after wake-up, EN high through the ramp | <= 50 | mV | 0.875 | 0.0184 | 0.937 | transistors |
+| `wake_por_gain_track` | gain tracking after wake-up, EN high through the ramp | <= 0.3 | dB | 0.0067 | 0.0013 | 0.0189 | transistors |
+| `range_10u_bias` | bias offset after wake-up, 10 uA microphone | <= 50 | mV | 3.27 | 2.66 | 3.55 | transistors |
+| `range_10u_gain` | gain tracking, 10 uA microphone | <= 0.3 | dB | 0.0150 | 0.0097 | 0.0262 | transistors |
+| `range_40u_bias` | bias offset after wake-up, 40 uA microphone | <= 50 | mV | 2.11 | 3.39 | 1.50 | transistors |
+| `range_40u_gain` | gain tracking, 40 uA microphone | <= 0.3 | dB | 0.0061 | 0.0109 | 0.0074 | transistors |
 | `psrr_range` | supply gain, 10 and 40 uA microphones | <= -34 | dB | -40.2 | -42.2 | -39.3 | transistors |
 | `psrr_inband_range` | supply gain, 100 Hz to 10 kHz, 10 and 40 uA microphones | <= -46 | dB | -52.3 | -50.0 | -53.9 | transistors |
-| `noise_range` | noise, 10 and 40 uA microphones | <= 6 | uV | 5.04 | 4.65 | 5.64 | transistors |
-| `rect_26m` | 1 kHz tone at the source from a 26 MHz carrier of 300 mVpp, modulated 100% | <= 4 | uV | 0.351 | **10.64** (unmet) | 1.84 | transistors |
-| `rect_2m` | 1 kHz tone at the source from a 2 MHz square of 40 mVpp, modulated 100% | <= 4 | uV | 1.30 | 0.764 | 1.55 | transistors |
+| `noise_range` | noise, 10 and 40 uA microphones | <= 6 | uV | 5.07 | 4.67 | 5.68 | transistors |
+| `rect_26m` | 1 kHz tone at the source from a 26 MHz carrier of 300 mVpp, modulated 100% | <= 4 | uV | 0.298 | **10.67** (unmet) | 1.91 | transistors |
+| `rect_2m` | 1 kHz tone at the source from a 2 MHz square of 40 mVpp, modulated 100% | <= 4 | uV | 1.30 | 0.761 | 1.55 | transistors |
 | `ac_bias_mismatch` | bias offset, worst of 30 mismatch samples | <= 50 | mV | 7.13 |  |  | transistors |
 | `psrr_mismatch_ff` | supply gain at ff, worst of 30 mismatch samples | <= -34 | dB |  |  | -39.1 | transistors |
-| `model_f_low` | model lower -3 dB point | <= 150 | Hz | 9.54 | 9.68 | 8.86 | model |
+| `model_f_low` | model lower -3 dB point | <= 150 | Hz | 9.54 | 9.69 | 8.86 | model |
 
-The gain tracks the corner's own Rf over 20 kOhm within 0.11 dB everywhere, so its spread is the
+The gain tracks the corner's own Rf over 20 kOhm within 0.03 dB everywhere, so its spread is the
 resistor's. ngspice drops res_xhigh_po's temperature coefficient, so no figure here carries Rf's
 drift over 0 to 70 C. Noise is taken from `.noise` with the clocked logic idle after wake-up; for
 a clocked circuit it is an estimate, since ngspice has no periodic noise analysis.
@@ -200,10 +202,10 @@ stretch rows and gate nothing. Their figures are given below, from the same run.
 
 | case | microphone | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|
-| 26 MHz carrier (uV) | 20 uA | 0.351 | **10.64** | 1.84 |
-| 26 MHz carrier (uV) | 40 uA | 3.47 | **149** (not settled) | 1.44 |
-| 2 MHz square (uV) | 20 uA | 1.30 | 0.764 | 1.55 |
-| 2 MHz square (uV) | 40 uA | 1.89 | 1.11 | 2.38 |
+| 26 MHz carrier (uV) | 20 uA | 0.298 | **10.67** | 1.91 |
+| 26 MHz carrier (uV) | 40 uA | 3.54 | **146** (not settled) | 1.54 |
+| 2 MHz square (uV) | 20 uA | 1.30 | 0.761 | 1.55 |
+| 2 MHz square (uV) | 40 uA | 1.89 | 1.10 | 2.38 |
 
 The input pair's tail sits behind its own RC filter, so the carrier no longer drives the tail
 source into triode at every trough. What is left at 26 MHz is the microphone source's: at ss M1
@@ -225,21 +227,43 @@ step starts on a rising edge of CLK. The sequence is given below for the macro's
 
 EN falling resets every output at once, with or without the clock, and the macro powers down. A
 new EN edge runs the whole sequence again. With EN tied high, the power-on reset holds the
-sequencer through the supply ramp, and the sequence starts when it releases. The wake-up rows of
-section 5 (`wake_bias`, `wake_gain`) are measured from EN rising with a 1 mV rms tone at the
-microphone's source, phased so the release falls on its worst phase.
+sequencer through the supply ramp, and the sequence starts when it releases.
+
+The wake-up is measured from EN rising with a 1 mV rms tone at the microphone's source, at two
+phases that give release errors of opposite sign: OUT's peak as BOOST falls (`wake`, rows
+`wake_bias` and `wake_gain`) and the source's trough 0.1 ms later (`wake_trough`, row
+`wake_bias_trough`). The bias is OUT's mean over each tone period, judged against its settled
+value, the released core's operating point at the same corner, over 8 ms after EN. The wake-ups
+with 10 and 40 uA microphones and with EN tied high through the supply ramp run at the first
+phase. Their figures in the run of section 5 are given below.
+
+| bench | case | quantity | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|---|---|
+| `wake` | OUT's peak as BOOST falls | EN to bias within 1% (ms) | 0.880 | 0.911 | 0.855 |
+| | | bias error over the first period after READY (%) | -0.52 | -0.63 | -0.44 |
+| | | EN to gain within 0.5 dB (ms) | 1.53 | 1.55 | 1.52 |
+| `wake_trough` | the source's trough 0.1 ms after BOOST falls | EN to bias within 1% (ms) | 0.870 | 0.898 | 0.847 |
+| | | bias error over the first period after READY (%) | +0.46 | +0.44 | +0.40 |
+| | | largest bias error after READY (%) | +0.51 | +0.53 | +0.44 |
+| `range_10u` | 10 uA microphone | EN to bias within 1% (ms) | 0.973 | 1.01 | 0.948 |
+| `range_40u` | 40 uA microphone | EN to bias within 1% (ms) | 0.761 | 0.790 | 0.739 |
+| `wake_por` | EN tied high, from VDD at 99% | EN to bias within 1% (ms) | 0.936 | 1.03 | 0.880 |
 
 ![Wake-up at typical](plots/wake.png)
+![Bias error after EN, both tone phases](plots/wake_bias.png)
 
 At release the servo keeps the share of the tone current that the boosted loop was cancelling,
-so the output's bias starts off by an amount that grows with the tone (design review R6). The
-model charts it (`make release-record`, record "Release error against signal level, from the
-Verilog-A model"): the error over the first tone period after the release is 0.57, 0.63 and
-0.50% per mV rms of tone at the source at tt, ss and ff, worst over eight phases. Up to about
+so the output's bias starts off by an amount that grows with the tone (design review R6), and
+returns with the released servo's time constant, about 17 ms. At 1 mV rms the two phases give
+-0.52 and +0.46% at tt, -0.63 and +0.44% at ss and -0.44 and +0.40% at ff over the first period
+after READY; their mean, the bias's own drift after the release, is within 0.1%. The model charts
+the error against the tone's level (`make release-record`, record "Release error against signal
+level, from the Verilog-A model"): 0.57, 0.63 and 0.50% per mV rms of tone at the source at tt,
+ss and ff, worst over eight phases, within 0.06% of the worse transistor phase. Up to about
 1.6 mV rms the bias is within 1% from the release on. Above that it settles with the released
-servo, 3 to 12 ms after the release at 2 to 3 mV rms and more than 40 ms from about 10 mV rms,
-so `wake_bias` holds for tones below about 1.6 mV rms at the source. The wake bench's 1 mV rms
-tone gives -0.23, -0.35 and -0.15% on transistors at its one phase, in the run of section 5.
+servo, 1 to 12 ms after the release at 2 to 3 mV rms and 35 ms or more at 10 mV rms, so
+`wake_bias` holds for tones below about 1.6 mV rms at the source. The transistors are run at
+1 mV rms and at the two phases only.
 
 ![Release error against tone level](plots/release.png)
 
@@ -297,10 +321,10 @@ sequencer's counting or power-down.
 
 The input dynamic range is recorded with the model from 5 uV to 50 mV rms at 1 kHz, and on to
 120 mV rms (`make dr-record`, record "Input dynamic range from the Verilog-A model"). The model's
-input-referred noise is 3.96, 3.67 and 4.46 uV rms at tt, ss and ff, within 0.03 uV of the noise
+input-referred noise is 3.95, 3.63 and 4.47 uV rms at tt, ss and ff, within 0.03 uV of the noise
 bench's. Its THD is -60 to -63 dB at 50 mV rms and crosses -40 dB between 85 and 100 mV rms, where
-the output meets its swing limit. The dynamic range from the noise to 50 mV rms is 82.0, 82.7 and
-81.0 dB at tt, ss and ff, and 86.6, 87.3 and 85.6 dB up to the last level under -40 dB (85 mV
+the output meets its swing limit. The dynamic range from the noise to 50 mV rms is 82.1, 82.8 and
+81.0 dB at tt, ss and ff, and 86.7, 87.4 and 85.6 dB up to the last level under -40 dB (85 mV
 rms). The model's only nonlinearity is its output limit, so the THD row of the specification is
 judged on transistors.
 
@@ -309,7 +333,7 @@ judged on transistors.
 ## 9. Typical curves
 
 The curves below were drawn by `scripts/plot_curves.py` from the run of section 5 (the tree of
-39cdcba) and the model's two records. The wake-up and the release error are in section 6, and the
+68d5f32) and the model's two records. The wake-up and the release error are in section 6, and the
 dynamic range in section 8.
 
 ![Gain from the microphone's source to OUT](plots/gain.png)
@@ -349,13 +373,16 @@ and they stay printed as unmet with their best figures.
 |---|---|---|
 | `gain` at ss and ff | Out of reach with the specified part (design review R1): the gain rests on Rf's absolute value, which the kit moves by about 15% at the resistor corners. Three attempts are recorded (`make r1-attempts`, records "R1 attempt: the specified part, its length centred for the corners' mean gain", "R1 attempt: every width of the specified part, each length set for 80 kOhm at typical" and "R1 attempt: res_xhigh_po and the kit's n-diffusion resistor in series in Rf's place"): the specified part misses at ss and ff whatever its length or width, and only a composite with the kit's n-diffusion resistor, which the specification does not name, meets the row. | 13.24 dB at ss, 10.61 dB at ff |
 | `function` at ss and ff | Out of reach, as for `gain`: the whole circuit's gain after wake-up is the same Rf over 20 kOhm. | 13.33 dB at ss, 10.68 dB at ff |
-| `rect_26m` at ss | The microphone source rectifies the 26 MHz carrier at ss, where M1 and its cascode share 0.72 V (section 5). The wider cascode-gate loop and the 2 um cascode of design review R23 took it from 12.6 to 10.6 uV; the three attempts below were made before that change. Three attempts are recorded (`make -j3 rect-attempts`, records "Rectification attempt: twice the tail filter's capacitance, 5 kOhm and 20 pF", "... the tail filter at 10 kOhm and 20 pF" and "... the cascode and its replica back on the VDD well, without NC's well capacitance"): stronger tail filters reach 6.1 and 5.1 uV at ss, and the cascode back on the VDD well meets both rectification rows at every corner on its schematic, with the in-band supply gain at ss at -48.0 dB there; the extracted layouts have cost that row 3 to 4 dB against the schematics, so the drawn cascode keeps its own well, which meets the in-band row. | 10.6 uV at ss |
+| `rect_26m` at ss | The microphone source rectifies the 26 MHz carrier at ss, where M1 and its cascode share 0.72 V (section 5). The wider cascode-gate loop and the 2 um cascode of design review R23 took it from 12.6 to 10.6 uV; the three attempts below were made before that change. Three attempts are recorded (`make -j3 rect-attempts`, records "Rectification attempt: twice the tail filter's capacitance, 5 kOhm and 20 pF", "... the tail filter at 10 kOhm and 20 pF" and "... the cascode and its replica back on the VDD well, without NC's well capacitance"): stronger tail filters reach 6.1 and 5.1 uV at ss, and the cascode back on the VDD well meets both rectification rows at every corner on its schematic, with the in-band supply gain at ss at -48.0 dB there; the extracted layouts have cost that row 3 to 4 dB against the schematics, so the drawn cascode keeps its own well, which meets the in-band row. | 10.6 uV at ss (10.7 in the run of section 5) |
 | the pre-emphasis mode | Not built. A first cut (Rf tapped in the middle, the pre_emphasis cell with C_PE's precharge, the PE pin, READY eight cycles after BOOST, the mode's rows) is in the project's history and was taken out again: in its clean-clone run, start-up transients ran the res_xhigh_po strips into a false solution of the kit's model (OUT held at 3.3 V or -0.96 V), and 1 to 3 of 30 mismatch samples of the small-signal benches found a dead-channel operating point. | not measured |
+| planted fault `servo_load_cap_rail` | Not caught, and listed as a miss: with servo_ota's mirror-load gate capacitor at 50 fF (design review R26), returning it to VSS leaves the supply gain where it was. The same slip on ref_buf's tail mirror (`ref_buf_tail_cap_rail`) is planted as well and is caught by `psrr`. | psrr -39.33 dB at ff with the fault, -39.35 dB without |
 | design review R12 | With EN tied high behind a supply ramp slower than about 3 ms (ff) to 6.5 ms (ss), the power-on reset releases the sequencer before the amplifiers have headroom. No bench ramps the supply that slowly, and the fix (a headroom detector or a lock-up monitor) is not built. | not measured |
 
 With a 40 uA microphone the 26 MHz case misses at ss only (stretch row `rect_26m_hi`, section 5). The records of the R1 attempts, the crossed corners and the wake-up under mismatch were
-made before the cascode's regulation and the tail filter, and were not made again; the model's
-two records were made again after mic_source's wider regulation loop (design review R23).
+made before the cascode's regulation and the tail filter, and were not made again; the wake-up
+record under mismatch also took the bias at the end of a 3.5 ms record as its final value. The
+model's two records were made again with servo_ota's 50 fF load-gate capacitor (design review
+R26).
 
 ## 12. Verification
 
@@ -369,15 +396,15 @@ and checks behind the rows are listed below.
 | `thd` | a 50 mV rms source tone at 1.62 V after a wake-up | `thd` |
 | `pd` | two macros in one transient: EN low from the start, and EN falling from the awake operating point | `pd_current` |
 | `rect_26m`, `rect_2m` | a constant 26 MHz carrier or 2 MHz square on VDD; the shift of OUT's mean, as the 1 kHz tone of a 100% modulated disturbance at the source; `_hi` benches with a 40 uA microphone | `rect_26m`, `rect_2m`, and the stretch rows `rect_26m_hi`, `rect_2m_hi` |
-| `wake`, `wake_por`, `range_10u`, `range_40u` | the whole macro with the sequencer as kit cells, from the supply ramp | wake-up, power, function, range rows |
+| `wake`, `wake_trough`, `wake_por`, `range_10u`, `range_40u` | the released core's operating point, then the whole macro with the sequencer as kit cells from the supply ramp to 8 ms after EN | wake-up, power, function, range rows, `wake_bias_trough` |
 | `psrr_range`, `noise_range` | small-signal decks with 10 and 40 uA microphones | range rows, `psrr_inband_range` |
 | `model` | block runs, the model and the core on transistors | `model_gain`, `model_f_low` |
 | `seq_bench` | self-checking bench of wake_seq in Icarus (three parameter sets) | `seq_bench` |
 | `seq_reset` | reset test in Icarus on the RTL and on the gate-level netlist with the kit's cell models | `seq_reset` |
 | `seq_flow` | wake_seq through the kit's stock OpenROAD flow (sky130hd); the flow's LVS step fails as installed and is left out | `seq_route`, `seq_setup`, `seq_hold` |
 
-Four faults are planted as patches on a copy and must be caught: a bias gate's coupling capacitor
-returned to the wrong rail in servo_ota (caught by `psrr`), the servo's tail mirror output drawn
-as wide as its diode (caught by the model's `model_f_low`), a missing via on the MIC net in
-sense_amp's layout (caught by LVS) and the preset compare one cycle long in wake_seq (caught by
-`seq_bench`).
+Five faults are planted as patches on a copy and must be caught: a bias gate's coupling capacitor
+returned to the wrong rail in ref_buf (caught by `psrr`) and in servo_ota (not caught, a listed
+miss, section 11), the servo's tail mirror output drawn as wide as its diode (caught by the
+model's `model_f_low`), a missing via on the MIC net in sense_amp's layout (caught by LVS) and
+the preset compare one cycle long in wake_seq (caught by `seq_bench`).

@@ -2,14 +2,14 @@
 
 Made by `make dr-record`, which runs the model bench at the three corners
 (`signoff sim signoff/shoal_sense.toml model --corner ... --samples 0 --out build/dr_record`) and then `python3 python/shoal_model.py dr-record build/dr_record doc/records/dynamic_range.md`.
-Tree: commit fd98d20.
+Tree: commit 6570058.
 
 The model's parameters come from the block runs of the model bench at each corner
 (extracted sense_amp and mic_source; servo_ota, ref_buf and bias_gen on the schematic). A 1 kHz tone is set at the microphone's source through the bench's JFET, its gate predistorted as in the THD bench; the output and THD are read over the last 10 periods of a 40 ms transient. Noise is the model's .noise, input-referred over 100 Hz to 10 kHz with the microphone model's own removed: the transient is noiseless, so the SNR column is the tone over that noise. The model's only nonlinearity is its soft output limit, inside the sense loop: below a few millivolts its THD column is the measurement's floor near -95 dB, above that the limit's. The transistors distort in ways that the model does not carry, and the THD row of the specification is judged on them by the THD bench.
 
 ## tt_1v80_27c
 
-Model gain 12.04 dB at 1 kHz, -3 dB points 9.5 Hz and 282 kHz, input-referred noise 3.93 uV rms.
+Model gain 12.04 dB at 1 kHz, -3 dB points 9.5 Hz and 282 kHz, input-referred noise 3.94 uV rms.
 
 | input (mV rms) | output (mV rms) | gain (dB) | THD (dB) | SNR (dB) |
 |---:|---:|---:|---:|---:|
@@ -31,59 +31,59 @@ Model gain 12.04 dB at 1 kHz, -3 dB points 9.5 Hz and 282 kHz, input-referred no
 | 100 | 398.8 | 12.02 | -26.6 | 88.1 |
 | 120 | 461.6 | 11.71 | -15.2 | 89.7 |
 
-Dynamic range over 5 uV to 50 mV: 82.1 dB (THD at most -40 dB up to 50 mV rms, over 3.93 uV rms of noise). Over the whole sweep: 86.7 dB, up to 85 mV rms.
+Dynamic range over 5 uV to 50 mV: 82.1 dB (THD at most -40 dB up to 50 mV rms, over 3.94 uV rms of noise). Over the whole sweep: 86.7 dB, up to 85 mV rms.
 
 ## ss_1v62_0c
 
-Model gain 13.25 dB at 1 kHz, -3 dB points 9.7 Hz and 289 kHz, input-referred noise 3.62 uV rms.
+Model gain 13.25 dB at 1 kHz, -3 dB points 9.7 Hz and 289 kHz, input-referred noise 3.63 uV rms.
 
 | input (mV rms) | output (mV rms) | gain (dB) | THD (dB) | SNR (dB) |
 |---:|---:|---:|---:|---:|
 | 0.005 | 0.023 | 13.25 | -95.6 | 2.8 |
 | 0.01 | 0.04599 | 13.25 | -95.5 | 8.8 |
-| 0.02 | 0.09198 | 13.25 | -95.5 | 14.9 |
+| 0.02 | 0.09198 | 13.25 | -95.5 | 14.8 |
 | 0.05 | 0.23 | 13.25 | -95.5 | 22.8 |
 | 0.1 | 0.4599 | 13.25 | -95.4 | 28.8 |
-| 0.2 | 0.9198 | 13.25 | -95.1 | 34.9 |
+| 0.2 | 0.9198 | 13.25 | -95.1 | 34.8 |
 | 0.5 | 2.3 | 13.25 | -94.5 | 42.8 |
 | 1 | 4.599 | 13.25 | -93.4 | 48.8 |
-| 2 | 9.198 | 13.25 | -91.0 | 54.9 |
+| 2 | 9.198 | 13.25 | -91.0 | 54.8 |
 | 5 | 23 | 13.25 | -82.6 | 62.8 |
 | 10 | 45.99 | 13.25 | -74.2 | 68.8 |
-| 20 | 91.98 | 13.25 | -68.5 | 74.9 |
+| 20 | 91.98 | 13.25 | -68.5 | 74.8 |
 | 50 | 230 | 13.25 | -62.8 | 82.8 |
 | 70 | 321.9 | 13.25 | -57.0 | 85.7 |
 | 85 | 390.9 | 13.25 | -49.5 | 87.4 |
 | 100 | 457.9 | 13.22 | -24.8 | 88.8 |
 | 119.8 | 528.1 | 12.89 | -14.6 | 90.4 |
 
-Dynamic range over 5 uV to 50 mV: 82.8 dB (THD at most -40 dB up to 50 mV rms, over 3.62 uV rms of noise). Over the whole sweep: 87.4 dB, up to 85 mV rms.
+Dynamic range over 5 uV to 50 mV: 82.8 dB (THD at most -40 dB up to 50 mV rms, over 3.63 uV rms of noise). Over the whole sweep: 87.4 dB, up to 85 mV rms.
 
 ## ff_1v98_70c
 
-Model gain 10.63 dB at 1 kHz, -3 dB points 8.9 Hz and 262 kHz, input-referred noise 4.45 uV rms.
+Model gain 10.63 dB at 1 kHz, -3 dB points 8.9 Hz and 262 kHz, input-referred noise 4.47 uV rms.
 
 | input (mV rms) | output (mV rms) | gain (dB) | THD (dB) | SNR (dB) |
 |---:|---:|---:|---:|---:|
 | 0.005 | 0.017 | 10.63 | -95.5 | 1.0 |
 | 0.01 | 0.03399 | 10.63 | -95.5 | 7.0 |
-| 0.02 | 0.06799 | 10.63 | -95.5 | 13.1 |
+| 0.02 | 0.06799 | 10.63 | -95.5 | 13.0 |
 | 0.05 | 0.17 | 10.63 | -95.4 | 21.0 |
 | 0.1 | 0.3399 | 10.63 | -95.2 | 27.0 |
-| 0.2 | 0.6799 | 10.63 | -94.8 | 33.1 |
+| 0.2 | 0.6799 | 10.63 | -94.8 | 33.0 |
 | 0.5 | 1.7 | 10.63 | -93.6 | 41.0 |
 | 1 | 3.399 | 10.63 | -91.8 | 47.0 |
-| 2 | 6.799 | 10.63 | -88.9 | 53.1 |
+| 2 | 6.799 | 10.63 | -88.9 | 53.0 |
 | 5 | 17 | 10.63 | -82.8 | 61.0 |
 | 10 | 33.99 | 10.63 | -76.4 | 67.0 |
-| 20 | 67.99 | 10.63 | -69.3 | 73.1 |
+| 20 | 67.99 | 10.63 | -69.3 | 73.0 |
 | 50 | 170 | 10.63 | -60.0 | 81.0 |
 | 70 | 238 | 10.63 | -53.7 | 83.9 |
 | 85 | 288.9 | 10.63 | -43.4 | 85.6 |
 | 100 | 336.2 | 10.53 | -20.4 | 87.0 |
 | 119.9 | 384.2 | 10.11 | -13.1 | 88.6 |
 
-Dynamic range over 5 uV to 50 mV: 81.0 dB (THD at most -40 dB up to 50 mV rms, over 4.45 uV rms of noise). Over the whole sweep: 85.6 dB, up to 85 mV rms.
+Dynamic range over 5 uV to 50 mV: 81.0 dB (THD at most -40 dB up to 50 mV rms, over 4.47 uV rms of noise). Over the whole sweep: 85.6 dB, up to 85 mV rms.
 
 ## Parameters
 
@@ -107,12 +107,12 @@ The cards, as the model bench wrote them:
 | i_source | 2e-05 | 2e-05 | 2e-05 |
 | in_corner | 334.7 | 384.1 | 286.1 |
 | in_white | 1.299e-12 | 1.297e-12 | 1.316e-12 |
-| is_corner | 96.81 | 95.38 | 110.2 |
-| is_white | 3.427e-15 | 2.798e-15 | 4.102e-15 |
+| is_corner | 85.27 | 90.28 | 91.25 |
+| is_white | 3.565e-15 | 2.895e-15 | 4.325e-15 |
 | out_low | 0.1432 | 0.1265 | 0.2057 |
 | out_top | 0.379 | 0.1301 | 0.6678 |
 | rf | 8e+04 | 9.199e+04 | 6.8e+04 |
-| tau_release | 2.908e-05 | 3.436e-05 | 2.629e-05 |
+| tau_release | 2.909e-05 | 3.436e-05 | 2.629e-05 |
 | v_logic | 1.8 | 1.62 | 1.98 |
 | v_ref | 0.898 | 0.8983 | 0.8972 |
 | vsg_source | 0.8094 | 0.9108 | 0.6913 |

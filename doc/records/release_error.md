@@ -2,9 +2,9 @@
 
 Made by `make release-record`, which runs the model bench at the three corners
 (`signoff sim signoff/shoal_sense.toml model --corner ... --samples 0 --out build/release_record`) and then `python3 python/shoal_model.py release-record build/release_record doc/records/release_error.md`.
-Tree: commit fd98d20.
+Tree: commit 6570058.
 
-The model starts with the servo boosted (its transconductance, tail current and release time constant from the servo's block run with its own bias generator) and a 1 kHz tone at the microphone's source, and releases BOOST at 5 ms. The error is the mean of OUT over the first tone period after the release against the final bias (VREFQ), as the wake bench's release_error_pct; the settling time is from the release until every later period's mean stays within 1%, at most 40 ms (longer reads inf). Each level is run at 8 phases of the tone, 45 degrees apart, and the worst is given.
+The model starts with the servo boosted (its transconductance, tail current and release time constant from the servo's block run with its own bias generator) and a 1 kHz tone at the microphone's source, and releases BOOST at 5 ms. The error is the mean of OUT over the first tone period after the release against the settled bias (VREFQ in the model), as the wake benches' release_error_pct is against the released core's operating point; the settling time is from the release until every later period's mean stays within 1%, at most 40 ms (longer reads inf). Each level is run at 8 phases of the tone, 45 degrees apart, and the worst is given.
 
 ## tt_1v80_27c
 
@@ -18,7 +18,7 @@ The model starts with the servo boosted (its transconductance, tail current and 
 | 5 | 2.869 | 20.0 | 270 |
 | 10 | 5.771 | 39.0 | 270 |
 | 20 | 11.640 | inf | 270 |
-| 50 | -29.433 | inf | 90 |
+| 50 | -29.431 | inf | 90 |
 
 ## ss_1v62_0c
 
