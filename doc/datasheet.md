@@ -81,7 +81,10 @@ The macro's ports are listed below; the supply is one domain.
 
 ## 4. Operating conditions
 
-Every figure in section 5 holds over the conditions below; none is trimmed.
+Every figure in section 5 holds over the conditions below, with one exception, and none is
+trimmed. The supply gain from 100 Hz to 1 MHz (`psrr`) fails its -34 dB limit with a 40 uA
+microphone at 1.62 V and 70 C, at every process corner; its range rows hold 10 and 40 uA at the
+three sign-off corners only.
 
 | quantity | minimum | typical | maximum | unit |
 |---|---|---|---|---|
