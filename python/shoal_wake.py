@@ -11,23 +11,15 @@ on the locked state at some corners. With --supply, times count from the supply 
 level (EN tied high through the ramp), and the records are named por_*.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from shoal_meas import _measure_por, _measure_wake  # noqa: E402
-from shoal_model import SpiceError, prepare, run_spice  # noqa: E402
+from shoal_model import SpiceError, _environment, prepare, run_spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLED = ROOT / "benches" / "settled.sp"
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise KeyError(f"{name} is not set: run through signoff")
-    return value
 
 
 def main(argv=None):
