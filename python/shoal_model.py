@@ -259,18 +259,25 @@ def write_card(path, parameters, out_high, vdd, temp):
     return parameters
 
 
-def prepare_model_folder(folder):
-    """The run folder's .spiceinit: signoff's own settings, then the compiled model.
+def signoff_spiceinit(folder, lines=()):
+    """The run folder's .spiceinit: signoff's own settings, then lines.
 
-    ngspice reads a .spiceinit in its working folder in place of signoff's, so the block runs
-    would otherwise leave signoff's compatibility settings behind and differ from its benches.
+    ngspice reads a .spiceinit in its working folder in place of signoff's, so the runs of a
+    command bench would otherwise leave signoff's compatibility settings behind and differ from
+    its plain decks.
     """
-    if not OSDI.is_file():
-        raise FileNotFoundError(f"{OSDI}: the compiled model is missing (make build)")
     init = Path(_environment("SPICE_USERINIT_DIR")) / ".spiceinit"
     if not init.is_file():
         raise FileNotFoundError(f"{init}: signoff's ngspice settings are missing")
-    (Path(folder) / ".spiceinit").write_text(init.read_text().rstrip("\n") + f"\nosdi {OSDI}\n")
+    text = init.read_text().rstrip("\n") + "\n" + "".join(f"{line}\n" for line in lines)
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def prepare_model_folder(folder):
+    """The run folder's .spiceinit: signoff's own settings, then the compiled model."""
+    if not OSDI.is_file():
+        raise FileNotFoundError(f"{OSDI}: the compiled model is missing (make build)")
+    signoff_spiceinit(folder, [f"osdi {OSDI}"])
 
 
 # ---- Model and transistor figures ---------------------------------------------------------------

@@ -16,7 +16,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from shoal_meas import _measure_por, _measure_wake  # noqa: E402
-from shoal_model import SpiceError, _environment, prepare, run_spice  # noqa: E402
+from shoal_model import (SpiceError, _environment, prepare, run_spice,  # noqa: E402
+                         signoff_spiceinit)
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLED = ROOT / "benches" / "settled.sp"
@@ -32,11 +33,7 @@ def main(argv=None):
     try:
         folder = Path(_environment("SIGNOFF_DIR"))
         header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
-        init = Path(_environment("SPICE_USERINIT_DIR")) / ".spiceinit"
-        if not init.is_file():
-            raise FileNotFoundError(f"{init}: signoff's ngspice settings are missing")
-        # ngspice reads the run folder's .spiceinit in place of signoff's
-        (folder / ".spiceinit").write_text(init.read_text())
+        signoff_spiceinit(folder)
 
         deck = Path(args.deck)
         deck = prepare(deck if deck.is_absolute() else ROOT / deck, folder / deck.name,
